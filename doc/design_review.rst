@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The clamp follows the plan after two reviews. The first found eleven faults (R1 to R11), each fixed in the plan before any circuit was drawn. The second read the plan once more and raised cases B1 and B2. This table tells you, for each finding, the failing case, what it breaks, the fix or the reason for none, and the test or run that covers it now. A finding whose test comes with a later part of the project says so, and that part stands on ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 13 28 22
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The RC detector alone could not hold the big FET through a 1 us plateau from a 3.3 V rail. At 0.5 A the FET clamps below the trip and hold voltages, so the hold time needed a negative or impossibly long time constant.
+     - breaks ``pulse_peak``
+     - The detector only catches the edge. The static path, with the hysteresis device on ``g``, holds the clamp through the plateau.
+     - ``pulse`` bench at all 13 corners, from 3.3 V and from 0 V, with the lowest gate voltage over the plateau printed as ``gate_min_v``.
+   * - R2
+     - A ratioed, PMOS-referenced first stage turned the big FET on during power-up below about 1 V (10 to 41 mA on the 20 us ramp).
+     - breaks ``ramp_peak``
+     - ``C_T`` runs from the rail to ``x`` and ``R_T`` to ground. The first stage is NMOS-referenced and the chain is even, so every pull-down of ``g`` follows the rail.
+     - Ramp bench at all 13 corners, and the hand ramp margin against ngspice at ``ff_hot``. Both come later (``build:trim_bench``, ``liptrim:predictions``).
+   * - R3
+     - Trip and hold fall with temperature. With an 8 mV/K stack the hold is 2.8 V at 125 C, so the clamp latches after a surge.
+     - breaks ``ramp_peak``, latches the harvester
+     - Stack and sense device biased near their zero-temperature-coefficient density. The optimiser holds the hot trip and hold. The own row ``pulse_recovery`` checks release at every corner.
+     - ``pulse_recovery`` at the 125 C corners, now gated by the hold rule of B1. ``ramp_peak`` and ``trip_temperature`` come with the ramp and trim benches.
+   * - R4
+     - A big-FET width chosen at 25 C loses about 16% of its current at 125 C, so ``ss_hot`` would clamp at 6.3 V or more.
+     - breaks ``pulse_peak`` at ``ss_hot``
+     - Every optimiser step runs at all 13 corners, and ``W_big`` lies in a window between ``ss_hot`` and ``ff_cold``.
+     - ``pulse_peak`` at ``ss_hot`` on the extracted layout. The optimiser report comes later (``liptrim:optimiser``).
+   * - R5
+     - Wiring resistance at 0.5 A was not budgeted. A 100 um finger's met1 strip drops 0.7 to 2 V, and a capacitance-only extraction hides it.
+     - breaks ``pulse_peak`` on silicon
+     - Fingers of 20 um or less, met2 straps, met3 and met4 buses, at most 0.2 Ohm pin to pin, and extraction with ``parasitics = "rc"``.
+     - ``pulse_peak`` on the RC extraction. A DC run of the extracted FET at 0.5 A against the schematic comes later.
+   * - R6
+     - The linear part of the string still carries about half of ``I_t`` at 3.3 V, so 800 kOhm gave 0.55 to 0.75 uA of standby current.
+     - minor
+     - ``I_t`` of 0.45 uA or less and about 6 MOhm of poly.
+     - ``leakage`` row, which needs the trim bench (``build:trim_bench``).
+   * - R7
+     - With ``C_T`` below ``x``, an open ``C_T`` left about 60 fF on ``x``, so the detector still fired and the fault could never fail.
+     - breaks the fault gate
+     - Fixed by the topology of R2, in which an open ``C_T`` disables the detector. If the static path alone keeps the peak below 6.0 V, the fault stays as a listed miss.
+     - Faults ``c_open_pulse`` and ``r_short_pulse``, not planted yet (``fault:c_open``, ``fault:r_short``).
+   * - R8
+     - An extra inverter makes every code trip near 0.84 V, so the calibrator divided by a zero step and the bench crashed.
+     - breaks the fault gate and CI
+     - The calibrator refuses a degenerate or reversed trim, and the trim bench then prints only ``untrimmed_v`` and ``leak_a`` at code 8.
+     - Fault ``extra_inverter`` and the calibrator's tests, both later (``liptrim:calibrator``).
+   * - R9
+     - A one-code error moves the trip by at most 0.1 V and never leaves the 0.2 V window, so ``calibrator_off_by_one`` could never fail ``trip``.
+     - breaks the fault gate and the release
+     - The ``trip`` fault is the off-by-one bit index in the code-to-pin mapping. The one-code error is aimed at ``trip_centre``.
+     - Faults ``calibrator_off_by_one`` and ``calibrator_off_by_one_centre``, later.
+   * - R10
+     - The Verilog-A check asked for 20% current agreement across a 400-fold jump between 10 mV sweep points.
+     - breaks the project's own check
+     - Trip and hold each within 20 mV, current within 20% on the continuous branches only.
+     - Verilog-A comparison with a model shifted by 30 mV that must fail, later (``views:veriloga``).
+   * - R11
+     - About 31 minutes of simulation on one core threatens the 60 minute CI limit.
+     - threatens CI
+     - Each bench does all its work in one ngspice process, and CI prints the sign-off's wall time.
+     - ``.ci/run`` prints the wall time of ``signoff run``.
+   * - B1
+     - The recovery row passes a clamp whose hold voltage is below the operating rail. After the surge the 10 kOhm source cannot keep the clamp on, so the rail reads 3.3 V at 20 us, while on a storage capacitor the clamp drains the store and on a stiff supply it draws hundreds of mA.
+     - hides a latch-up
+     - The ``pulse`` bench measures the hold voltage at the corner's temperature and prints ``recovered_v`` only when the hold voltage is 3.45 V or more. The hold is read from a slow falling transient ramp, because ngspice DC sweeps of this bistable circuit jump between branches and give the same answer in both directions. The optimiser must use 3.45 V as well.
+     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The optimiser rule stands in ``liptrim:optimiser``.
+   * - B2
+     - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
+     - breaks ``ramp_peak`` on power-up
+     - Hold the trim pins at code 0, the highest trip, until the calibrated code is loaded, and keep code 8 for calibration only. The ramp bench must run at code 0 as well.
+     - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``.

@@ -1,0 +1,1 @@
+"""Sizing, trimming, layout and sign-off of an overvoltage rail clamp in SKY130."""

@@ -1,0 +1,25 @@
+"""liptrim command line"""
+
+import importlib
+import sys
+
+COMMANDS = {
+    "schematic": ("liptrim.schematic", "write xschem/clamp.sch from design/clamp.sizes.toml"),
+    "bench": ("liptrim.bench", "run a command bench (pulse) for signoff"),
+    "report": ("liptrim.report", "print the worst figure of every row in a signoff report"),
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help", "help") or argv[0] not in COMMANDS:
+        print("usage: liptrim COMMAND [ARGS]\n")
+        for name, (_, about) in COMMANDS.items():
+            print(f"  {name:10} {about}")
+        return 0 if argv and argv[0] in ("-h", "--help", "help") else 2
+    module = importlib.import_module(COMMANDS[argv[0]][0])
+    return module.main(argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
