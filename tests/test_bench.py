@@ -1,0 +1,166 @@
+"""Pulse bench tests"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from liptrim import bench, sizes, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+MEASURED = {"peak_a": 5.6, "peak_b": 4.46, "gate_min": 4.45, "recovered": 3.29, "start_b": 0.0, "trip_up": 3.93, "hold": 3.66}
+
+
+def signoff_environment(folder, netlist=CASES / "clamp_standin.spice"):
+    return {"SIGNOFF_HEADER": str(CASES / "header_standin.spice"), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "3.3"}
+
+
+def figures(lines):
+    return [tuple(part.strip() for part in line.split("=")) for line in lines if " = " in line]
+
+
+# check the hold rule
+
+def test_hold_just_below_limit_withholds_recovery():
+    lines = bench.figure_lines(MEASURED | {"hold": 3.44})
+    assert ("hold_v", "3.44") in figures(lines)
+    assert not any(line.startswith("recovered_v =") for line in lines)
+    assert any(line.startswith("recovered_v is withheld") for line in lines)
+
+
+def test_hold_just_above_limit_prints_recovery():
+    lines = bench.figure_lines(MEASURED | {"hold": 3.46})
+    assert ("recovered_v", "3.29") in figures(lines)
+    assert not any("withheld" in line for line in lines)
+
+
+def test_hold_at_limit_prints_recovery():
+    assert ("recovered_v", "3.29") in figures(bench.figure_lines(MEASURED | {"hold": bench.HOLD_MIN_V}))
+
+
+def test_peak_printed_for_both_runs_in_order():
+    for first, second in ((5.6, 4.46), (4.46, 5.6)):
+        peaks = [value for name, value in figures(bench.figure_lines(MEASURED | {"peak_a": first, "peak_b": second})) if name == "peak_v"]
+        assert peaks == [f"{first:g}", f"{second:g}"]
+
+
+def test_withheld_line_is_no_figure():
+    line = bench.figure_lines(MEASURED | {"hold": 3.0})[-1]
+    assert "=" not in line
+
+
+# check the runs
+
+def test_discharged_start_limits():
+    bench.check_runs(MEASURED | {"start_b": 0.09})
+    with pytest.raises(bench.BenchError, match="discharged"):
+        bench.check_runs(MEASURED | {"start_b": 0.11})
+
+
+def test_analyses_counted_and_at_corner_temperature():
+    good = spice.read_log(CASES / "pulse_good.txt")
+    bench.check_analyses(good, 25.0)
+    bench.check_analyses(good, 25.005)
+    with pytest.raises(bench.BenchError, match="not 25.02 C"):
+        bench.check_analyses(good, 25.02)
+    dropped = good.replace("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", "", 1)
+    with pytest.raises(bench.BenchError, match="2 analyses"):
+        bench.check_analyses(dropped, 25.0)
+
+
+# check the inputs
+
+def test_threshold_scales_with_big_width():
+    assert bench.threshold_amps({"big": {"w": 1000.0}}) == pytest.approx(1e-3)
+    assert bench.threshold_amps({"big": {"w": 250.0}}) == pytest.approx(0.25e-3)
+    with pytest.raises(bench.BenchError, match=r"\[big\]"):
+        bench.threshold_amps({"stack": {"w": 1.0}})
+
+
+def test_reset_code_sets_trim3_only():
+    lines = bench.trim_lines(bench.RESET_CODE)
+    assert lines == ["vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 vdd 0"]
+    with pytest.raises(bench.BenchError):
+        bench.trim_lines(16)
+
+
+def test_missing_environment_fails():
+    with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST"):
+        bench.read_setting({"SIGNOFF_HEADER": "h", "SIGNOFF_DIR": "d", "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25"})
+
+
+def test_garbled_temperature_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="SIGNOFF_TEMP"):
+        bench.read_setting(signoff_environment(tmp_path) | {"SIGNOFF_TEMP": "hot"})
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="no clamp netlist"):
+        bench.read_setting(signoff_environment(tmp_path, tmp_path / "clamp.spice"))
+
+
+def test_netlist_without_clamp_fails(tmp_path):
+    (tmp_path / "other.spice").write_text("* other\n.subckt other a b\nr1 a b 1k\n.ends\n")
+    with pytest.raises(bench.BenchError, match="no .subckt clamp"):
+        bench.read_setting(signoff_environment(tmp_path, tmp_path / "other.spice"))
+
+
+# run the command
+
+@pytest.mark.parametrize("case, words", [("pulse_failed_measure.txt", "out of interval"),
+                                         ("pulse_garbled.txt", "no numeric value"),
+                                         ("pulse_aborted.txt", "Timestep too small")])
+def test_bad_log_exits_nonzero(tmp_path, monkeypatch, capsys, case, words):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    for name, value in signoff_environment(tmp_path / "run").items():
+        monkeypatch.setenv(name, value)
+    assert bench.main(["pulse"]) == 1
+    out, err = capsys.readouterr()
+    assert words in err
+    assert "peak_v" not in out
+
+
+def test_missing_ngspice_exits_nonzero(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    for name, value in signoff_environment(tmp_path / "run").items():
+        monkeypatch.setenv(name, value)
+    assert bench.main(["pulse"]) == 1
+    assert "not on PATH" in capsys.readouterr().err
+
+
+def test_bench_runs_on_standin_clamp(tmp_path):
+    assert shutil.which("ngspice"), "ngspice must be on PATH"
+    environment = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
+    done = subprocess.run([sys.executable, "-m", "liptrim.bench", "pulse"], cwd=ROOT, capture_output=True, text=True,
+                          env=environment | signoff_environment(tmp_path), timeout=120)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout.splitlines())
+    names = [name for name, _ in found]
+    assert names == ["peak_v", "peak_v", "gate_min_v", "trip_up_v", "hold_v", "recovered_v"]
+
+    # the stand-in switch closes at 3.95 V and opens at 3.65 V
+    values = dict(found[2:])
+    assert float(values["trip_up_v"]) == pytest.approx(3.95, abs=0.02)
+    assert float(values["hold_v"]) == pytest.approx(3.65, abs=0.02)
+    assert float(values["recovered_v"]) == pytest.approx(3.3, abs=0.02)
+
+
+# read the sizes
+
+def test_sizes_without_big_fail():
+    with pytest.raises(sizes.SizesError, match=r"\[big\]"):
+        sizes.load(CASES / "sizes_without_big.toml")
+
+
+def test_design_sizes_give_threshold():
+    assert bench.threshold_amps(sizes.load()) > 0
