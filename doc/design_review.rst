@@ -71,9 +71,9 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The recovery row passes a clamp whose hold voltage is below the operating rail. After the surge the 10 kOhm source cannot keep the clamp on, so the rail reads 3.3 V at 20 us, while on a storage capacitor the clamp drains the store and on a stiff supply it draws hundreds of mA.
      - hides a latch-up
      - The ``pulse`` bench measures the hold voltage at the corner's temperature and prints ``recovered_v`` only when the hold voltage is 3.45 V or more. The hold is read from a slow falling transient ramp, because ngspice DC sweeps of this bistable circuit jump between branches and give the same answer in both directions. The optimiser must use 3.45 V as well.
-     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The optimiser rule stands in ``liptrim:optimiser``.
+     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The case held for the first cut: in its sign-off run on the extracted layout at code 8, the rail read 3.22 V at ``sf_hot`` and 3.29 V at ``ff_rc_high`` 20 us after the surge, both passing 3.2 V, while the hold voltages were 3.27 V and 3.38 V. The bench now withholds ``recovered_v`` there. The optimiser rule stands in ``liptrim:optimiser``.
    * - B2
      - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
      - breaks ``ramp_peak`` on power-up
      - Hold the trim pins at code 0, the highest trip, until the calibrated code is loaded, and keep code 8 for calibration only. The ramp bench must run at code 0 as well.
-     - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``.
+     - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``. The case held for the first cut in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C is 3.70 V, is trimmed to a code below 8, so it powers up with code 8 in exactly this state.
