@@ -71,9 +71,31 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The recovery row passes a clamp whose hold voltage is below the operating rail. After the surge the 10 kOhm source cannot keep the clamp on, so the rail reads 3.3 V at 20 us, while on a storage capacitor the clamp drains the store and on a stiff supply it draws hundreds of mA.
      - hides a latch-up
      - The ``pulse`` bench measures the hold voltage at the corner's temperature and prints ``recovered_v`` only when the hold voltage is 3.45 V or more. The hold is read from a slow falling transient ramp, because ngspice DC sweeps of this bistable circuit jump between branches and give the same answer in both directions. The optimiser must use 3.45 V as well.
-     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The case held for the first cut: in its sign-off run on the extracted layout at code 8, the rail read 3.22 V at ``sf_hot`` and 3.29 V at ``ff_rc_high`` 20 us after the surge, both passing 3.2 V, while the hold voltages were 3.27 V and 3.38 V. The bench now withholds ``recovered_v`` there. The optimiser rule stands in ``liptrim:optimiser``.
+     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The case held for the first sizes of the static path: in a sign-off run on the extracted layout at code 8, the rail read 3.22 V at ``sf_hot`` and 3.29 V at ``ff_rc_high`` 20 us after the surge, both passing 3.2 V, while the hold voltages were 3.27 V and 3.38 V. The bench withheld ``recovered_v`` there, and the static path was then resized (stack 0.42/20, sense 2/2, shorter resistors), after which the lowest hold is 3.55 V at ``ff_hot``. The optimiser rule stands in ``liptrim:optimiser``.
    * - B2
      - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
      - breaks ``ramp_peak`` on power-up
      - Hold the trim pins at code 0, the highest trip, until the calibrated code is loaded, and keep code 8 for calibration only. The ramp bench must run at code 0 as well.
      - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``. The case held for the first cut in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C is 3.70 V, is trimmed to a code below 8, so it powers up with code 8 in exactly this state.
+
+Found while building the first cut
+----------------------------------
+
+Two more faults turned up when the first cut was simulated, and both are fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - id
+     - finding and failing case
+     - fix
+     - covered by
+   * - F1
+     - Below the PMOS threshold (about 0.8 V) nothing pulls ``n1`` up, so ``MP2`` holds ``g`` at the rail and the big FET conducts in weak inversion. At ``sf`` and 25 C the schematic drew 0.53 mA at a 0.7 V rail, and the operating point of the precharged pulse run sat at 0.66 V instead of 3.3 V. A harvester delivering less than that current would never start the rail.
+     - ``R_G`` (about 50 kOhm of poly) from ``g`` to ``vss`` keeps ``g`` low until the chain is defined. With it the schematic draws at most 0.1 uA at 25 C and 2.6 uA at 125 C over rails of 0 to 1.6 V at ``sf`` and ``ff``.
+     - The ``pulse`` bench refuses a run A that does not start within 0.1 V of ``vdd``. The ramp bench will cover power-up itself (``build:trim_bench``).
+   * - F2
+     - At ``ss_cold`` ngspice's gmin stepping settled on a false operating point with ``s`` at -1.3 V, and the pulse run then took minutes.
+     - The bench uses source stepping (``gminsteps=0``), which found ``s`` at 0.68 V and a rail current of 0.53 uA.
+     - Every ``pulse`` run, whose time is printed in its log.

@@ -37,7 +37,8 @@ HOLD_MIN_V = 3.45
 RESET_CODE = 8
 
 DISCHARGED_V = 0.1
-MEASURES = ("peak_a", "gate_min", "recovered", "start_b", "peak_b", "trip_up", "hold")
+PRECHARGED_V = 0.1
+MEASURES = ("start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b", "trip_up", "hold")
 RUNS = 3
 
 
@@ -52,19 +53,23 @@ class Setting:
     folder: Path
     corner: str
     temp: float
+    vdd: float
 
 
 def read_setting(environ=os.environ):
     """The run that signoff describes in its SIGNOFF_* variables."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     if missing := [name for name in names if not environ.get(name)]:
         raise BenchError(f"{', '.join(missing)} not set")
-    try:
-        temp = float(environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise BenchError(f"SIGNOFF_TEMP is not a number: {environ['SIGNOFF_TEMP']!r}") from None
+    numbers = {}
+    for name in ("SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        try:
+            numbers[name] = float(environ[name])
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {environ[name]!r}") from None
     found = Setting(Path(environ["SIGNOFF_HEADER"]).resolve(), Path(environ["SIGNOFF_NETLIST"]).resolve(),
-                    Path(environ["SIGNOFF_DIR"]).resolve(), environ["SIGNOFF_CORNER"], temp)
+                    Path(environ["SIGNOFF_DIR"]).resolve(), environ["SIGNOFF_CORNER"], numbers["SIGNOFF_TEMP"],
+                    numbers["SIGNOFF_VDD"])
 
     # check the inputs before ngspice sees them
     if not found.header.is_file():
@@ -109,7 +114,8 @@ def deck(setting, threshold, code=RESET_CODE):
         f'.include "{setting.netlist}"',
         "* At the default trtol the firing edge is stepped over and the peak reads up to 0.7 V low.",
         "* KLU runs the extracted netlist about 2.5 times faster than the default solver.",
-        ".option trtol=0.2 noinit klu",
+        "* Gmin stepping found a false operating point (s at -1.3 V) at ss_cold, so source stepping is used.",
+        ".option trtol=0.2 noinit klu gminsteps=0",
         "",
         "* clamp and its trim pins",
         "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
@@ -133,6 +139,7 @@ def deck(setting, threshold, code=RESET_CODE):
         "",
         "* run A from the precharged rail",
         f"tran 1n {_number(recovery + 1e-6)} 0 50n",
+        f"meas tran start_a find v(vdd) at={_number(DELAY_S / 2)}",
         "meas tran peak_a max v(vdd)",
         f"meas tran gate_min min v(xdut.g) from={_number(plateau + FIRING_S)} to={_number(plateau + WIDTH_S)}",
         f"meas tran recovered find v(vdd) at={_number(recovery)}",
@@ -165,7 +172,12 @@ def check_analyses(text, temp):
         raise BenchError(f"an analysis ran at {wrong[0]:g} C, not {temp:g} C")
 
 
-def check_runs(measured):
+def check_runs(measured, vdd):
+    """Each run must start where it claims to, or its peak belongs to another case."""
+    # A clamp that conducts at or below vdd settles lower, and its peak would not be the precharged case.
+    # The 0.1 V allowed is 10 uA through the 10 kOhm, the most that the ramp row lets the clamp draw.
+    if abs(measured["start_a"] - vdd) > PRECHARGED_V:
+        raise BenchError(f"run A started at {measured['start_a']:.3g} V, not from the rail precharged to {vdd:g} V")
     if abs(measured["start_b"]) > DISCHARGED_V:
         raise BenchError(f"run B started at {measured['start_b']:.3g} V, not from a discharged rail")
 
@@ -197,7 +209,7 @@ def pulse(setting):
     text = spice.run(deck(setting, threshold), setting.folder, "pulse")
     measured = spice.measures(text, MEASURES)
     check_analyses(text, setting.temp)
-    check_runs(measured)
+    check_runs(measured, setting.vdd)
 
     # print the figures
     for line in figure_lines(measured):

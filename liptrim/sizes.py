@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "clamp.sizes.toml"
 
 MODELS = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_xhigh_po", "cap_mim_m3_1"}
-ENTRIES = ("c_t", "r_t", "stage1_n", "stage1_p", "stage2_n", "stage2_p", "big", "stack",
+ENTRIES = ("c_t", "r_t", "stage1_n", "stage1_p", "stage2_n", "stage2_p", "r_g", "big", "stack",
            "r_lsb", "trim_switch", "r_h", "hysteresis", "r_s", "sense")
 
 
@@ -82,6 +82,9 @@ def devices(sizes):
     found += _mos("MP1", sizes["stage1_p"], "n1", "x", "vdd", "vdd", finger)
     found += _mos("MN2", sizes["stage2_n"], "g", "n1", "vss", "vss", finger)
     found += _mos("MP2", sizes["stage2_p"], "g", "n1", "vdd", "vdd", finger)
+
+    # gate pull-down
+    found += _resistor("RG", sizes["r_g"], "g", "vss")
 
     # big FET
     found += _mos("MBIG", sizes["big"], "vdd", "g", "vss", "vss", finger)

@@ -13,7 +13,7 @@ from liptrim import bench, sizes, spice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
-MEASURED = {"peak_a": 5.6, "peak_b": 4.46, "gate_min": 4.45, "recovered": 3.29, "start_b": 0.0, "trip_up": 3.93, "hold": 3.66}
+MEASURED = {"start_a": 3.3, "peak_a": 5.6, "peak_b": 4.46, "gate_min": 4.45, "recovered": 3.29, "start_b": 0.0, "trip_up": 3.93, "hold": 3.66}
 
 
 def signoff_environment(folder, netlist=CASES / "clamp_standin.spice"):
@@ -58,9 +58,17 @@ def test_withheld_line_is_no_figure():
 # check the runs
 
 def test_discharged_start_limits():
-    bench.check_runs(MEASURED | {"start_b": 0.09})
+    bench.check_runs(MEASURED | {"start_b": 0.09}, 3.3)
     with pytest.raises(bench.BenchError, match="discharged"):
-        bench.check_runs(MEASURED | {"start_b": 0.11})
+        bench.check_runs(MEASURED | {"start_b": 0.11}, 3.3)
+
+
+def test_precharged_start_limits():
+    for start in (3.21, 3.39):
+        bench.check_runs(MEASURED | {"start_a": start}, 3.3)
+    for start in (3.19, 3.41, 0.66):
+        with pytest.raises(bench.BenchError, match="precharged"):
+            bench.check_runs(MEASURED | {"start_a": start}, 3.3)
 
 
 def test_analyses_counted_and_at_corner_temperature():

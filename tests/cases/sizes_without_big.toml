@@ -33,6 +33,11 @@ model = "pfet_g5v0d10v5"
 w = 100.0
 l = 0.5
 
+[r_g]
+model = "res_xhigh_po"
+w = 0.35
+l = 6.8
+
 [stack]
 model = "pfet_g5v0d10v5"
 count = 1
