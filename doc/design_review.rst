@@ -36,7 +36,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - Wiring resistance at 0.5 A was not budgeted. A 100 um finger's met1 strip drops 0.7 to 2 V, and a capacitance-only extraction hides it.
      - breaks ``pulse_peak`` on silicon
      - Fingers of 20 um or less, met2 straps, met3 and met4 buses, at most 0.2 Ohm pin to pin, and extraction with ``parasitics = "rc"``.
-     - ``pulse_peak`` on the RC extraction. A DC run of the extracted FET at 0.5 A against the schematic comes later.
+     - ``pulse_peak`` on the RC extraction. The surge plateau, where the clamp carries 0.5 A with its gate at the rail, read 4.448 V on the extracted layout in the sign-off run and 4.370 V on the schematic (``signoff sim signoff/clamp.toml pulse --corner tt --schematic``), so the wiring adds about 0.16 Ohm.
    * - R6
      - The linear part of the string still carries about half of ``I_t`` at 3.3 V, so 800 kOhm gave 0.55 to 0.75 uA of standby current.
      - minor
@@ -76,7 +76,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
      - breaks ``ramp_peak`` on power-up
      - Hold the trim pins at code 0, the highest trip, until the calibrated code is loaded, and keep code 8 for calibration only. The ramp bench must run at code 0 as well.
-     - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``. The case held for the first cut in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C is 3.70 V, is trimmed to a code below 8, so it powers up with code 8 in exactly this state.
+     - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``. The case held for the first sizes of the static path in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C was 3.70 V, is trimmed to a code below 8, so it powered up with code 8 in exactly this state. The resized static path draws 1.2 uA at ``ff``, 125 C and code 8 in the same kind of run, so the process corners no longer show it, but a part whose untrimmed trip lies 0.4 V low still would.
 
 Found while building the first cut
 ----------------------------------
