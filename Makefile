@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic netlist layout views update-views signoff test clean
+.PHONY: all lock schematic netlist layout views update-views devices hand compare signoff test clean
 
 all: netlist layout views
 
@@ -26,6 +26,17 @@ build/cells/clamp.spice: xschem/clamp.sch
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl "set top_is_subckt 1; set undo_type memory" \
 		-o build/cells -N clamp.spice xschem/clamp.sch
 	grep -q '^\.subckt clamp ' $@
+
+# measure the device table that the hand equations read
+devices:
+	$(PYTHON) -m liptrim.devices
+
+# print the hand predictions, and compare them with ngspice
+hand:
+	$(PYTHON) -m liptrim.hand
+
+compare:
+	$(PYTHON) -m liptrim.compare
 
 include layout/layout.mk
 

@@ -21,7 +21,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - A ratioed, PMOS-referenced first stage turned the big FET on during power-up below about 1 V (10 to 41 mA on the 20 us ramp).
      - breaks ``ramp_peak``
      - ``C_T`` runs from the rail to ``x`` and ``R_T`` to ground. The first stage is NMOS-referenced and the chain is even, so every pull-down of ``g`` follows the rail.
-     - Ramp bench at all 13 corners, and the hand ramp margin against ngspice at ``ff_hot``. Both come later (``build:trim_bench``, ``liptrim:predictions``).
+     - Ramp bench at all 13 corners, later (``build:trim_bench``). The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/test_compare.py``. It found the margin at ``ff_hot`` to be 0.004 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
    * - R3
      - Trip and hold fall with temperature. With an 8 mV/K stack the hold is 2.8 V at 125 C, so the clamp latches after a surge.
      - breaks ``ramp_peak``, latches the harvester
@@ -41,7 +41,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The linear part of the string still carries about half of ``I_t`` at 3.3 V, so 800 kOhm gave 0.55 to 0.75 uA of standby current.
      - minor
      - ``I_t`` of 0.45 uA or less and about 6 MOhm of poly.
-     - ``leakage`` row, which needs the trim bench (``build:trim_bench``).
+     - ``leakage`` row, which needs the trim bench (``build:trim_bench``). The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and ``liptrim hand`` prints 0.51 to 1.31 uA over the 13 corners, over the 0.3 uA budget.
    * - R7
      - With ``C_T`` below ``x``, an open ``C_T`` left about 60 fF on ``x``, so the detector still fired and the fault could never fail.
      - breaks the fault gate
@@ -81,7 +81,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
 Found while building the first cut
 ----------------------------------
 
-Two more faults turned up when the first cut was simulated, and both are fixed.
+Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,11 @@ Two more faults turned up when the first cut was simulated, and both are fixed.
      - At ``ss_cold`` ngspice's gmin stepping settled on a false operating point with ``s`` at -1.3 V, and the pulse run then took minutes.
      - The bench uses source stepping (``gminsteps=0``), which found ``s`` at 0.68 V and a rail current of 0.53 uA.
      - Every ``pulse`` run, whose time is printed in its log.
+   * - F3
+     - ngspice ignores the temperature coefficients of ``res_xhigh_po``. The kit writes its body resistance as a function of its own voltage, which ngspice turns into a behavioural source that drops the model's ``tc1`` and ``tc2`` (about -0.25% per K). The device table measured the same resistance at -40, 25 and 125 C, and a plain resistor with the same coefficients does change. Every simulation here, the sign-off's included, therefore misses the poly's drift, which on silicon lowers ``R_S``, ``R_T`` and the trim string by about a quarter at 125 C.
+     - None yet. The hand equations could apply the model card's coefficients to show the effect, and the optimiser must size against both.
+     - ``tests/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there.
+   * - F4
+     - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.004 V at ``ff_hot``, -0.005 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
+     - None yet. The optimiser's first step must restore the margin, for example with a smaller ``tau`` or a first stage with a higher threshold at low rails.
+     - ``ramp_margin`` in ``liptrim compare``, and the ramp bench at every corner later (``build:trim_bench``).

@@ -5,6 +5,9 @@ import sys
 
 COMMANDS = {
     "schematic": ("liptrim.schematic", "write xschem/clamp.sch from design/clamp.sizes.toml"),
+    "devices": ("liptrim.devices", "measure the device parameter table design/devices.toml with ngspice"),
+    "hand": ("liptrim.hand", "print the hand predictions at every sign-off corner"),
+    "compare": ("liptrim.compare", "compare the hand predictions with ngspice"),
     "bench": ("liptrim.bench", "run a command bench (pulse) for signoff"),
     "report": ("liptrim.report", "print the worst figure of every row in a signoff report"),
 }

@@ -18,6 +18,7 @@ RUNS = sizing.ROOT / "build" / "compare"
 SWEEP_FROM_V = 3.0
 SWEEP_STEP_V = 0.002
 TYPICAL = hand.Corner("tt", "tt", "nom", "nom", 25.0, 3.3)
+FF_HOT = hand.Corner("ff_hot", "ff", "nom", "nom", 125.0, 3.3)
 HOT = hand.Corner("tt_hot", "tt", "nom", "nom", 125.0, 3.3)
 
 # Each tolerance is well under the error of a factor of 2 in the quantity compared, and under the
@@ -114,6 +115,19 @@ def simulate(text, folder, name, names, temp):
     return spice.measures(log, names)
 
 
+def operating_point(corner, kit, body, folder, name, vector):
+    """One vector printed at the operating point."""
+    log = spice.run(deck(corner, kit, body, ["op", f"print {vector}"]), folder, name)
+    if spice.problems(log):
+        raise spice.SpiceError(f"{name}: {spice.problems(log)[0]}")
+    if [abs(value - corner.temp) > 0.01 for value in spice.temperatures(log)] != [False]:
+        raise spice.SpiceError(f"{name}: the operating point did not run once at {corner.temp:g} C")
+    values = table_maker.printed(log, vector)
+    if len(values) != 1:
+        raise spice.SpiceError(f"{name}: the operating point printed no {vector}")
+    return values[0]
+
+
 # detector
 
 def detector(sizes, table, folder, kit="sky130", corner=TYPICAL):
@@ -158,14 +172,9 @@ def switch(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMM
     part = sizes["trim_switch"]
     body = [f"vgate gate 0 {rail:.6g}", f"vsource src 0 {node:.6g}", "itest src drn 1u",
             *device_lines([sizing.Device("MW", part["model"], ("drn", "gate", "src", "0"), part["w"], part["l"])])]
-    log = spice.run(deck(corner, kit, body, ["op", "print v(src)-v(drn)"]), folder, "switch")
-    if spice.problems(log):
-        raise spice.SpiceError(f"switch: {spice.problems(log)[0]}")
-    volts = table_maker.printed(log, "v(src)-v(drn)")
-    if len(volts) != 1:
-        raise spice.SpiceError("switch: the operating point printed no drop")
+    drop = operating_point(corner, kit, body, folder, "switch", "v(src)-v(drn)")
     mos, _ = clamp.device("trim_switch")
-    return [Outcome(f"switch bit {bit} at the trip", mos.on_resistance(rail - node, corner.temp, node), abs(volts[0]) / 1e-6,
+    return [Outcome(f"switch bit {bit} at the trip", mos.on_resistance(rail - node, corner.temp, node), abs(drop) / 1e-6,
                     TOLERANCES["switch"], "Ohm", True)]
 
 
@@ -188,13 +197,7 @@ def ztc_stack(sizes, table, folder, kit="sky130", count=4, temps=(-40.0, 25.0, 1
     found = {}
     for temp in temps:
         corner = hand.Corner(f"tt_{temp:g}", "tt", "nom", "nom", temp, 3.3)
-        log = spice.run(deck(corner, kit, body, ["op", "print v(z0)"]), folder, f"ztc_{temp:g}")
-        if spice.problems(log):
-            raise spice.SpiceError(f"ztc_stack: {spice.problems(log)[0]}")
-        volts = table_maker.printed(log, "v(z0)")
-        if len(volts) != 1:
-            raise spice.SpiceError("ztc_stack: the operating point printed no stack voltage")
-        found[temp] = volts[0]
+        found[temp] = operating_point(corner, kit, body, folder, f"ztc_{temp:g}", "v(z0)")
     mos = table.mos(part["model"], part["w"], part["l"], "tt")
     outcomes = []
     for low, high in zip(temps, temps[1:]):
@@ -221,6 +224,25 @@ def first_stage(sizes, table, folder, kit="sky130", corner=TYPICAL, rails=(1.5, 
     found = simulate(deck(corner, kit, body, control), folder, "first_stage", [f"v_m1_{k}" for k in range(len(rails))], corner.temp)
     return [Outcome(f"V_M1 at {rail:g} V", clamp.first_threshold(rail), found[f"v_m1_{k}"], TOLERANCES["v_m1"], "V")
             for k, rail in enumerate(rails)]
+
+
+def ramp_margin(sizes, table, folder, kit="sky130", corner=None):
+    """V_M1 - x at the rail where the hand finds the least margin on the 20 us ramp, both from ngspice."""
+    corner = corner or FF_HOT
+    clamp = hand.Clamp(sizes, table, corner)
+    margin, rail = clamp.ramp_margin()
+    devices = sizing.devices(sizes)
+    at = rail / (hand.RAMP_V / hand.RAMP_S)
+    body = [f"vrail vdd 0 pwl(0 0 {hand.RAMP_S:g} {hand.RAMP_V:g})", "vin xin 0 0",
+            *device_lines(pick(devices, "CT", "RT", "MN1", "MP1"), {"vss": "0"}),
+            *device_lines(pick(devices, "MN1", "MP1"), {"vss": "0", "vdd": "dc_rail", "x": "xin", "n1": "n1dc"}),
+            f"vdc dc_rail 0 {rail:.6g}"]
+    body = [line.replace("xMN1 n1dc", "xMN1_dc n1dc").replace("xMP1 n1dc", "xMP1_dc n1dc") for line in body]
+    control = [f"tran 10n {at * 1.01:.4g} 0 10n", f"meas tran x_at find v(x) at={at:.6g}",
+               f"dc vin 0 {rail:.6g} 1m", f"meas dc v_m1 when v(n1dc)={rail / 2:.6g} fall=1"]
+    found = simulate(deck(corner, kit, body, control), folder, "ramp_margin", ("x_at", "v_m1"), corner.temp)
+    return [Outcome(f"ramp margin at {corner.name}", margin, found["v_m1"] - found["x_at"], TOLERANCES["v_m1"], "V",
+                    note=f"least at a {rail:.3f} V rail")]
 
 
 # static path
@@ -289,30 +311,18 @@ def trim_step(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTR
 def big_fet(sizes, table, folder, kit="sky130", corner=TYPICAL):
     devices = sizing.devices(sizes)
     body = [f"isurge 0 vdd {hand.SURGE_A:g}", *device_lines(pick(devices, "MBIG"), {"vss": "0", "g": "vdd"})]
-    control = ["op", "print v(vdd)"]
-    log = spice.run(deck(corner, kit, body, control), folder, "big_fet")
-    if spice.problems(log):
-        raise spice.SpiceError(f"big_fet: {spice.problems(log)[0]}")
-    volts = table_maker.printed(log, "v(vdd)")
-    if len(volts) != 1:
-        raise spice.SpiceError("big_fet: the operating point printed no rail voltage")
+    volts = operating_point(corner, kit, body, folder, "big_fet", "v(vdd)")
     predicted = hand.Clamp(sizes, table, corner).clamp_voltage()
-    return [Outcome("V_c at 0.5 A", predicted, volts[0], TOLERANCES["clamp"], "V")]
+    return [Outcome("V_c at 0.5 A", predicted, volts, TOLERANCES["clamp"], "V")]
 
 
 def standby(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMMED_CODE):
     devices = sizing.devices(sizes)
     nets = {"vss": "0"} | {f"trim{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(4)}
     body = [f"vrail vdd 0 {corner.vdd:g}", *device_lines(devices, nets)]
-    control = ["op", "print i(vrail)"]
-    log = spice.run(deck(corner, kit, body, control), folder, "standby")
-    if spice.problems(log):
-        raise spice.SpiceError(f"standby: {spice.problems(log)[0]}")
-    amps = table_maker.printed(log, "i(vrail)")
-    if len(amps) != 1:
-        raise spice.SpiceError("standby: the operating point printed no rail current")
+    amps = operating_point(corner, kit, body, folder, "standby", "i(vrail)")
     predicted = hand.Clamp(sizes, table, corner).standby(corner.vdd, code)[0]
-    return [Outcome(f"standby at {corner.vdd:g} V", predicted, -amps[0], TOLERANCES["standby"], "A", True)]
+    return [Outcome(f"standby at {corner.vdd:g} V", predicted, -amps, TOLERANCES["standby"], "A", True)]
 
 
 def trip(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMMED_CODE):
@@ -329,7 +339,7 @@ def trip(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMMED
             Outcome("clamp hold, code 8", clamp.hold(code)[0], found["hold"], TOLERANCES["trip"], "V")]
 
 
-CHECKS = (detector, first_stage, static_path, static_delay, trim_step, switch, big_fet, standby, trip, ztc_stack)
+CHECKS = (detector, first_stage, ramp_margin, static_path, static_delay, trim_step, switch, big_fet, standby, trip, ztc_stack)
 
 
 def run_all(sizes, table, folder, report=print):

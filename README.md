@@ -12,9 +12,9 @@ On a fresh machine, from the project's root, this command builds the netlist and
 
     make signoff
 
-This command installs the test runner and passes the tests:
+This command installs the test runner and NumPy, which the hand equations use, and passes the tests:
 
-    python3 -m pip install --no-cache-dir pytest && make test
+    python3 -m pip install --no-cache-dir pytest numpy && make test
 
 `.ci/run` does both, prints `signoff/pending` and the sign-off's wall time, and fails when the sign-off fails.
 
@@ -22,6 +22,9 @@ This command installs the test runner and passes the tests:
 
 | step | command | output |
 |---|---|---|
+| device table | `make devices` | `design/devices.toml`, measured by `liptrim.devices` with ngspice |
+| hand predictions | `make hand` | the hand figures at every sign-off corner, and the design rules they break |
+| hand against ngspice | `make compare` | each hand figure beside a small ngspice run at `tt` |
 | schematic | `make schematic` | `xschem/clamp.sch`, typed out by `liptrim.schematic` from the sizes |
 | netlist | `make netlist` | `build/cells/clamp.spice`, exported by xschem in batch |
 | layout | `make layout` | `build/gds/clamp.gds`, from Magic's device generators and `layout/clamp.py` |
@@ -29,6 +32,30 @@ This command installs the test runner and passes the tests:
 | worst figures | `python3 -m liptrim.report` | the worst figure and corner of every row |
 
 Nothing under `build/` is committed. The specification is locked in `../shared/lock`, and `make lock` copies it into the project.
+
+## Hand equations
+
+The hand equations in `liptrim/hand.py` read their device parameters from `design/devices.toml`, which `make devices` measures and writes. For each MOS geometry that the clamp draws, at the five process corners and at -40, 25 and 125 C, ngspice sweeps one diode-connected finger from 0 to 6 V. The threshold, slope factor, current factor and mobility term are fitted to the EKV law between 1 nA and 300 uA per square, and the table also holds the on-state current from 3 to 6 V, the off current at 3.3 V, the gate capacitance, the body effect, the channel resistance at two gate drives and the zero-TC point. Resistors and the MIM capacitor are measured at the nominal, high and low passive corners. Rerun `make devices` whenever a device geometry changes, because the hand equations refuse a geometry that the table lacks.
+
+`make hand` prints, for the sizes in `design/clamp.sizes.toml`, the figures below at every corner of `signoff/clamp.limits.toml`, followed by every design rule of the architecture that a corner breaks.
+
+| column | meaning |
+|---|---|
+| tau | `R_T * C_T` |
+| V_M1 | input threshold of the first stage at the corner's rail (output at half the rail) |
+| ramp mgn | least of `V_M1(vdd) - x` over the 20 us power-up ramp |
+| fire dV | rail rise from the powered rail that fires the detector |
+| hold | how long the detector holds `x` above `V_M1` when the rail rises to `V_c` |
+| t_s | static path delay: time for `s` to reach its hold threshold on the plateau |
+| V_c, um/A@5.7 | clamp voltage at 0.5 A, and the big-FET width per amp that clamps at 5.7 V |
+| trip, hold, V_s,t, I_t | static trip and hold at code 8, the sense threshold and the stack current at the trip |
+| step | trim step at code 8 |
+| I_sb | standby rail current at 3.3 V |
+| R_sw | largest set trim switch's resistance at the trip, as a share of `R_LSB` |
+
+`make compare` runs small ngspice decks at `tt` (and the ramp margin at `ff_hot`) and prints each hand figure beside the simulated one, with the tolerance and its reason in `liptrim/compare.py`. The same comparisons run in the tests.
+
+Note that ngspice ignores the temperature coefficients of `res_xhigh_po`. The kit models its body as a resistor whose value depends on its own voltage, which ngspice turns into a behavioural source without the model's `tc1` and `tc2`. Every simulation here, the sign-off's included, therefore sees a poly resistance that does not change with temperature, while the kit's model card gives about -0.25% per K.
 
 ## Benches
 
