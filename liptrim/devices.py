@@ -155,7 +155,7 @@ def printed(text, name):
     key = name.lower() + " = "
     for line in text.splitlines():
         line = line.strip()
-        if line.lower().startswith(key):
+        if line.lower().startswith(key.rstrip()):
             try:
                 found.append(float(line[len(key):].split()[0]))
             except (ValueError, IndexError):

@@ -56,6 +56,15 @@ def _number(row, key, where):
     return float(value)
 
 
+def _numbers(values, where):
+    if not isinstance(values, list) or not values:
+        raise HandError(f"{where} is missing or not a list")
+    for value in values:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise HandError(f"{where} holds {value!r}, which is not a number")
+    return [float(value) for value in values]
+
+
 def _interpolate(points, temp, where):
     """Linear in temperature between the table's points, flat outside them."""
     temps = sorted(points)
@@ -128,9 +137,9 @@ class Table:
         self.off_v = _number(data, "off_v", self.path)
         self.on_low_v = _number(data, "on_low_v", self.path)
         self.body_v = _number(data, "body_v", self.path)
-        self.on_volts = data.get("on_volts")
-        if not isinstance(self.on_volts, list) or len(self.on_volts) < 2:
-            raise HandError(f"{self.path}: on_volts is missing")
+        self.on_volts = _numbers(data.get("on_volts"), f"{self.path}: on_volts")
+        if len(self.on_volts) < 2:
+            raise HandError(f"{self.path}: on_volts needs two points or more")
 
     def _rows(self, data, name, keys):
         rows = data.get(name)
@@ -140,7 +149,9 @@ class Table:
             for key in keys:
                 if key not in row:
                     raise HandError(f"{self.path}: [[{name}]] row {k + 1} lacks {key}")
-                if key not in ("model", "process", "corner", "i_on_per_um"):
+                if key == "i_on_per_um":
+                    _numbers(row[key], f"{self.path}: [[{name}]] row {k + 1} {key}")
+                elif key not in ("model", "process", "corner"):
                     _number(row, key, f"{self.path}: [[{name}]] row {k + 1}")
         return rows
 
