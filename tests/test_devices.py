@@ -13,18 +13,22 @@ from liptrim import sizes as sizing
 SWEEP = numpy.arange(0.0, devices.SWEEP_TOP_V + 1e-9, devices.SWEEP_STEP_V)
 
 
-def same(committed, regenerated):
+def same(committed, regenerated, key=""):
     if isinstance(committed, list):
         return len(committed) == len(regenerated) and all(same(a, b) for a, b in zip(committed, regenerated))
     if isinstance(committed, str):
         return committed == regenerated
-    return math.isclose(committed, regenerated, rel_tol=1e-6)
+
+    # A fitted temperature coefficient of a value that does not drift is rounding noise, which
+    # differs between numerical libraries, so anything below 1e-8 per K counts as zero.
+    floor = 1e-8 if "tc" in key else 0.0
+    return math.isclose(committed, regenerated, rel_tol=1e-6, abs_tol=floor)
 
 
 def differences(committed, regenerated):
     if set(committed) != set(regenerated):
         return [f"keys {sorted(set(committed) ^ set(regenerated))}"]
-    return [f"{key}: {committed[key]} against {regenerated[key]}" for key in committed if not same(committed[key], regenerated[key])]
+    return [f"{key}: {committed[key]} against {regenerated[key]}" for key in committed if not same(committed[key], regenerated[key], key)]
 
 
 # refuse other kits
