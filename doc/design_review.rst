@@ -21,7 +21,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - A ratioed, PMOS-referenced first stage turned the big FET on during power-up below about 1 V (10 to 41 mA on the 20 us ramp).
      - breaks ``ramp_peak``
      - ``C_T`` runs from the rail to ``x`` and ``R_T`` to ground. The first stage is NMOS-referenced and the chain is even, so every pull-down of ``g`` follows the rail.
-     - Ramp bench at all 13 corners, later (``build:trim_bench``). The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/test_compare.py``. It found the margin at ``ff_hot`` to be 0.004 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
+     - Ramp bench at all 13 corners, later (``build:trim_bench``). The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/test_compare.py``. It found the margin at ``ff_hot`` to be 0.002 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
    * - R3
      - Trip and hold fall with temperature. With an 8 mV/K stack the hold is 2.8 V at 125 C, so the clamp latches after a surge.
      - breaks ``ramp_peak``, latches the harvester
@@ -104,6 +104,6 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
      - None yet. The hand equations could apply the model card's coefficients to show the effect, and the optimiser must size against both.
      - ``tests/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there.
    * - F4
-     - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.004 V at ``ff_hot``, -0.005 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
+     - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.002 V at ``ff_hot``, -0.008 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
      - None yet. The optimiser's first step must restore the margin, for example with a smaller ``tau`` or a first stage with a higher threshold at low rails.
      - ``ramp_margin`` in ``liptrim compare``, and the ramp bench at every corner later (``build:trim_bench``).

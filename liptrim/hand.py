@@ -402,7 +402,7 @@ class Clamp:
         Below the stage-2 PMOS threshold nothing can lift g against its pull-down, whatever n1 does,
         so the search starts there, or where the first stage's output can first rise if that is higher.
         """
-        tau = self.tau()
+        tau = self.decay()
         mos, _ = self.device("stage2_p")
         bottom = max(self.lowest_rail(top) * 1.01, mos.threshold(self.temp))
         samples = []
@@ -431,7 +431,7 @@ class Clamp:
         """How long x stays above the first stage's threshold after the rail jumps from start to peak."""
         x_peak = (peak - start) * self.share()
         threshold = self.first_threshold(peak)
-        return self.tau() * math.log(x_peak / threshold) if x_peak > threshold else 0.0
+        return self.decay() * math.log(x_peak / threshold) if x_peak > threshold else 0.0
 
     # big FET
 
