@@ -241,28 +241,15 @@ def test_table_not_toml_fails(tmp_path):
         hand.Table(path)
 
 
-def test_row_lacking_key_fails(tmp_path):
-    path = rewritten(tmp_path, r"^vt = .*\n", "")
-    with pytest.raises(hand.HandError, match="row 1 lacks vt"):
-        hand.Table(path)
-
-
-def test_row_with_string_number_fails(tmp_path):
-    path = rewritten(tmp_path, r"^vt = (.*)$", r'vt = "\1"')
-    with pytest.raises(hand.HandError, match="vt is missing or not a number"):
-        hand.Table(path)
-
-
-def test_on_current_with_string_entry_fails(tmp_path):
-    path = rewritten(tmp_path, r"^i_on_per_um = \[[^,]+,", 'i_on_per_um = ["x",')
-    with pytest.raises(hand.HandError, match="i_on_per_um holds 'x'"):
-        hand.Table(path)
-
-
-def test_table_for_other_kit_fails(tmp_path):
-    path = rewritten(tmp_path, r'^kit = .*$', 'kit = "nokit"')
-    with pytest.raises(hand.HandError, match="nokit"):
-        hand.Table(path)
+@pytest.mark.parametrize("pattern, new, message", [
+    (r"^vt = .*\n", "", "row 1 lacks vt"),
+    (r"^vt = (.*)$", r'vt = "\1"', "vt is missing or not a number"),
+    (r"^i_on_per_um = \[[^,]+,", 'i_on_per_um = ["x",', "i_on_per_um holds 'x'"),
+    (r"^kit = .*$", 'kit = "nokit"', "nokit"),
+])
+def test_garbled_table_fails(tmp_path, pattern, new, message):
+    with pytest.raises(hand.HandError, match=message):
+        hand.Table(rewritten(tmp_path, pattern, new))
 
 
 # read the corners
