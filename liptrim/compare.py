@@ -5,8 +5,7 @@ import math
 import re
 import sys
 import time
-import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from liptrim import devices as table_maker
@@ -163,18 +162,13 @@ def detector(sizes, table, folder, kit="sky130", corner=TYPICAL):
 def switch(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMMED_CODE):
     """The set trim switch's channel resistance where it sits at the trip, from 1 uA through it."""
     clamp = hand.Clamp(sizes, table, corner)
-    rail, sense_v = clamp.trip(code)
-    amps = sense_v / clamp.resistor("r_s")
-    node = sense_v + amps * clamp.resistor("r_h")
-    bit = next(bit for bit in range(4) if code >> bit & 1)
-    node += sum(amps * hand.resistance(table, sizes["r_lsb"], corner, corner.temp) * 2 ** lower
-                for lower in range(bit) if not code >> lower & 1)
+    bit, (vgs, node) = next(iter(clamp.switch_bias(code).items()))
     part = sizes["trim_switch"]
-    body = [f"vgate gate 0 {rail:.6g}", f"vsource src 0 {node:.6g}", "itest src drn 1u",
+    body = [f"vgate gate 0 {vgs + node:.6g}", f"vsource src 0 {node:.6g}", "itest src drn 1u",
             *device_lines([sizing.Device("MW", part["model"], ("drn", "gate", "src", "0"), part["w"], part["l"])])]
     drop = operating_point(corner, kit, body, folder, "switch", "v(src)-v(drn)")
     mos, _ = clamp.device("trim_switch")
-    return [Outcome(f"switch bit {bit} at the trip", mos.on_resistance(rail - node, corner.temp, node), abs(drop) / 1e-6,
+    return [Outcome(f"switch bit {bit} at the trip", mos.on_resistance(vgs, corner.temp, node), abs(drop) / 1e-6,
                     TOLERANCES["switch"], "Ohm", True)]
 
 
@@ -182,7 +176,7 @@ def ztc_stack(sizes, table, folder, kit="sky130", count=4, temps=(-40.0, 25.0, 1
     """A stack of the clamp's stack device fed at the zero-TC current density that the table read
     between 25 and 125 C, at three temperatures, so the drift from -40 to 25 C is an independent check."""
     part = sizes["stack"]
-    terms = [row for row in table_maker_terms(table) if (row["model"], float(row["w"]), float(row["l"]), row["process"])
+    terms = [row for row in table.terms if (row["model"], float(row["w"]), float(row["l"]), row["process"])
              == (part["model"], float(part["w"]), float(part["l"]), "tt")]
     if len(terms) != 1 or "ztc_a_per_sq" not in terms[0]:
         raise hand.HandError("the device table has no zero-TC point for the stack device at tt")
@@ -208,11 +202,6 @@ def ztc_stack(sizes, table, folder, kit="sky130", count=4, temps=(-40.0, 25.0, 1
     return outcomes
 
 
-def table_maker_terms(table):
-    data = tomllib.loads(Path(table.path).read_text())
-    return data.get("mos_tc", [])
-
-
 def first_stage(sizes, table, folder, kit="sky130", corner=TYPICAL, rails=(1.5, 3.3)):
     clamp = hand.Clamp(sizes, table, corner)
     devices = sizing.devices(sizes)
@@ -235,9 +224,9 @@ def ramp_margin(sizes, table, folder, kit="sky130", corner=None):
     at = rail / (hand.RAMP_V / hand.RAMP_S)
     body = [f"vrail vdd 0 pwl(0 0 {hand.RAMP_S:g} {hand.RAMP_V:g})", "vin xin 0 0",
             *device_lines(pick(devices, "CT", "RT", "MN1", "MP1"), {"vss": "0"}),
-            *device_lines(pick(devices, "MN1", "MP1"), {"vss": "0", "vdd": "dc_rail", "x": "xin", "n1": "n1dc"}),
+            *device_lines([replace(device, name=f"{device.name}_DC") for device in pick(devices, "MN1", "MP1")],
+                          {"vss": "0", "vdd": "dc_rail", "x": "xin", "n1": "n1dc"}),
             f"vdc dc_rail 0 {rail:.6g}"]
-    body = [line.replace("xMN1 n1dc", "xMN1_dc n1dc").replace("xMP1 n1dc", "xMP1_dc n1dc") for line in body]
     control = [f"tran 10n {at * 1.01:.4g} 0 10n", f"meas tran x_at find v(x) at={at:.6g}",
                f"dc vin 0 {rail:.6g} 1m", f"meas dc v_m1 when v(n1dc)={rail / 2:.6g} fall=1"]
     found = simulate(deck(corner, kit, body, control), folder, "ramp_margin", ("x_at", "v_m1"), corner.temp)

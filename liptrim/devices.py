@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy

@@ -129,6 +129,7 @@ class Table:
         self.mos_rows = self._rows(data, "mos", MOS_KEYS)
         self.res_rows = self._rows(data, "res", RES_KEYS)
         self.cap_rows = self._rows(data, "cap", CAP_KEYS)
+        self.terms = data.get("mos_tc", [])
         self.body = {}
         for row in self.mos_rows:
             if "v_ref_body" in row:
@@ -508,19 +509,25 @@ class Clamp:
         _, sense_v = self.trip(code)
         return sense_v / self.resistor("r_s")
 
-    def switch_fraction(self, code=UNTRIMMED_CODE):
-        """Worst set switch's on-resistance at the trip, as a share of R_LSB, with its bit."""
+    def switch_bias(self, code=UNTRIMMED_CODE):
+        """Gate-source voltage and source voltage of each set trim switch at the trip, by bit."""
         rail, sense_v = self.trip(code)
         amps = sense_v / self.resistor("r_s")
         unit = resistance(self.table, self.sizes["r_lsb"], self.corner, self.temp)
         node = sense_v + amps * self.resistor("r_h")
-        found = []
+        found = {}
         for bit in range(4):
             if code >> bit & 1:
-                mos, _ = self.device("trim_switch")
-                found.append((mos.on_resistance(rail - node, self.temp, node) / unit, bit))
+                found[bit] = (rail - node, node)
             else:
                 node += amps * unit * 2 ** bit
+        return found
+
+    def switch_fraction(self, code=UNTRIMMED_CODE):
+        """Worst set switch's on-resistance at the trip, as a share of R_LSB, with its bit."""
+        unit = resistance(self.table, self.sizes["r_lsb"], self.corner, self.temp)
+        mos, _ = self.device("trim_switch")
+        found = [(mos.on_resistance(vgs, self.temp, node) / unit, bit) for bit, (vgs, node) in self.switch_bias(code).items()]
         return greatest(found) if found else (0.0, None)
 
     def feed(self, rail, bottom, code=UNTRIMMED_CODE, shorted=False):
