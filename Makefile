@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic netlist layout views update-views devices hand compare signoff test clean
+.PHONY: all lock schematic netlist layout views update-views devices hand compare size size-check signoff test clean
 
 all: netlist layout views
 
@@ -37,6 +37,17 @@ hand:
 
 compare:
 	$(PYTHON) -m liptrim.compare
+
+# run the three-step optimiser, then type out the schematic and remeasure the device table for its sizes
+size:
+	$(PYTHON) -m liptrim.size
+	$(PYTHON) -m liptrim.schematic
+	$(PYTHON) -m liptrim.devices
+
+# the same with two trials a step, the present sizes and the hand seed, written under build/
+size-check:
+	$(PYTHON) -m liptrim.size --sizes design/clamp.sizes.toml --trials 2 --out build/size-check/clamp.sizes.toml \
+		--report build/size-check/sizing.rst --runs build/size-check/runs
 
 include layout/layout.mk
 

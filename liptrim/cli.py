@@ -8,6 +8,7 @@ COMMANDS = {
     "devices": ("liptrim.devices", "measure the device parameter table design/devices.toml with ngspice"),
     "hand": ("liptrim.hand", "print the hand predictions at every sign-off corner"),
     "compare": ("liptrim.compare", "compare the hand predictions with ngspice"),
+    "size": ("liptrim.size", "size the clamp in three steps over every sign-off corner"),
     "bench": ("liptrim.bench", "run a command bench (pulse) for signoff"),
     "report": ("liptrim.report", "print the worst figure of every row in a signoff report"),
 }

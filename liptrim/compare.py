@@ -133,8 +133,8 @@ def detector(sizes, table, folder, kit="sky130", corner=TYPICAL):
     """C_T, R_T and the first stage: a small step from the powered rail, then a 20 us power-up ramp."""
     clamp = hand.Clamp(sizes, table, corner)
     devices = sizing.devices(sizes)
-    step = 0.5
-    body = [f"vrail vdd 0 pwl(0 {corner.vdd:g} 10n {corner.vdd:g} 11n {corner.vdd + step:g})",
+    step, edge_s = 0.5, 1e-9
+    body = [f"vrail vdd 0 pwl(0 {corner.vdd:g} 10n {corner.vdd:g} {10e-9 + edge_s:g} {corner.vdd + step:g})",
             *device_lines(pick(devices, "CT", "RT", "MN1", "MP1"), {"vss": "0"})]
     ramp_s, ramp_v = hand.RAMP_S, hand.RAMP_V
     control = [
@@ -151,10 +151,15 @@ def detector(sizes, table, folder, kit="sky130", corner=TYPICAL):
     decay = clamp.decay()
     slope = ramp_v / ramp_s
     ramp_x = slope * decay * (1 - math.exp(-ramp_s / decay))
+
+    # x also decays through R_T during the 1 ns edge of the step, by about half the edge over the decay
+    # constant, which is comparable with the share lost to C_x once C_T is large
+    kept = clamp.share() * decay / edge_s * (1 - math.exp(-edge_s / decay))
     return [
         Outcome("decay of x", decay, found["t_decay"] - found["t_peak"], TOLERANCES["decay"], "s", True,
                 f"tau = R_T C_T alone is {clamp.tau():.4g} s"),
-        Outcome("edge lost to C_x", 1 - clamp.share(), 1 - found["x_peak"] / step, TOLERANCES["edge"], "", True),
+        Outcome("edge lost to C_x and the 1 ns edge", 1 - kept, 1 - found["x_peak"] / step, TOLERANCES["edge"], "", True,
+                f"C_x alone takes {1 - clamp.share():.4g}"),
         Outcome("x after 20 us ramp", ramp_x, found["x_ramp"], TOLERANCES["ramp_x"], "V", True),
     ]
 

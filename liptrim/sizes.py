@@ -7,8 +7,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "clamp.sizes.toml"
+START = ROOT / "design" / "clamp.start.toml"
 
 MODELS = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_xhigh_po", "cap_mim_m3_1"}
+STACK_MODELS = ("pfet_g5v0d10v5", "nfet_g5v0d10v5")
 ENTRIES = ("c_t", "r_t", "stage1_n", "stage1_p", "stage2_n", "stage2_p", "r_g", "big", "stack",
            "r_lsb", "trim_switch", "r_h", "hysteresis", "r_s", "sense")
 
@@ -46,6 +48,8 @@ def load(path=SIZES):
             value = part.get(key)
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
                 raise SizesError(f"{path}: [{entry}] {key} must be a positive number")
+    if sizes["stack"]["model"] not in STACK_MODELS:
+        raise SizesError(f"{path}: [stack] must be one of {', '.join(STACK_MODELS)}")
     if not sizes.get("max_finger_um", 0) > 0:
         raise SizesError(f"{path}: max_finger_um must be a positive number")
     return sizes
@@ -89,14 +93,17 @@ def devices(sizes):
     # big FET
     found += _mos("MBIG", sizes["big"], "vdd", "g", "vss", "vss", finger)
 
-    # diode stack, each PMOS in its own well with its body on its source
+    # diode stack: each PMOS in its own well with its body on its source, each NMOS in the substrate
     count = int(sizes["stack"].get("count", 1))
     if count < 1:
         raise SizesError("stack: count must be 1 or more")
     upper = "vdd"
     for k in range(count):
         lower = "t4" if k == count - 1 else f"k{k + 1}"
-        found += _mos(f"MS{k}", sizes["stack"], lower, lower, upper, upper, finger)
+        if sizes["stack"]["model"].startswith("p"):
+            found += _mos(f"MS{k}", sizes["stack"], lower, lower, upper, upper, finger)
+        else:
+            found += _mos(f"MS{k}", sizes["stack"], upper, upper, lower, "vss", finger)
         upper = lower
 
     # trim string of unit segments, bit k bridging 2**k of them
@@ -111,3 +118,24 @@ def devices(sizes):
     found += _resistor("RS", sizes["r_s"], "s", "vss")
     found += _mos("MSN", sizes["sense"], "n1", "s", "vss", "vss", finger)
     return found
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        raise SizesError("a size can't be true or false")
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        return repr(round(value, 6))
+    raise SizesError(f"can't write {value!r} as a size")
+
+
+def dump(sizes, header):
+    """The sizes as TOML, entries in schematic order, under the given comment lines."""
+    lines = [f"# {line}".rstrip() for line in header] + ["", f"max_finger_um = {_toml_value(sizes['max_finger_um'])}"]
+    for entry in ENTRIES:
+        lines += ["", f"[{entry}]"]
+        lines += [f"{key} = {_toml_value(value)}" for key, value in sizes[entry].items()]
+    return "\n".join(lines) + "\n"

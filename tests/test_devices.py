@@ -7,7 +7,7 @@ import tomllib
 import numpy
 import pytest
 
-from liptrim import devices
+from liptrim import devices, hand
 from liptrim import sizes as sizing
 
 SWEEP = numpy.arange(0.0, devices.SWEEP_TOP_V + 1e-9, devices.SWEEP_STEP_V)
@@ -205,7 +205,7 @@ def test_voltage_at_outside_sweep_fails():
 
 def test_committed_table_matches_generator(tmp_path):
     assert shutil.which("ngspice"), "ngspice must be on PATH"
-    text = devices.generate(devices.KIT, sizing.SIZES, tmp_path, processes=("tt",), passives=("nom",), report=lambda line: None)
+    text = devices.generate(devices.KIT, [sizing.START, sizing.SIZES], tmp_path, processes=("tt",), passives=("nom",), report=lambda line: None)
     regenerated = tomllib.loads(text)
     committed = tomllib.loads(devices.TABLE.read_text())
 
@@ -225,3 +225,12 @@ def test_committed_table_matches_generator(tmp_path):
         assert len(rows) == len(regenerated[kind]) > 0
         for row, new in zip(rows, regenerated[kind]):
             assert differences(row, new) == [], kind
+
+
+def test_table_holds_start_sizes_and_stack_candidates():
+    table = hand.Table()
+    shapes = {(row["model"], row["w"], row["l"]) for row in table.mos_rows}
+    wanted = set(devices.stack_candidates())
+    for path in (sizing.START, sizing.SIZES):
+        wanted |= set(devices.geometries(sizing.load(path)))
+    assert wanted <= shapes

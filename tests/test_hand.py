@@ -182,8 +182,14 @@ def test_bisect_without_sign_change_fails():
 
 # device model
 
+def geometry(table, model):
+    """The longest geometry of a model in the table."""
+    return max(((row["w"], row["l"]) for row in table.mos_rows if row["model"] == model), key=lambda shape: shape[1])
+
+
 def test_voltage_inverts_current(table):
-    for model, w, l in (("nfet_g5v0d10v5", 2.0, 2.0), ("pfet_g5v0d10v5", 0.42, 20.0)):
+    for model in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        w, l = geometry(table, model)
         mos = table.mos(model, w, l, "tt")
         for temp in (-40.0, 25.0, 125.0):
             for amps in (1e-10, 1e-7, 1e-5, 1e-3):
@@ -192,14 +198,14 @@ def test_voltage_inverts_current(table):
 
 
 def test_voltage_inverts_current_with_body(table):
-    mos = table.mos("nfet_g5v0d10v5", 2.0, 2.0, "tt")
+    mos = table.mos("nfet_g5v0d10v5", *geometry(table, "nfet_g5v0d10v5"), "tt")
     volts = mos.voltage(1e-7, 25.0, body=1.5)
     assert volts > mos.voltage(1e-7, 25.0)
     assert mos.current(volts, 25.0, body=1.5) == pytest.approx(1e-7, rel=1e-9)
 
 
 def test_voltage_needs_positive_current(table):
-    mos = table.mos("nfet_g5v0d10v5", 2.0, 2.0, "tt")
+    mos = table.mos("nfet_g5v0d10v5", *geometry(table, "nfet_g5v0d10v5"), "tt")
     with pytest.raises(hand.HandError, match="positive"):
         mos.voltage(0.0, 25.0)
     assert mos.voltage(1e-15, 25.0) < mos.voltage(1e-12, 25.0)

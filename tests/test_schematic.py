@@ -1,5 +1,6 @@
 """Schematic writer tests"""
 
+import math
 import re
 
 from liptrim import schematic
@@ -10,7 +11,7 @@ def test_big_fet_split_into_fingers():
     devices = sizing.devices(sizing.load())
     big = [device for device in devices if device.name.startswith("MBIG")]
     total = sizing.load()["big"]["w"]
-    assert len(big) == 50
+    assert len(big) == math.ceil(total / 20.0 - 1e-9)
     assert all(device.w <= 20.0 for device in big)
     assert abs(sum(device.w for device in big) - total) < 1e-6
 
@@ -39,3 +40,30 @@ def test_no_multiplier_on_instances():
 def test_committed_schematic_matches_sizes():
     committed = (sizing.ROOT / "xschem" / "clamp.sch").read_text()
     assert committed == schematic.render(sizing.devices(sizing.load()))
+
+
+def test_nmos_stack_runs_from_vdd_down_to_the_string():
+    sizes = sizing.load()
+    sizes["stack"].update(model="nfet_g5v0d10v5", count=2)
+    stack = [device for device in sizing.devices(sizes) if device.name.startswith("MS") and device.name[2:].isdigit()]
+    assert [device.pins for device in stack] == [("vdd", "vdd", "k1", "vss"), ("k1", "k1", "t4", "vss")]
+
+
+def test_pmos_stack_has_body_on_source():
+    sizes = sizing.load()
+    sizes["stack"].update(model="pfet_g5v0d10v5", count=2)
+    stack = [device for device in sizing.devices(sizes) if device.name.startswith("MS") and device.name[2:].isdigit()]
+    assert [device.pins for device in stack] == [("k1", "k1", "vdd", "vdd"), ("t4", "t4", "k1", "k1")]
+
+
+def test_stack_of_resistors_refused(tmp_path):
+    text = sizing.SIZES.read_text()
+    start = text.index("[stack]")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + re.sub(r'model = "[^"]+"', 'model = "res_xhigh_po"', text[start:], count=1))
+    try:
+        sizing.load(path)
+    except sizing.SizesError as error:
+        assert "[stack]" in str(error)
+    else:
+        raise AssertionError("a resistor stack was accepted")

@@ -1,0 +1,322 @@
+"""Schematic runs of the optimiser"""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from liptrim import devices as table_maker
+from liptrim import schematic
+from liptrim import sizes as sizing
+from liptrim import spice
+from liptrim.bench import AMPS_PER_UM, DELAY_S, FALL_S, FIRING_S, LOAD_F, PRECHARGE_OHM, RECOVERY_S, RISE_S, SURGE_A, WIDTH_S
+from liptrim.bench import RESET_CODE as UNTRIMMED_CODE
+
+KIT = "sky130"
+XSCHEM_TIMEOUT_S = 120
+SETTLED_S = 200e-9
+
+# power-up ramp of the ramp row
+POWER_UP_V = 3.3
+POWER_UP_S = 20e-6
+POWER_HOLD_S = 20e-6
+
+# slow ramp for trip and hold, 50 mV/us as in the pulse bench
+SLOW_BOTTOM_V = 2.8
+SLOW_START_V = 3.0
+SLOW_LEAD_S = 10e-6
+SLOW_TOP_V = 5.0
+SLOW_UP_S = 40e-6
+SLOW_DWELL_S = 2e-6
+SLOW_DOWN_S = 44e-6
+STANDBY_V = 3.3
+
+POWER_UP_CODE = 0
+TARGET_V = 4.0
+TRIM_CODES = 16
+
+RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+MEASURE_FAILED = (re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE),
+                  re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$", re.IGNORECASE))
+
+
+class EvaluateError(RuntimeError):
+    pass
+
+
+class SetupError(RuntimeError):
+    """A fault of the machine or the inputs rather than of the sizes, which no trial can get past."""
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def threshold_amps(sizes):
+    return sizes["big"]["w"] * AMPS_PER_UM
+
+
+# export the schematic netlist
+
+def export(sizes, folder, rcfile=None):
+    """Type out the schematic of these sizes and let xschem netlist it, as make netlist does."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    root = os.environ.get("PDK_ROOT")
+    if rcfile is None:
+        if not root:
+            raise SetupError("PDK_ROOT is not set")
+        rcfile = Path(root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
+    if not Path(rcfile).is_file():
+        raise SetupError(f"no xschemrc at {rcfile}")
+    (folder / "clamp.sch").write_text(schematic.render(sizing.devices(sizes), source="liptrim size trial"))
+    home = folder / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    command = ["xschem", "--rcfile", str(rcfile), "-n", "-s", "-q", "-x", "--tcl",
+               "set top_is_subckt 1; set undo_type memory", "-o", str(folder), "-N", "clamp.spice",
+               str(folder / "clamp.sch")]
+    try:
+        subprocess.run(command, cwd=folder, env=dict(os.environ, HOME=str(home)), stdin=subprocess.DEVNULL,
+                       stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, timeout=XSCHEM_TIMEOUT_S)
+    except FileNotFoundError:
+        raise SetupError("xschem is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SetupError(f"xschem did not finish within {XSCHEM_TIMEOUT_S} s") from None
+    netlist = folder / "clamp.spice"
+    if not netlist.is_file() or not any(line.lower().startswith(".subckt clamp ") for line in netlist.read_text().splitlines()):
+        raise SetupError(f"xschem wrote no .subckt clamp to {netlist}")
+    return netlist
+
+
+# write one corner's deck
+
+def trim_alters(code):
+    if not 0 <= code < TRIM_CODES:
+        raise EvaluateError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
+    return [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+
+
+def _pulse_spec(amps):
+    return f"0 {_number(amps)} {_number(DELAY_S)} {_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
+
+
+def _pwl(points):
+    return " ".join(f"{_number(t)} {_number(v)}" for t, v in points)
+
+
+# The slow ramp starts from 0 V, because an operating point solved at 3 V was found latched
+# with s above the rail. Its lead-in can fire the detector, so trip and hold are read after it.
+SLOW = ((0, 0.0), (SLOW_LEAD_S, SLOW_START_V), (2 * SLOW_LEAD_S, SLOW_START_V),
+        (2 * SLOW_LEAD_S + SLOW_UP_S, SLOW_TOP_V), (2 * SLOW_LEAD_S + SLOW_UP_S + SLOW_DWELL_S, SLOW_TOP_V),
+        (2 * SLOW_LEAD_S + SLOW_UP_S + SLOW_DWELL_S + SLOW_DOWN_S, SLOW_BOTTOM_V))
+POWER_UP = ((0, 0.0), (POWER_UP_S, POWER_UP_V), (POWER_UP_S + POWER_HOLD_S, POWER_UP_V))
+
+
+def _stiff(points):
+    """Drive the rail from the stiff source along points, with the surge and the precharge off."""
+    return ["alter rforce 1m", "alter vsupply dc=0", f"alter @isurge[pulse] = [ {_pulse_spec(0.0)} ]",
+            f"alter @vforce[pwl] = [ {_pwl(points)} ]"]
+
+
+def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
+    """One ngspice deck for a list of runs: ("trip", code), ("pulse", code) and ("ramp", code)."""
+    plateau = DELAY_S + RISE_S
+    surge_end = plateau + WIDTH_S + FALL_S
+    recovery = surge_end + RECOVERY_S
+    lines = [
+        f"* {title}",
+        header.rstrip(),
+        f".temp {_number(temp)}",
+        f'.include "{netlist}"',
+        "* At the default trtol the firing edge is stepped over and the peak reads low.",
+        "* Gmin stepping found a false operating point at ss_cold, so source stepping is used.",
+        ".option trtol=0.2 noinit klu gminsteps=0",
+        "",
+        "* clamp, with each trim pin following vdd when its bit is set",
+        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
+        *[f"etrim{bit} trim{bit} 0 vdd 0 0" for bit in range(4)],
+        "vsense rail vdd 0",
+        "",
+        "* surge, load and precharge",
+        f"isurge 0 rail pulse({_pulse_spec(0.0)})",
+        f"cload rail 0 {_number(LOAD_F)}",
+        f"rprecharge rail supply {_number(PRECHARGE_OHM)}",
+        f"vsupply supply 0 {_number(STANDBY_V)}",
+        "",
+        "* stiff rail source, open until a run closes rforce",
+        "rforce rail force 1e12",
+        f"vforce force 0 pwl({_pwl(SLOW)})",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    names = []
+    for kind, code in runs:
+        lines += ["", f"* {kind} at code {code}", *trim_alters(code)]
+        if kind == "trip":
+            lines += [*_stiff(SLOW), f"tran 50n {_number(SLOW[-1][0])} 0 50n",
+                      f"meas tran trip_{code} find v(vdd) when i(vsense)={_number(threshold)} td={_number(SLOW[2][0])} rise=1",
+                      f"meas tran hold_{code} find v(vdd) when i(vsense)={_number(threshold)} fall=last"]
+            names += [f"trip_{code}", f"hold_{code}"]
+        elif kind == "ramp":
+            lines += [*_stiff(POWER_UP), f"tran 20n {_number(POWER_UP[-1][0])} 0 50n",
+                      f"meas tran ramp_{code} max i(vsense)",
+                      f"meas tran standby_{code} find i(vsense) at={_number(POWER_UP[-1][0])}"]
+            names += [f"ramp_{code}", f"standby_{code}"]
+        elif kind == "pulse":
+            lines += ["alter rforce 1e12", f"alter vsupply dc={_number(STANDBY_V)}",
+                      f"alter @isurge[pulse] = [ {_pulse_spec(SURGE_A)} ]",
+                      f"tran 1n {_number(recovery + 1e-6)} 0 50n",
+                      f"meas tran start_a find v(vdd) at={_number(DELAY_S / 2)}",
+                      "meas tran peak_a max v(vdd)",
+                      f"meas tran plateau_low min v(vdd) from={_number(plateau + SETTLED_S)} to={_number(plateau + WIDTH_S)}",
+                      f"meas tran plateau_high max v(vdd) from={_number(plateau + SETTLED_S)} to={_number(plateau + WIDTH_S)}",
+                      f"meas tran gate_min min v(xdut.g) from={_number(plateau + FIRING_S)} to={_number(plateau + WIDTH_S)}",
+                      f"meas tran recovered find v(vdd) at={_number(recovery)}",
+                      "alter vsupply dc=0",
+                      f"tran 1n {_number(surge_end + 1e-6)} 0 50n",
+                      f"meas tran start_b find v(vdd) at={_number(DELAY_S / 2)}",
+                      "meas tran peak_b max v(vdd)"]
+            names += ["start_a", "peak_a", "plateau_low", "plateau_high", "gate_min", "recovered", "start_b", "peak_b"]
+        else:
+            raise EvaluateError(f"unknown run {kind!r}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def measure_failure(line):
+    """The name of the measure that a line reports as failed, else None."""
+    for pattern in MEASURE_FAILED:
+        if match := pattern.match(line):
+            return match[1].lower()
+    return None
+
+
+def read(text, names):
+    """Each named figure from a log, None where its measure failed; an unreadable log raises."""
+    found = {}
+    failed = set()
+    for line in text.splitlines():
+        if match := measure_failure(line):
+            failed.add(match)
+            continue
+        if (match := RESULT.match(line)) and match[1].lower() in {name.lower() for name in names}:
+            try:
+                found.setdefault(match[1].lower(), []).append(float(match[2]))
+            except ValueError:
+                raise EvaluateError(f"unreadable figure line: {line.strip()}") from None
+    figures = {}
+    for name in names:
+        values = found.get(name.lower(), [])
+        if len(values) > 1:
+            raise EvaluateError(f"figure {name} appears {len(values)} times")
+        if values:
+            figures[name] = values[0]
+        elif name.lower() in failed:
+            figures[name] = None
+        else:
+            raise EvaluateError(f"figure {name} is missing from the log")
+    return figures
+
+
+def analyses_done(text, count, temp):
+    found = spice.temperatures(text)
+    if len(found) != count:
+        raise EvaluateError(f"the log shows {len(found)} analyses, not {count}")
+    if wrong := [value for value in found if abs(value - temp) > 0.01]:
+        raise EvaluateError(f"an analysis ran at {wrong[0]:g} C, not {temp:g} C")
+
+
+def analysis_count(runs):
+    return sum(2 if kind == "pulse" else 1 for kind, _ in runs)
+
+
+def simulate(corner, netlist, threshold, runs, folder, kit=KIT):
+    header = table_maker.header(kit, corner.process, corner.res, corner.cap)
+    text, names = deck(header, netlist, corner.temp, threshold, runs, title=f"optimiser runs at {corner.name}")
+    log = spice.run(text, folder, corner.name)
+    errors = [line for line in spice.problems(log) if not measure_failure(line)]
+    if errors:
+        raise EvaluateError(f"{corner.name}: ngspice reported {errors[0]}")
+    analyses_done(log, analysis_count(runs), corner.temp)
+    return read(log, names)
+
+
+# choose the code as the calibrator will
+
+def trim_code(trip_8, trip_0, trip_15, target=TARGET_V):
+    """Code nearest the target from the trips at codes 8, 0 and 15, or None where they can't give one."""
+    if None in (trip_8, trip_0, trip_15):
+        return None
+    step = (trip_0 - trip_15) / (TRIM_CODES - 1)
+    if step <= 0:
+        return None
+    code = UNTRIMMED_CODE + round((trip_8 - target) / step)
+    return min(max(code, 0), TRIM_CODES - 1)
+
+
+def calibrated_at(corner, corners):
+    """The 25 C corner whose code a corner uses: its own at 25 C, else the nominal corner of its process."""
+    if abs(corner.temp - 25.0) < 0.01:
+        return corner.name
+    for other in corners:
+        if other.process == corner.process and other.res == "nom" and other.cap == "nom" and abs(other.temp - 25.0) < 0.01:
+            return other.name
+    raise EvaluateError(f"no 25 C corner of process {corner.process} to take {corner.name}'s code from")
+
+
+def evaluate(sizes, corners, folder, jobs=1, kit=KIT, report=print):
+    """Every optimiser figure of one set of sizes at every corner, two waves of ngspice runs."""
+    folder = Path(folder).resolve()
+    netlist = export(sizes, folder)
+    threshold = threshold_amps(sizes)
+    warm = [corner for corner in corners if abs(corner.temp - 25.0) < 0.01]
+
+    # first wave: the trips at 25 C that choose each corner's code
+    first = [("trip", UNTRIMMED_CODE), ("trip", 0), ("trip", TRIM_CODES - 1)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        untrimmed = dict(zip([c.name for c in warm], pool.map(
+            lambda corner: simulate(corner, netlist, threshold, first, folder / "trim" / corner.name, kit), warm)))
+    codes = {}
+    for name, figures in untrimmed.items():
+        codes[name] = trim_code(figures[f"trip_{UNTRIMMED_CODE}"], figures["trip_0"], figures[f"trip_{TRIM_CODES - 1}"])
+
+    # second wave: surge, power-up, trimmed trip, hold and standby at every corner
+    def second(corner):
+        code = codes[calibrated_at(corner, corners)]
+        applied = UNTRIMMED_CODE if code is None else code
+        runs = [("trip", applied), ("pulse", applied), ("ramp", POWER_UP_CODE)]
+        if applied != UNTRIMMED_CODE:
+            runs.append(("trip", UNTRIMMED_CODE))
+        if applied != POWER_UP_CODE:
+            runs.append(("ramp", applied))
+        figures = simulate(corner, netlist, threshold, runs, folder / "corner" / corner.name, kit)
+        result = {"corner": corner.name, "temp": corner.temp, "process": corner.process, "code": code,
+                  "trip_v": figures[f"trip_{applied}"], "hold_v": figures[f"hold_{applied}"],
+                  "hold_reset_v": figures[f"hold_{UNTRIMMED_CODE}"], "standby_a": figures[f"standby_{applied}"],
+                  "ramp_a": greatest([figures[f"ramp_{code}"] for code in {POWER_UP_CODE, applied}]),
+                  **{key: figures[key] for key in ("start_a", "peak_a", "plateau_low", "plateau_high", "gate_min",
+                                                   "recovered", "start_b", "peak_b")}}
+        if corner.name in untrimmed:
+            trips = untrimmed[corner.name]
+            result.update(untrimmed_v=trips[f"trip_{UNTRIMMED_CODE}"], untrimmed_hold_v=trips[f"hold_{UNTRIMMED_CODE}"],
+                          trip_highest_v=trips["trip_0"], trip_lowest_v=trips[f"trip_{TRIM_CODES - 1}"])
+        report(f"size:   {corner.name}: code {code}, peak {_shown(result['peak_a'])}/{_shown(result['peak_b'])} V, "
+               f"trip {_shown(result['trip_v'])} V, hold {_shown(result['hold_v'])} V")
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(second, corners))
+
+
+def greatest(values):
+    """The greatest figure, or None where any of them failed."""
+    values = list(values)
+    if not values or None in values:
+        return None
+    return max(values)
+
+
+def _shown(value):
+    return "failed" if value is None else f"{value:.3f}"

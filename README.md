@@ -2,7 +2,7 @@
 
 liptrim sizes, trims, lays out and signs off an overvoltage clamp for the storage rail of an energy harvester, in the SKY130 5 V devices. The clamp shunts the rail to ground on a fast surge (an RC detector driving an even inverter chain and a big NMOS) and whenever the rail creeps above its trip point (a diode stack with a 4-bit trim string). The trip is set to 4.0 V once, at 25 C.
 
-The schematic, its netlist and the layout are all generated from `design/clamp.sizes.toml`, so the three cannot drift apart. The present sizes are hand estimates for a first cut, and the optimiser will replace them.
+The schematic, its netlist and the layout are all generated from `design/clamp.sizes.toml`, so the three cannot drift apart. The sizes file is written by the three-step optimiser, `liptrim size`.
 
 ## Setting up
 
@@ -12,11 +12,11 @@ On a fresh machine, from the project's root, this command builds the netlist and
 
     make signoff
 
-This command installs the test runner and NumPy, which the hand equations use, and passes the tests:
+This command installs the test runner, NumPy, which the hand equations use, and optuna, which the optimiser uses, and passes the tests:
 
-    python3 -m pip install --no-cache-dir pytest numpy && make test
+    python3 -m pip install --no-cache-dir pytest numpy optuna==5.1.0 && make test
 
-`.ci/run` does both, prints `signoff/pending` and the sign-off's wall time, and fails when the sign-off fails.
+`.ci/run` does both, runs the optimiser's short check (`make size-check`), prints `signoff/pending` and the sign-off's wall time, and fails when the sign-off fails.
 
 ## Flow
 
@@ -25,6 +25,8 @@ This command installs the test runner and NumPy, which the hand equations use, a
 | device table | `make devices` | `design/devices.toml`, measured by `liptrim.devices` with ngspice |
 | hand predictions | `make hand` | the hand figures at every sign-off corner, and the design rules they break |
 | hand against ngspice | `make compare` | each hand figure beside a small ngspice run at `tt` |
+| sizing | `make size` | `design/clamp.sizes.toml` and `doc/sizing.rst` from `liptrim size`, then the schematic and the device table for the new sizes |
+| short sizing check | `make size-check` | the same with two trials a step, under `build/size-check/` |
 | schematic | `make schematic` | `xschem/clamp.sch`, typed out by `liptrim.schematic` from the sizes |
 | netlist | `make netlist` | `build/cells/clamp.spice`, exported by xschem in batch |
 | layout | `make layout` | `build/gds/clamp.gds`, from Magic's device generators and `layout/clamp.py` |
@@ -56,6 +58,37 @@ The hand equations in `liptrim/hand.py` read their device parameters from `desig
 `make compare` runs small ngspice decks at `tt` (and the ramp margin at `ff_hot`) and prints each hand figure beside the simulated one, with the tolerance and its reason in `liptrim/compare.py`. The same comparisons run in the tests.
 
 Note that ngspice ignores the temperature coefficients of `res_xhigh_po`. The kit models its body as a resistor whose value depends on its own voltage, which ngspice turns into a behavioural source without the model's `tc1` and `tc2`. Every simulation here, the sign-off's included, therefore sees a poly resistance that does not change with temperature, while the kit's model card gives about -0.25% per K.
+
+## Sizing
+
+`liptrim size` runs the three steps of the reference's optimisation (section 4.4 of *Power-Rail EOS Protection Circuit Simulation*) in order, each from the best sizes of the step before.
+
+| step | knobs |
+|---|---|
+| `rc` | length of `R_T`, side of the square `C_T` |
+| `big` | big-FET fingers of 20 um, and the fingers of the stage-2 PMOS that drives its gate |
+| `leakage` | stack device kind, count and length, lengths of `R_S`, `R_LSB` and `R_H`, length of the sense device |
+
+Each step first scores the present sizes and the hand seed from `liptrim.hand`, then the trials that optuna's TPE sampler proposes (seed 1 for the first step, one more for each step after it, 30 trials a step unless `--trials` says otherwise). Every trial is typed out as a schematic, netlisted by xschem and simulated by ngspice at all 13 sign-off corners in two waves, one ngspice process per corner and one thread each, with `--jobs` processes at once (all the cores the job may use, by default). The first wave reads the trips at codes 8, 0 and 15 on a slow ramp at the 25 C corners and chooses each corner's code as the calibrator will. The second wave runs at every corner with that code (a corner at -40 C or 125 C takes its process's code): the surge from 3.3 V and from 0 V, the 20 us power-up ramp at code 0 and at the trimmed code, and the trip and hold on the slow ramp, at code 8 too. The run folders are under `build/size/`.
+
+A trial's score is ten times the sum of how far each rule's worst corner lies past its limit (in the rule's own scale), twice that for the stretch rule, plus the step's aim: a low surge peak for `rc` and `big`, with a low power-up current or a small big FET, and a low standby current with 0.15 V of trim reach to spare for `leakage`. The rules are those of the architecture and the specification:
+
+| rule | limit | corners |
+|---|---|---|
+| surge peak, from 3.3 V and from 0 V | 5.7 V max | all |
+| rail on the 0.5 A plateau | 5.7 V max | all |
+| plateau above the hold voltage | 0.1 V min | all |
+| rail 20 us after the surge | 3.2 V min | all |
+| hold voltage, trimmed and at code 8 | 3.45 V min | all |
+| trip and hold at 125 C with the 25 C code | 3.45 V and 3.4 V min | 125 C |
+| power-up current | 10 uA max | all |
+| trimmed trip from 4.0 V | 0.07 V max | 25 C |
+| mean trim step | 0.1 V max | 25 C |
+| standby current at 3.3 V, trimmed | 1 uA max | 25 C |
+| untrimmed trip from the typical one (drift flag) | 0.5 V max | `tt`, `ff`, `ss`, `fs`, `sf` |
+| trimmed trip (stretch) | 3.6 V min | -40 C and 125 C |
+
+When any of `tt`, `ff`, `ss`, `fs` and `sf` has an untrimmed trip at 25 C more than 0.5 V from the typical one, the run names it as needing a redesign and exits with status 1, unless you give `--allow-flag`. It writes the best sizes to `design/clamp.sizes.toml` and the figures at every corner to `doc/sizing.rst`, both marked as generated. `make size` then types out the schematic and remeasures the device table, and you must then run `make update-views` after the layout, because the LEF follows the layout. CI runs `make size-check`, which scores only the present sizes and the hand seeds.
 
 ## Benches
 
