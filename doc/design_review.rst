@@ -26,12 +26,12 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - Trip and hold fall with temperature. With an 8 mV/K stack the hold is 2.8 V at 125 C, so the clamp latches after a surge.
      - breaks ``ramp_peak``, latches the harvester
      - Stack and sense device biased near their zero-temperature-coefficient density. The optimiser holds the hot trip and hold. The own row ``pulse_recovery`` checks release at every corner.
-     - ``pulse_recovery`` at the 125 C corners, now gated by the hold rule of B1. ``ramp_peak`` and ``trip_temperature`` come with the ramp and trim benches.
+     - ``pulse_recovery`` at the 125 C corners, now gated by the hold rule of B1. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic), the trip at 125 C with the 25 C code is 3.794 V or more and the hold 3.665 V or more, both least at ``sf_hot``, against 3.45 V and 3.4 V. These figures do not include the poly's own drift, which ngspice drops (F3). ``ramp_peak`` and ``trip_temperature`` come with the ramp and trim benches.
    * - R4
      - A big-FET width chosen at 25 C loses about 16% of its current at 125 C, so ``ss_hot`` would clamp at 6.3 V or more.
      - breaks ``pulse_peak`` at ``ss_hot``
      - Every optimiser step runs at all 13 corners, and ``W_big`` lies in a window between ``ss_hot`` and ``ff_cold``.
-     - ``pulse_peak`` at ``ss_hot`` on the extracted layout. The optimiser report comes later (``liptrim:optimiser``).
+     - ``pulse_peak`` at ``ss_hot`` on the extracted layout: 5.857 V there, the worst corner, in the sign-off run with the optimiser's sizes (``W_big`` 860 um), against the row's 6.0 V. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic), the big-FET step's window put the worst peak at 5.673 V at ``fs_hot`` against the architecture's 5.7 V, and the plateau 0.483 V above the hold at ``ff_cold`` against 0.1 V; the extracted layout adds about 0.2 V at ``ss_hot``.
    * - R5
      - Wiring resistance at 0.5 A was not budgeted. A 100 um finger's met1 strip drops 0.7 to 2 V, and a capacitance-only extraction hides it.
      - breaks ``pulse_peak`` on silicon
@@ -41,7 +41,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The linear part of the string still carries about half of ``I_t`` at 3.3 V, so 800 kOhm gave 0.55 to 0.75 uA of standby current.
      - minor
      - ``I_t`` of 0.45 uA or less and about 6 MOhm of poly.
-     - ``leakage`` row, which needs the trim bench (``build:trim_bench``). The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and ``liptrim hand`` prints 0.51 to 1.31 uA over the 13 corners, over the 0.3 uA budget.
+     - ``leakage`` row, which needs the trim bench (``build:trim_bench``). The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and with the optimiser's sizes ``liptrim hand`` prints 0.51 to 1.23 uA over the 13 corners. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the trimmed standby current at 25 C is 0.500 to 0.656 uA (worst at ``ss_rc_low``), inside the 1 uA row but over the 0.3 uA budget, and ``I_t`` stays over 0.45 uA (F6).
    * - R7
      - With ``C_T`` below ``x``, an open ``C_T`` left about 60 fF on ``x``, so the detector still fired and the fault could never fail.
      - breaks the fault gate
@@ -71,7 +71,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The recovery row passes a clamp whose hold voltage is below the operating rail. After the surge the 10 kOhm source cannot keep the clamp on, so the rail reads 3.3 V at 20 us, while on a storage capacitor the clamp drains the store and on a stiff supply it draws hundreds of mA.
      - hides a latch-up
      - The ``pulse`` bench measures the hold voltage at the corner's temperature and prints ``recovered_v`` only when the hold voltage is 3.45 V or more. The hold is read from a slow falling transient ramp, because ngspice DC sweeps of this bistable circuit jump between branches and give the same answer in both directions. The optimiser must use 3.45 V as well.
-     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The case held for the first sizes of the static path: in a sign-off run on the extracted layout at code 8, the rail read 3.22 V at ``sf_hot`` and 3.29 V at ``ff_rc_high`` 20 us after the surge, both passing 3.2 V, while the hold voltages were 3.27 V and 3.38 V. The bench withheld ``recovered_v`` there, and the static path was then resized (stack 0.42/20, sense 2/2, shorter resistors), after which the lowest hold is 3.55 V at ``ff_hot``. The optimiser rule stands in ``liptrim:optimiser``.
+     - ``pulse_recovery`` at all 13 corners, and the own stretch row ``pulse_hold``. The case held for the first sizes of the static path: in a sign-off run on the extracted layout at code 8, the rail read 3.22 V at ``sf_hot`` and 3.29 V at ``ff_rc_high`` 20 us after the surge, both passing 3.2 V, while the hold voltages were 3.27 V and 3.38 V. The bench withheld ``recovered_v`` there, and the static path was then resized (stack 0.42/20, sense 2/2, shorter resistors), after which the lowest hold is 3.55 V at ``ff_hot``. The optimiser holds the hold at 3.45 V or more at the trimmed code and at code 8 at every corner. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the least is 3.665 V at ``sf_hot`` trimmed and 3.529 V at ``ff_hot`` at code 8. In the sign-off run on the extracted layout at code 8, ``pulse_hold`` is least at ``ff_hot`` with 3.572 V, and ``pulse_recovery`` at ``sf_hot`` with 3.288 V.
    * - B2
      - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
      - breaks ``ramp_peak`` on power-up
@@ -81,7 +81,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
 Found while building the first cut
 ----------------------------------
 
-Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open.
+Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open.
 
 .. list-table::
    :header-rows: 1
@@ -105,5 +105,13 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
      - ``tests/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there.
    * - F4
      - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.002 V at ``ff_hot``, -0.008 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
-     - None yet. The optimiser's first step must restore the margin, for example with a smaller ``tau`` or a first stage with a higher threshold at low rails.
-     - ``ramp_margin`` in ``liptrim compare``, and the ramp bench at every corner later (``build:trim_bench``).
+     - Not restored. The optimiser's first step judges the ramp by the current the clamp draws on it, not by the margin of ``x``, and it kept ``tau`` at about 500 ns (``R_T`` of 21 um, ``C_T`` of 40 by 40 um). With its sizes ``liptrim compare`` gives the margin at ``ff_hot`` as 0.003 V by hand and -0.029 V in ngspice, least at a 0.76 V rail, while in the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the clamp draws at most 1.99 uA on the 20 us ramp, at ``sf_hot``, against 10 uA. So ``x`` does cross the threshold, but the chain does not turn the big FET on in the schematic.
+     - ``ramp_margin`` in ``liptrim compare``, the optimiser's ramp rule at every corner, and the ramp bench at every corner on the extracted layout later (``build:trim_bench``).
+   * - F5
+     - An operating point that ngspice solved with the rail at 3 V, in the optimiser's first slow-ramp deck, came out latched, with ``s`` at about 16 V, far above the rail, so the trip read from that run was meaningless. The case was seen while the deck was written; its corner and sizes were not recorded.
+     - The optimiser's slow ramp and power-up ramp start from 0 V inside the transient and read trip and hold only after a 10 us lead-in, so no figure depends on an operating point solved at 3 V. The pulse bench's run A still starts from an operating point at 3.3 V; issue 8 makes every bench start from a state it can trust.
+     - ``tests/test_evaluate.py`` runs the deck at ``tt`` and compares trip, hold, plateau, standby and ramp current with hand figures.
+   * - F6
+     - The architecture keeps the stack current at the trip, ``I_t``, at 0.45 uA or less so that the standby current stays under 0.3 uA at 25 C. No attempt has reached either. The stack must drop the trip less the sense voltage, about 3 V, at ``I_t``, and the kit's 5 V devices are binned only up to L = 20.2 um. The optimiser's hand seed scans the device table's stack candidates (pfet and nfet, W 0.42 um, L 2 to 20 um, one to three devices) at 0.4, 0.5, 0.6, 0.7 and 0.8 uA. At 0.4 uA no candidate centred the trip at 4.0 V with a step of 0.05 to 0.09 V and a hold at 125 C 0.1 V above its rule, and at 0.5 uA one pfet of L = 20 um did (log of the sizing report's run). In that run's leakage step the TPE trials with two- and three-device stacks scored worse on the rules than one device.
+     - None yet. Three attempts are recorded. (1) The first cut (stack 0.42/20, ``R_S`` of 176 um): ``I_t`` 0.65 to 0.95 uA by hand. (2) The optimiser with the standby current as the leakage step's only aim: stack 0.42/16, ``R_S`` of 266 um, ``I_t`` 0.50 to 0.71 uA by hand, standby 0.543 uA worst at ``ss_rc_low``. Its mean trim step was 0.091 V and its hold at code 8 3.473 V, both close to their limits, so the leakage step's cost was given aims of 0.085 V for the step and 3.5 V for the hold. (3) That optimiser, the run of the sizing report: its leakage step kept the first cut's static path, standby 0.656 uA worst at ``ss_rc_low``, mean step 0.062 V, hold at code 8 3.529 V. The best standby figure is that of attempt 2. The committed sizes are those of attempt 3, because the committed optimiser makes them and the trim step and hold margins matter more than the 0.3 uA budget. Neither is a locked row: the ``leakage`` row asks for 1 uA.
+     - ``liptrim hand`` prints ``I_t`` at every corner and names each over 0.45 uA. The item stays open in ``signoff/pending`` (``liptrim:optimiser``).

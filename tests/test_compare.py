@@ -68,7 +68,11 @@ def test_unknown_kit_refused(tmp_path, design):
 
 # compare each equation with ngspice
 
-MISSES = {"static_delay": "listed miss: the static delay estimate is about half of ngspice's"}
+# Listed misses, by check name. The static delay estimate was about half of ngspice's with the
+# first-cut sizes (7.3 against 14.0 ns at tt). With the optimiser's sizes it reads 4.3 against
+# 6.7 ns, 35% short and inside the 40% tolerance, but a doubled estimate (8.7 ns, 30% long) would
+# pass as well, so the comparison cannot catch a factor of 2 and the case still fails.
+MISSES = {"static_delay": "listed miss: the static delay estimate is 35% short of ngspice's, so a doubled estimate passes too"}
 
 
 @pytest.mark.parametrize("name", [
