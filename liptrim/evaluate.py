@@ -22,7 +22,11 @@ POWER_UP_V = 3.3
 POWER_UP_S = 20e-6
 POWER_HOLD_S = 20e-6
 
-# slow ramp for trip and hold, 50 mV/us as in the pulse bench
+# slow ramp for trip and hold: it rises at 50 mV/us as the pulse bench does, but falls at
+# 50 mV/us where the pulse bench falls at 10 mV/us, to keep each optimiser run short, so
+# the hold it measures can differ from the pulse bench's. At ff_hot with code 8 the sizing
+# report's run gives 3.529 V on the schematic and the sign-off run 3.572 V on the extracted
+# layout; that gap mixes the fall rate with extraction and was not split between them.
 SLOW_BOTTOM_V = 2.8
 SLOW_START_V = 3.0
 SLOW_LEAD_S = 10e-6
