@@ -10,7 +10,6 @@ COMMANDS = {
     "compare": ("liptrim.compare", "compare the hand predictions with ngspice"),
     "size": ("liptrim.size", "size the clamp in three steps over every sign-off corner"),
     "bench": ("liptrim.bench", "run a command bench (pulse) for signoff"),
-    "report": ("liptrim.report", "print the worst figure of every row in a signoff report"),
 }
 
 

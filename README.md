@@ -30,8 +30,7 @@ This command installs the test runner, NumPy, which the hand equations use, and 
 | schematic | `make schematic` | `xschem/clamp.sch`, typed out by `liptrim.schematic` from the sizes |
 | netlist | `make netlist` | `build/cells/clamp.spice`, exported by xschem in batch |
 | layout | `make layout` | `build/gds/clamp.gds`, from Magic's device generators and `layout/clamp.py` |
-| sign-off | `make signoff` | `build/signoff/clamp/report.json` |
-| worst figures | `python3 -m liptrim.report` | the worst figure and corner of every row |
+| sign-off | `make signoff` | `build/signoff/clamp/report.json`, and the table of every row in `build/signoff/clamp/spec/table.md` |
 
 Nothing under `build/` is committed. The specification is locked in `../shared/lock`, and `make lock` copies it into the project.
 
@@ -95,6 +94,10 @@ When any of `tt`, `ff`, `ss`, `fs` and `sf` has an untrimmed trip at 25 C more t
 The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once for each corner on the extracted netlist. It drives 0.5 A into the rail and 100 pF (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V, and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after the surge (`recovered_v`) only when the hold voltage is 3.45 V or more, because a clamp that holds below the operating rail stays latched on a real storage capacitor even though the 10 kOhm source lets it release in the bench.
 
 Until the calibrator exists, every bench applies the reset code 8 (bit 3 set).
+
+## Reading the sign-off
+
+`signoff run` writes the table of the specification to `build/signoff/clamp/spec/table.md`. Each row gives its limit, its worst figure and the corner or sample where it lies, the least and greatest figure over all corners, and whether the row is met. Every printed figure, with its row and corner, is in `build/signoff/clamp/spec/values.csv`.
 
 ## Open items
 
