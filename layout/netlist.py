@@ -81,10 +81,11 @@ def read(path, subckt="clamp"):
 
 
 def merge_fingers(devices):
-    """Join NAME_0..NAME_k with equal model, size and nets into one multi-finger device."""
+    """Join NAME_0..NAME_k, or the elements NAME[k] of an instance array, with equal model, size and nets
+    into one multi-finger device."""
     groups, order = {}, []
     for device in devices:
-        base = re.sub(r"_\d+$", "", device.name)
+        base = re.sub(r"(_\d+|\[\d+\])$", "", device.name)
         key = (base, device.model, device.w, device.l, tuple(sorted(device.nets.items())))
         if not device.is_mos or base == device.name:
             key = (device.name,)
