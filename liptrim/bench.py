@@ -1,7 +1,9 @@
 """Clamp command benches"""
 
 import argparse
+import math
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -163,11 +165,11 @@ def deck(setting, threshold, code=RESET_CODE):
     return "\n".join(lines) + "\n"
 
 
-def check_analyses(text, temp):
+def check_analyses(text, temp, runs=RUNS):
     """Every run must have been simulated, each at the corner's temperature."""
     found = spice.temperatures(text)
-    if len(found) != RUNS:
-        raise BenchError(f"the log shows {len(found)} analyses, not {RUNS}")
+    if len(found) != runs:
+        raise BenchError(f"the log shows {len(found)} analyses, not {runs}")
     if wrong := [value for value in found if abs(value - temp) > 0.01]:
         raise BenchError(f"an analysis ran at {wrong[0]:g} C, not {temp:g} C")
 
@@ -217,7 +219,292 @@ def pulse(setting):
     print(f"pulse: done in {time.monotonic() - started:.1f} s")
 
 
-BENCHES = {"pulse": pulse}
+# shape the power-up ramp
+POWER_UP_S = 20e-6
+POWER_HOLD_S = 20e-6
+POWER_UP_CODES = (0, RESET_CODE)
+POWER_UP_MEASURES = ("start", "top", "end", "peak", "settled")
+REACHED_V = 1e-3
+
+# sweep the rail for characterisation
+SWEEP_TOP_V = 10.0
+SWEEP_STEP_V = 0.01
+SWEEP_POINTS_V = (3.3, 5.0, 10.0)
+SWEEP_FILES = ("up.dat", "down.dat")
+SWEEP_NETS = ("x", "n1", "g", "s")
+RAIL_MARGIN_V = 0.5
+MODEL_DEVICE = "msky130_fd_pr__nfet_g5v0d10v5"
+
+
+def trim_sources(code):
+    """Ties each trim pin to vdd through a source whose gain is its bit, so that a later run can alter the code."""
+    trim_lines(code)
+    return [f"etrim{bit} trim{bit} 0 vdd 0 {code >> bit & 1}" for bit in range(4)]
+
+
+def retrim_lines(code):
+    trim_lines(code)
+    return [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+
+
+def ramp_deck(setting, codes=POWER_UP_CODES):
+    top = _number(setting.vdd)
+    end = POWER_UP_S + POWER_HOLD_S
+    lines = [
+        "* power-up ramp bench of the rail clamp",
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
+        ".option noinit klu",
+        "",
+        "* clamp and its trim pins",
+        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
+        *trim_sources(codes[0]),
+        "vsense rail vdd 0",
+        "",
+        "* rail from 0 V, so the operating point is the discharged clamp",
+        f"vramp rail 0 pwl(0 0 {_number(POWER_UP_S)} {top} {_number(end)} {top})",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+    for k, code in enumerate(codes):
+        if k:
+            lines += ["", f"* run at code {code}", *retrim_lines(code)]
+        else:
+            lines += ["", f"* run at code {code}"]
+        lines += [
+            f"tran 20n {_number(end)} 0 50n",
+            f"meas tran start_{code} find v(vdd) at=0",
+            f"meas tran top_{code} find v(vdd) at={_number(POWER_UP_S)}",
+            f"meas tran end_{code} find v(vdd) at={_number(end)}",
+            f"meas tran peak_{code} max i(vsense)",
+            f"meas tran settled_{code} find i(vsense) at={_number(end)}",
+        ]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def check_ramp(measured, vdd, codes=POWER_UP_CODES):
+    """Each run must start discharged and bring the rail to vdd, and hold it there."""
+    for code in codes:
+        if abs(measured[f"start_{code}"]) > REACHED_V:
+            raise BenchError(f"the run at code {code} started at {measured[f'start_{code}']:.3g} V, not from 0 V")
+        for name, when in (("top", "the end of the ramp"), ("end", "the end of the hold")):
+            if abs(measured[f"{name}_{code}"] - vdd) > REACHED_V:
+                raise BenchError(f"the rail of the run at code {code} is {measured[f'{name}_{code}']:.4g} V at {when}, "
+                                 f"not {vdd:g} V")
+
+
+def ramp_lines(measured, codes=POWER_UP_CODES):
+    """peak_a for each code, in run order, and the current left at the end of the hold."""
+    lines = [f"peak_a = {_number(measured[f'peak_{code}'])}" for code in codes]
+    lines += [f"settled_a = {_number(measured[f'settled_{code}'])}" for code in codes]
+    return lines
+
+
+def ramp(setting):
+    started = time.monotonic()
+    print(f"ramp: codes {', '.join(str(code) for code in POWER_UP_CODES)} (code 0 at power-up, then the pulse bench's code)")
+    print(f"ramp: corner {setting.corner} at {setting.temp:g} C, 0 to {setting.vdd:g} V in {POWER_UP_S * 1e6:g} us, "
+          f"held {POWER_HOLD_S * 1e6:g} us, log in {setting.folder / 'ramp.log'}")
+
+    # simulate both codes in one ngspice process
+    text = spice.run(ramp_deck(setting), setting.folder, "ramp")
+    names = [f"{name}_{code}" for code in POWER_UP_CODES for name in POWER_UP_MEASURES]
+    measured = spice.measures(text, names)
+    check_analyses(text, setting.temp, len(POWER_UP_CODES))
+    check_ramp(measured, setting.vdd)
+
+    # print the figures
+    for line in ramp_lines(measured):
+        print(line)
+    print(f"ramp: done in {time.monotonic() - started:.1f} s")
+
+
+def _base(net):
+    return net.split("__")[0].lower()
+
+
+def big_fets(netlist, count):
+    """Instances of the big FET in a clamp netlist: NMOS from vdd to vss with the gate on g."""
+    found, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "clamp"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_g5v0d10v5":
+            drain, gate, source = (_base(net) for net in words[1:4])
+            if gate == "g" and {drain, source} == {"vdd", "vss"}:
+                found.append(words[0].lower())
+    if len(found) != count:
+        raise BenchError(f"{netlist} has {len(found)} big-FET fingers (gate on g, from vdd to vss), not {count}")
+    if bad := [name for name in found if not re.fullmatch(r"x\w+", name)]:
+        raise BenchError(f"the big-FET finger {bad[0]} has a name that ngspice can't probe")
+    return found
+
+
+def finger_count(sizes):
+    return max(1, math.ceil(sizes["big"]["w"] / sizes["max_finger_um"] - 1e-9))
+
+
+def dc_deck(setting, fingers, code=RESET_CODE):
+    probes = [f"@m.xdut.{name}.{MODEL_DEVICE}[isub]" for name in fingers]
+    nets = [f"v(xdut.{net})" for net in SWEEP_NETS]
+    top, step = _number(SWEEP_TOP_V), _number(SWEEP_STEP_V)
+    lines = [
+        "* DC sweep bench of the rail clamp",
+        f'.include "{setting.header}"',
+        f'.include "{setting.netlist}"',
+        ".option noinit klu",
+        "",
+        "* clamp and its trim pins",
+        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
+        *trim_lines(code),
+        "vsense rail vdd 0",
+        "vforce rail 0 0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save v(vdd) i(vsense) {' '.join(nets)} {' '.join(probes)}",
+        "",
+        "* sweep up from 0 V, then down from the top",
+        f"dc vforce 0 {top} {step}",
+        f"let body = {' + '.join(probes)}",
+        f"wrdata {SWEEP_FILES[0]} v(vdd) i(vsense) {' '.join(nets)} body",
+        f"dc vforce {top} 0 -{step}",
+        f"wrdata {SWEEP_FILES[1]} v(vdd) i(vsense) {' '.join(nets)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_sweep(path, columns):
+    """The rows of a wrdata file: the sweep, then the named columns, every value finite."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no sweep data at {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or len(lines[0]) != len(columns) + 1:
+        raise BenchError(f"{path} has no header of {len(columns) + 1} columns")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not numeric: {' '.join(words)}") from None
+        if len(row) != len(columns) + 1 or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path} line {number} is garbled: {' '.join(words)}")
+        rows.append(row)
+    return rows
+
+
+def physical(row):
+    """A sweep point whose inner nets lie within half a volt of the rails; ngspice also finds others."""
+    rail = row[1]
+    return all(-RAIL_MARGIN_V <= volts <= rail + RAIL_MARGIN_V for volts in row[3:3 + len(SWEEP_NETS)])
+
+
+def crossings(rows, threshold):
+    """Rail voltages at which the current passes the threshold between two physical points, interpolated."""
+    found = []
+    for before, after in zip(rows, rows[1:]):
+        if not (physical(before) and physical(after)):
+            continue
+        (v0, i0), (v1, i1) = before[1:3], after[1:3]
+        if (i0 < threshold) != (i1 < threshold):
+            found.append(v0 + (threshold - i0) * (v1 - v0) / (i1 - i0))
+    return found
+
+
+def point(rows, volts):
+    """The sweep point at the rail voltage, which must lie on the grid."""
+    nearest = min(rows, key=lambda row: abs(row[1] - volts))
+    if abs(nearest[1] - volts) > SWEEP_STEP_V / 10:
+        raise BenchError(f"the sweep has no point at {volts:g} V")
+    return nearest
+
+
+def check_sweeps(up, down):
+    """The up sweep must run from 0 V to the top and the down sweep back, every point of each."""
+    points = round(SWEEP_TOP_V / SWEEP_STEP_V) + 1
+    for name, rows, first, last in (("up", up, 0.0, SWEEP_TOP_V), ("down", down, SWEEP_TOP_V, 0.0)):
+        if len(rows) != points:
+            raise BenchError(f"the {name} sweep has {len(rows)} points, not {points}")
+        if abs(rows[0][1] - first) > SWEEP_STEP_V / 10 or abs(rows[-1][1] - last) > SWEEP_STEP_V / 10:
+            raise BenchError(f"the {name} sweep runs from {rows[0][1]:g} V to {rows[-1][1]:g} V, not {first:g} V to {last:g} V")
+
+
+def dc_figures(up, down, threshold):
+    """Currents at the sweep points, the body current at the top and the crossings of each sweep.
+
+    A figure at a point where ngspice settled outside the rails is left out (None).
+    """
+    check_sweeps(up, down)
+    figures = {}
+    for name, volts in zip(("leak_a", "i_5v_a", "i_10v_a"), SWEEP_POINTS_V):
+        row = point(up, volts)
+        figures[name] = row[2] if physical(row) else None
+    top = point(up, SWEEP_TOP_V)
+    figures["body_10v_a"] = top[-1] if physical(top) else None
+    rising, falling = crossings(up, threshold), crossings(down, threshold)
+    figures.update(trip_v=rising[0] if rising else None, hold_v=falling[-1] if falling else None,
+                   up_crossings=len(rising), down_crossings=len(falling),
+                   up_spurious=[row[1] for row in up if not physical(row)],
+                   down_spurious=[row[1] for row in down if not physical(row)])
+    return figures
+
+
+def dc_lines(figures):
+    lines = []
+    for name in ("leak_a", "i_5v_a", "i_10v_a", "body_10v_a", "trip_v", "hold_v"):
+        if figures[name] is None:
+            lines.append(f"dc: {name} is withheld, as the sweep has no physical point for it")
+        else:
+            lines.append(f"{name} = {_number(figures[name])}")
+    for name in ("up", "down"):
+        if spurious := figures[f"{name}_spurious"]:
+            lines.append(f"dc: the {name} sweep settles outside the rails at {len(spurious)} points, "
+                         f"from {min(spurious):g} V to {max(spurious):g} V")
+        if figures[f"{name}_crossings"] > 1:
+            lines.append(f"dc: the {name} sweep crosses the threshold {figures[f'{name}_crossings']} times, "
+                         f"as it jumps between the latch's branches")
+    return lines
+
+
+def dc(setting):
+    started = time.monotonic()
+    sizes = sizing.load()
+    threshold = threshold_amps(sizes)
+    fingers = big_fets(setting.netlist, finger_count(sizes))
+    print(f"dc: trim code {RESET_CODE}, corner {setting.corner} at {setting.temp:g} C, 0 to {SWEEP_TOP_V:g} V and back "
+          f"in {SWEEP_STEP_V * 1e3:g} mV steps, crossings at {threshold * 1e3:.3g} mA, log in {setting.folder / 'dc.log'}")
+    print(f"dc: body current summed over {len(fingers)} big-FET fingers")
+
+    # sweep up and down in one ngspice process
+    for name in SWEEP_FILES:
+        (setting.folder / name).unlink(missing_ok=True)
+    text = spice.run(dc_deck(setting, fingers), setting.folder, "dc")
+    if wrong := spice.problems(text):
+        raise BenchError(f"ngspice reported {len(wrong)} problem(s), first: {wrong[0]}")
+    check_analyses(text, setting.temp, 2)
+
+    # read both sweeps and print the figures
+    nets = tuple(f"v(xdut.{net})" for net in SWEEP_NETS)
+    up = read_sweep(setting.folder / SWEEP_FILES[0], ("v(vdd)", "i(vsense)", *nets, "body"))
+    down = read_sweep(setting.folder / SWEEP_FILES[1], ("v(vdd)", "i(vsense)", *nets))
+    for line in dc_lines(dc_figures(up, down, threshold)):
+        print(line)
+    print(f"dc: done in {time.monotonic() - started:.1f} s")
+
+
+BENCHES = {"pulse": pulse, "ramp": ramp, "dc": dc}
 
 
 def main(argv=None):
