@@ -21,7 +21,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - A ratioed, PMOS-referenced first stage turned the big FET on during power-up below about 1 V (10 to 41 mA on the 20 us ramp).
      - breaks ``ramp_peak``
      - ``C_T`` runs from the rail to ``x`` and ``R_T`` to ground. The first stage is NMOS-referenced and the chain is even, so every pull-down of ``g`` follows the rail.
-     - Ramp bench at all 13 corners, later (``build:trim_bench``). The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/test_compare.py``. It found the margin at ``ff_hot`` to be 0.002 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
+     - ``ramp`` bench at all 13 corners on the extracted layout, at code 0 and at code 8. In a sign-off run (``signoff run signoff/clamp.toml``) on the extracted layout of the present sizes, the peak current was 3.34 uA at most (``sf_hot``, code 0) against 10 uA. The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/test_compare.py``. It found the margin at ``ff_hot`` to be 0.002 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
    * - R3
      - Trip and hold fall with temperature. With an 8 mV/K stack the hold is 2.8 V at 125 C, so the clamp latches after a surge.
      - breaks ``ramp_peak``, latches the harvester
@@ -76,7 +76,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
      - breaks ``ramp_peak`` on power-up
      - Hold the trim pins at code 0, the highest trip, until the calibrated code is loaded, and keep code 8 for calibration only. The ramp bench must run at code 0 as well.
-     - Not built yet. The ramp bench and its code-0 run stand in ``build:trim_bench``. The case held for the first sizes of the static path in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C was 3.70 V, is trimmed to a code below 8, so it powered up with code 8 in exactly this state. The resized static path draws 1.2 uA at ``ff``, 125 C and code 8 in the same kind of run, so the process corners no longer show it, but a part whose untrimmed trip lies 0.4 V low still would.
+     - The ``ramp`` bench powers the rail up at code 0 and then at code 8, in one ngspice process, and ``ramp_peak`` judges both at all 13 corners. In the same sign-off run the worst peak was 3.34 uA at code 0 and 3.32 uA at code 8, both at ``sf_hot``. The datasheet's rule (hold the pins at code 0 until the calibrated code is loaded) stands on ``views:datasheet``. The case held for the first sizes of the static path in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C was 3.70 V, is trimmed to a code below 8, so it powered up with code 8 in exactly this state. The resized static path draws 1.2 uA at ``ff``, 125 C and code 8 in the same kind of run, so the process corners no longer show it, but a part whose untrimmed trip lies 0.4 V low still would.
 
 Found while building the first cut
 ----------------------------------
@@ -94,7 +94,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F1
      - Below the PMOS threshold (about 0.8 V) nothing pulls ``n1`` up, so ``MP2`` holds ``g`` at the rail and the big FET conducts in weak inversion. At ``sf`` and 25 C the schematic drew 0.53 mA at a 0.7 V rail, and the operating point of the precharged pulse run sat at 0.66 V instead of 3.3 V. A harvester delivering less than that current would never start the rail.
      - ``R_G`` (about 50 kOhm of poly) from ``g`` to ``vss`` keeps ``g`` low until the chain is defined. With it the schematic draws at most 0.1 uA at 25 C and 2.6 uA at 125 C over rails of 0 to 1.6 V at ``sf`` and ``ff``.
-     - The ``pulse`` bench refuses a run A that does not start within 0.1 V of ``vdd``. The ramp bench will cover power-up itself (``build:trim_bench``).
+     - The ``pulse`` bench refuses a run A that does not start within 0.1 V of ``vdd``. The ``ramp`` bench covers power-up itself from 0 V at code 0 and code 8.
    * - F2
      - At ``ss_cold`` ngspice's gmin stepping settled on a false operating point with ``s`` at -1.3 V, and the pulse run then took minutes.
      - The bench uses source stepping (``gminsteps=0``), which found ``s`` at 0.68 V and a rail current of 0.53 uA.
