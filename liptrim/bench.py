@@ -230,10 +230,15 @@ REACHED_V = 1e-3
 SWEEP_TOP_V = 10.0
 SWEEP_STEP_V = 0.01
 SWEEP_POINTS_V = (3.3, 5.0, 10.0)
-SWEEP_FILES = ("up.dat", "down.dat")
+SWEEP_FILE = "sweep.dat"
 SWEEP_NETS = ("x", "n1", "g", "s")
 RAIL_MARGIN_V = 0.5
 MODEL_DEVICE = "msky130_fd_pr__nfet_g5v0d10v5"
+RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po"
+
+# The rail climbs at 10 V/s, so the rail capacitance draws about 45 pA, 1e-4 of the leakage at 3.3 V.
+# Ramps from 0.1 s to 10 s give the same crossings to 0.1 mV at tt.
+SWEEP_RAMP_S = 1.0
 
 
 def trim_sources(code):
@@ -346,14 +351,40 @@ def big_fets(netlist, count):
     return found
 
 
+def resistor_nets(netlist):
+    """Nets on the terminals of every poly resistor in a clamp netlist, where false DC solutions hide."""
+    found, inside = set(), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "clamp"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) > 4 and words[4].lower().startswith(RESISTOR_MODEL):
+            found.update(net.lower() for net in words[1:3])
+    found -= {"vdd", "vss"}
+    if not found:
+        raise BenchError(f"{netlist} has no {RESISTOR_MODEL} resistor")
+    if bad := sorted(net for net in found if not re.fullmatch(r"\w+", net)):
+        raise BenchError(f"the resistor net {bad[0]} has a name that ngspice can't probe")
+    return sorted(found)
+
+
 def finger_count(sizes):
     return max(1, math.ceil(sizes["big"]["w"] / sizes["max_finger_um"] - 1e-9))
 
 
-def dc_deck(setting, fingers, code=RESET_CODE):
+def sweep_columns(nets):
+    return ("v(vdd)", "i(vsense)", *(f"v(xdut.{net})" for net in nets), "body")
+
+
+def dc_deck(setting, fingers, nets, code=RESET_CODE):
     probes = [f"@m.xdut.{name}.{MODEL_DEVICE}[isub]" for name in fingers]
-    nets = [f"v(xdut.{net})" for net in SWEEP_NETS]
-    top, step = _number(SWEEP_TOP_V), _number(SWEEP_STEP_V)
+    columns = " ".join(sweep_columns(nets))
+    top, ramp = _number(SWEEP_TOP_V), _number(SWEEP_RAMP_S)
+    step = _number(SWEEP_RAMP_S * SWEEP_STEP_V / SWEEP_TOP_V)
     lines = [
         "* DC sweep bench of the rail clamp",
         f'.include "{setting.header}"',
@@ -364,20 +395,23 @@ def dc_deck(setting, fingers, code=RESET_CODE):
         "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
         *trim_lines(code),
         "vsense rail vdd 0",
-        "vforce rail 0 0",
+        "",
+        "* The rail is ramped up and down as a slow transient instead of a DC sweep. A DC sweep restarts a",
+        "* failed point from scratch and lands on false solutions, in which a poly resistor body is driven",
+        "* past the zero of its voltage coefficient (near 100 V), or jumps between the latch's two states.",
+        f"vforce rail 0 pwl(0 0 {ramp} {top} {_number(2 * SWEEP_RAMP_S)} 0)",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"save v(vdd) i(vsense) {' '.join(nets)} {' '.join(probes)}",
+        f"save v(vdd) i(vsense) {' '.join(sweep_columns(nets)[2:-1])} {' '.join(probes)}",
         "",
-        "* sweep up from 0 V, then down from the top",
-        f"dc vforce 0 {top} {step}",
+        "* ramp at most one grid step a time step, then sample every grid step",
+        f"tran {step} {_number(2 * SWEEP_RAMP_S)} 0 {step}",
         f"let body = {' + '.join(probes)}",
-        f"wrdata {SWEEP_FILES[0]} v(vdd) i(vsense) {' '.join(nets)} body",
-        f"dc vforce {top} 0 -{step}",
-        f"wrdata {SWEEP_FILES[1]} v(vdd) i(vsense) {' '.join(nets)}",
+        f"linearize {columns}",
+        f"wrdata {SWEEP_FILE} {columns}",
         "quit",
         ".endc",
         ".end",
@@ -408,7 +442,15 @@ def read_sweep(path, columns):
 def physical(row):
     """A sweep point whose inner nets lie within half a volt of the rails; ngspice also finds others."""
     rail = row[1]
-    return all(-RAIL_MARGIN_V <= volts <= rail + RAIL_MARGIN_V for volts in row[3:3 + len(SWEEP_NETS)])
+    return all(-RAIL_MARGIN_V <= volts <= rail + RAIL_MARGIN_V for volts in row[3:-1])
+
+
+def split_sweep(rows):
+    """The ramp's rows as the up sweep and the down sweep, which share the top point."""
+    points = round(SWEEP_TOP_V / SWEEP_STEP_V) + 1
+    if len(rows) != 2 * points - 1:
+        raise BenchError(f"the ramp has {len(rows)} samples, not {2 * points - 1}")
+    return rows[:points], rows[points - 1:]
 
 
 def crossings(rows, threshold):
@@ -483,22 +525,21 @@ def dc(setting):
     sizes = sizing.load()
     threshold = threshold_amps(sizes)
     fingers = big_fets(setting.netlist, finger_count(sizes))
+    nets = sorted(set(SWEEP_NETS) | set(resistor_nets(setting.netlist)))
     print(f"dc: trim code {RESET_CODE}, corner {setting.corner} at {setting.temp:g} C, 0 to {SWEEP_TOP_V:g} V and back "
-          f"in {SWEEP_STEP_V * 1e3:g} mV steps, crossings at {threshold * 1e3:.3g} mA, log in {setting.folder / 'dc.log'}")
-    print(f"dc: body current summed over {len(fingers)} big-FET fingers")
+          f"in {SWEEP_RAMP_S:g} s each way, sampled every {SWEEP_STEP_V * 1e3:g} mV, crossings at {threshold * 1e3:.3g} mA, "
+          f"log in {setting.folder / 'dc.log'}")
+    print(f"dc: body current summed over {len(fingers)} big-FET fingers, {len(nets)} nets held within the rails")
 
-    # sweep up and down in one ngspice process
-    for name in SWEEP_FILES:
-        (setting.folder / name).unlink(missing_ok=True)
-    text = spice.run(dc_deck(setting, fingers), setting.folder, "dc")
+    # ramp up and down in one ngspice process
+    (setting.folder / SWEEP_FILE).unlink(missing_ok=True)
+    text = spice.run(dc_deck(setting, fingers, nets), setting.folder, "dc")
     if wrong := spice.problems(text):
         raise BenchError(f"ngspice reported {len(wrong)} problem(s), first: {wrong[0]}")
-    check_analyses(text, setting.temp, 2)
+    check_analyses(text, setting.temp, 1)
 
-    # read both sweeps and print the figures
-    nets = tuple(f"v(xdut.{net})" for net in SWEEP_NETS)
-    up = read_sweep(setting.folder / SWEEP_FILES[0], ("v(vdd)", "i(vsense)", *nets, "body"))
-    down = read_sweep(setting.folder / SWEEP_FILES[1], ("v(vdd)", "i(vsense)", *nets))
+    # split the ramp and print the figures
+    up, down = split_sweep(read_sweep(setting.folder / SWEEP_FILE, sweep_columns(nets)))
     for line in dc_lines(dc_figures(up, down, threshold)):
         print(line)
     print(f"dc: done in {time.monotonic() - started:.1f} s")
