@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic netlist layout views update-views devices hand compare size size-check signoff test clean
+.PHONY: all lock schematic netlist layout views update-views devices hand compare size size-check signoff characterise test clean
 
 all: netlist layout views
 
@@ -68,6 +68,10 @@ update-views: build/lef/clamp.lef
 
 signoff: netlist layout views
 	signoff run signoff/clamp.toml
+
+# sweep the rail at tt, ss and ff and three temperatures; the figures land in build/signoff/characterise.sim.dc/spec/values.csv
+characterise: netlist layout views
+	signoff sim signoff/characterise.toml dc --corner tt,ss,ff --at temp=-40,25,125
 
 test:
 	$(PYTHON) -m pytest -q tests

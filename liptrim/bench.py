@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from liptrim import sizes as sizing
@@ -351,6 +351,17 @@ def big_fets(netlist, count):
     return found
 
 
+def probed_netlist(setting):
+    """The netlist with xschem's array elements NAME[k] renamed NAME_k, which ngspice can probe."""
+    text = setting.netlist.read_text()
+    renamed = re.sub(r"^([xX]\w*)\[(\d+)\]", r"\1_\2", text, flags=re.MULTILINE)
+    if renamed == text:
+        return setting
+    path = setting.folder / "clamp_probed.spice"
+    path.write_text(f"* {setting.netlist} with its array elements renamed by liptrim.bench\n{renamed}")
+    return replace(setting, netlist=path)
+
+
 def resistor_nets(netlist):
     """Nets on the terminals of every poly resistor in a clamp netlist, where false DC solutions hide."""
     found, inside = set(), False
@@ -524,6 +535,7 @@ def dc(setting):
     started = time.monotonic()
     sizes = sizing.load()
     threshold = threshold_amps(sizes)
+    setting = probed_netlist(setting)
     fingers = big_fets(setting.netlist, finger_count(sizes))
     nets = sorted(set(SWEEP_NETS) | set(resistor_nets(setting.netlist)))
     print(f"dc: trim code {RESET_CODE}, corner {setting.corner} at {setting.temp:g} C, 0 to {SWEEP_TOP_V:g} V and back "

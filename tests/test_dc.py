@@ -208,3 +208,21 @@ def test_netlist_without_big_fet_exits_nonzero(tmp_path, monkeypatch, capsys):
     out, err = capsys.readouterr()
     assert "has 0 big-FET fingers" in err
     assert " = " not in out
+
+
+# rename array elements for probing
+
+def test_array_elements_renamed_in_a_copy(tmp_path):
+    setting = bench.Setting(CASES / "header_standin.spice", CASES / "fingers.spice", tmp_path, "tt", 25.0, 3.3)
+    probed = bench.probed_netlist(setting)
+    assert probed.netlist == tmp_path / "clamp_probed.spice"
+    text = probed.netlist.read_text()
+    assert "XMBIG_2 vdd g vss vss" in text and "XRT_0 net1 vss vss" in text
+    assert not [line for line in text.splitlines() if line.startswith("X") and "[" in line]
+    assert bench.big_fets(probed.netlist, 3) == ["xmbig_2", "xmbig_1", "xmbig_0"]
+
+
+def test_netlist_without_arrays_used_as_it_is(tmp_path):
+    setting = bench.Setting(CASES / "header_standin.spice", CASES / "clamp_standin.spice", tmp_path, "tt", 25.0, 3.3)
+    assert bench.probed_netlist(setting) is setting
+    assert not (tmp_path / "clamp_probed.spice").exists()
