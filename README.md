@@ -97,6 +97,34 @@ The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 
 
 Until the calibrator exists, the pulse bench applies the reset code 8 (bit 3 set).
 
+## DC characterisation
+
+The `dc` bench characterises the rail from 0 to 10 V and back at code 8. It ramps the rail as a slow transient, 1 s each way, and samples it every 10 mV. A plain DC sweep of this latch restarts a point that fails to converge from scratch, and ngspice then settles on false solutions, with a poly resistor body driven past the zero of its voltage coefficient (near 100 V across a segment) or with the latch in its other state. At 10 V/s the rail capacitance draws about 45 pA. Runs of the same deck with other ramp times gave crossings within 0.1 mV of the 1 s ramp, with 0.1 s and 10 s at `tt` and with 10 s at `ss` and `ff`.
+
+| figure | meaning |
+|---|---|
+| `leak_a`, `i_5v_a`, `i_10v_a` | rail current at 3.3, 5 and 10 V on the way up |
+| `body_10v_a` | body current of the big FET at 10 V, summed over its fingers (the impact-ionisation risk of section 2.3 of *Class AB Op-Amp STB Phase Anomaly: Impact Ionisation*) |
+| `trip_v`, `hold_v` | rail voltage where the current crosses 1 uA per um of big-FET width, on the way up and on the way down |
+
+On the way up the current passes the threshold smoothly, before the latch snaps on about 50 mV higher. On the way down the latch lets go between two samples (at `tt`, from 0.12 A at 3.92 V to 3 uA at 3.91 V), so `hold_v` is known to 10 mV. The bench checks every sample: when `x`, `n1`, `g`, `s` or a resistor terminal lies more than 0.5 V outside the rails, the sample is not used, and a figure that would come from it is withheld with a message. It runs on the extracted netlist and, with `signoff sim --schematic`, on the schematic, where it renames xschem's array elements (`XMBIG[42]` to `XMBIG_42`) in a copy so that ngspice can probe them.
+
+No row of the specification reads the bench. `make characterise` runs it at `tt`, `ss` and `ff` at -40, 25 and 125 C through `signoff/characterise.toml`, whose stretch rows carry no limit and only print, and the figures land in `build/signoff/characterise.sim.dc/spec/values.csv`. This table is from such a run on the extracted layout of the present sizes (`make characterise`, 22 s on two cores):
+
+| corner | temp (C) | leak_a (uA) | i_5v_a (A) | i_10v_a (A) | body_10v_a (A) | trip_v (V) | hold_v (V) |
+|---|---|---|---|---|---|---|---|
+| `tt` | -40 | 0.5636 | 0.5499 | 2.2754 | 1.0125 | 4.0785 | 3.9301 |
+| `tt` | 25 | 0.5545 | 0.4987 | 2.0205 | 0.8664 | 4.0341 | 3.9101 |
+| `tt` | 125 | 0.7549 | 0.4205 | 1.7052 | 0.7145 | 3.8574 | 3.7701 |
+| `ss` | -40 | 0.5308 | 0.5320 | 2.2750 | 1.0386 | 4.2550 | 4.1101 |
+| `ss` | 25 | 0.5081 | 0.4828 | 2.0152 | 0.8824 | 4.2288 | 4.1001 |
+| `ss` | 125 | 0.5811 | 0.4080 | 1.6912 | 0.7143 | 4.0761 | 3.9901 |
+| `ff` | -40 | 0.6074 | 0.5687 | 2.2751 | 0.9840 | 3.9113 | 3.7800 |
+| `ff` | 25 | 0.6401 | 0.5154 | 2.0251 | 0.8484 | 3.8506 | 3.7301 |
+| `ff` | 125 | 1.1494 | 0.4329 | 1.7184 | 0.7146 | 3.6504 | 3.5701 |
+
+The pulse bench reads its trip and hold on a ramp 5,000 times faster (5 V in 100 us). At the seven sign-off corners among these points its trip lies 9 to 13 mV above the DC one, and its hold within 11 mV of it, which is about one DC sample.
+
 ## Reading the sign-off
 
 `signoff run` writes the table of the specification to `build/signoff/clamp/spec/table.md`. Each row gives its limit, its worst figure and the corner or sample where it lies, the least and greatest figure over all corners, and whether the row is met. Every printed figure, with its row and corner, is in `build/signoff/clamp/spec/values.csv`.
