@@ -123,7 +123,7 @@ No row of the specification reads the bench. `make characterise` runs it at `tt`
 | `ff` | 25 | 0.6401 | 0.5154 | 2.0251 | 0.8484 | 3.8506 | 3.7301 |
 | `ff` | 125 | 1.1494 | 0.4329 | 1.7184 | 0.7146 | 3.6504 | 3.5701 |
 
-The pulse bench reads its trip and hold on a ramp 5,000 times faster (5 V in 100 us). At the seven sign-off corners among these points its trip lies 8 to 13 mV above the DC one (the latch needs time to build up its current), and its hold within 12 mV of it, about one DC sample.
+The pulse bench reads its trip and hold on a ramp 5,000 times faster (5 V in 100 us). At the seven sign-off corners among these points its trip lies 8 to 13 mV above the DC one and its hold within 12 mV of it, about one DC sample. The cause of the 10 mV in the trip has not been studied.
 
 ## Reading the sign-off
 
