@@ -10,6 +10,8 @@ COMMANDS = {
     "compare": ("liptrim.compare", "compare the hand predictions with ngspice"),
     "size": ("liptrim.size", "size the clamp in three steps over every sign-off corner"),
     "bench": ("liptrim.bench", "run a command bench (pulse) for signoff"),
+    "testbenches": ("liptrim.testbenches", "write the xschem testbenches tb_pulse, tb_ramp and tb_dc"),
+    "tb": ("liptrim.tb", "run the exported testbenches on the extracted clamp and compare them with the benches"),
 }
 
 
