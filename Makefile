@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic netlist layout views update-views devices hand compare size size-check signoff test clean
+.PHONY: all lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb test clean
 
 all: netlist layout views
 
@@ -17,6 +17,10 @@ schematic: xschem/clamp.sch
 
 xschem/clamp.sch: design/clamp.sizes.toml liptrim/schematic.py liptrim/sizes.py
 	$(PYTHON) -m liptrim.schematic
+
+# type out the testbenches from the bench settings and the sizes
+testbenches:
+	$(PYTHON) -m liptrim.testbenches
 
 # export the netlist in batch; an xschem user folder must exist first
 netlist: build/cells/clamp.spice
@@ -68,6 +72,19 @@ update-views: build/lef/clamp.lef
 
 signoff: netlist layout views
 	signoff run signoff/clamp.toml
+
+# Run after the sign-off: each testbench is exported, run on the extracted clamp with the tt header of
+# the sign-off run, and compared with the sign-off's command benches.
+TESTBENCHES := tb_pulse tb_ramp tb_dc
+
+tb: $(TESTBENCHES:%=build/tb/%.spice)
+	$(PYTHON) -m liptrim.tb
+
+build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
+	mkdir -p build/tb $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+		--tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/tb -N $*.spice $<
+	grep -q '^xdut .* clamp$$' $@
 
 test:
 	$(PYTHON) -m pytest -q tests
