@@ -49,7 +49,7 @@ class Pair:
 TESTBENCHES = {
     "tb_pulse": Testbench("pulse", 2, {"peak_v": 2}),
     "tb_ramp": Testbench("ramp", 2, {"peak_a": 2}),
-    "tb_dc": Testbench("pulse", 2, {"trip_v": 1}),
+    "tb_dc": Testbench("pulse", 1, {"trip_v": 1}),
 }
 BENCHES = {"pulse": {"peak_v": 2, "trip_up_v": 1}, "ramp": {"peak_a": 2}}
 
@@ -63,11 +63,7 @@ PAIRS = (
 
 # Pairs that may disagree, by label, with the reason printed beside them. A listed pair that agrees fails,
 # so that the entry is removed.
-KNOWN_MISSES = {
-    "trip_v": "on the extracted clamp the DC sweep jumps to the latched branch from 3.94 V (0.33 A with every inner "
-              "net within the rails) and back, so its first crossing, 3.930 V, is such a jump; the pulse bench's "
-              "slow ramp reads 4.045 V at tt",
-}
+KNOWN_MISSES = {}
 
 
 def read(path, what):

@@ -251,13 +251,13 @@ def ramp_sheet():
     return sheet
 
 
-def _sweep_script(sweep, first_or_last):
-    """Marks the points with an inner net outside the rails, reports them and finds the crossing."""
-    outside = [f"(v(xdut.{net}) lt -margin) | (v(xdut.{net}) gt rail + margin)" for net in bench.SWEEP_NETS]
+def _sweep_script(sweep, first_or_last, span):
+    """Marks the points of one half of the ramp with an inner net outside the rails, reports them and finds the crossing."""
+    outside = [f"(v(xdut.{net}){span} lt -margin) | (v(xdut.{net}){span} gt rail + margin)" for net in bench.SWEEP_NETS]
     keep = "if crossings eq 1" if first_or_last == "first" else "if crossings gt 0"
     return [
-        "let rail = v(vdd)",
-        "let amps = i(vsense)",
+        f"let rail = v(vdd){span}",
+        f"let amps = i(vsense){span}",
         f"let outside = {outside[0]}",
         *(f"let outside = outside | {term}" for term in outside[1:]),
         "let points = length(rail)",
@@ -300,24 +300,31 @@ def _sweep_script(sweep, first_or_last):
 def dc_sheet():
     sheet = Sheet()
     threshold = bench.threshold_amps(sizing.load())
-    top_v, step_v = _number(bench.SWEEP_TOP_V), _number(bench.SWEEP_STEP_V)
-    _titles(sheet, "DC sweep testbench of the overvoltage clamp",
-           f"Rail swept from 0 to {top_v} V and back in {_number(bench.SWEEP_STEP_V * 1e3)} mV steps, trim code {bench.RESET_CODE}")
+    top_v, ramp_s = _number(bench.SWEEP_TOP_V), bench.SWEEP_RAMP_S
+    step_s = _number(ramp_s * bench.SWEEP_STEP_V / bench.SWEEP_TOP_V)
+    points = round(bench.SWEEP_TOP_V / bench.SWEEP_STEP_V)
+    _titles(sheet, "DC testbench of the overvoltage clamp",
+            f"Rail ramped from 0 to {top_v} V and back, {_number(ramp_s)} s each way, sampled every "
+            f"{_number(bench.SWEEP_STEP_V * 1e3)} mV, trim code {bench.RESET_CODE}")
     right = _clamp(sheet, bench.RESET_CODE)
 
-    # swept source
-    top, bottom = sheet.two_pin("devices/vsource.sym", 200, GROUND_Y - 60, "VFORCE", "0", savecurrent="false")
+    # ramped source
+    top, bottom = sheet.two_pin("devices/vsource.sym", 200, GROUND_Y - 60, "VFORCE",
+                                f"pwl(0 0 {_number(ramp_s)} {top_v} {_number(2 * ramp_s)} 0)", savecurrent="false")
     sheet.wire((200, RAIL_Y), top)
     sheet.ground(*bottom)
     sheet.wire((200, RAIL_Y), (right, RAIL_Y))
     sheet.name(300, RAIL_Y, "rail")
-    sheet.text(LEFT + 40, GROUND_Y + 60, f"A point counts only if x, n1, g and s lie within {_number(bench.RAIL_MARGIN_V)} V of 0 V and the rail.", 0.3)
-    sheet.text(LEFT + 40, GROUND_Y + 90, "Crossings are read only between two such points.", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 60, "The rail is ramped slowly instead of swept: a DC sweep of this latch lands on false", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 90, "solutions, with a poly resistor body past the zero of its voltage coefficient.", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 120, f"A point counts only if x, n1, g and s lie within {_number(bench.RAIL_MARGIN_V)} V of 0 V and the rail.", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 150, "Crossings are read only between two such points.", 0.3)
 
     # models, settings and the script
     _models(sheet, "noinit klu", ())
     indices = {name: round(volts / bench.SWEEP_STEP_V)
                for name, volts in zip(("leak_a", "i_5v_a", "i_10v_a"), bench.SWEEP_POINTS_V)}
+    nets = " ".join(f"v(xdut.{net})" for net in bench.SWEEP_NETS)
     script = [
         ".control",
         "set num_threads=1",
@@ -325,10 +332,13 @@ def dc_sheet():
         f"let threshold = {_spice(threshold)}",
         f"let margin = {_number(bench.RAIL_MARGIN_V)}",
         "",
-        f"* sweep up and read the currents at {', '.join(_number(volts) for volts in bench.SWEEP_POINTS_V[:-1])} "
+        "* ramp at most one sample a time step, then sample every 10 mV",
+        f"tran {step_s} {_number(2 * ramp_s)} 0 {step_s}",
+        f"linearize v(vdd) i(vsense) {nets}",
+        "",
+        f"* read the way up and the currents at {', '.join(_number(volts) for volts in bench.SWEEP_POINTS_V[:-1])} "
         f"and {_number(bench.SWEEP_POINTS_V[-1])} V",
-        f"dc vforce 0 {top_v} {step_v}",
-        *_sweep_script("up", "first"),
+        *_sweep_script("up", "first", f"[0,{points}]"),
         "if crossings gt 0",
         "  echo trip_v = $&crossing",
         "else",
@@ -346,9 +356,8 @@ def dc_sheet():
         ]
     script += [
         "",
-        "* sweep down",
-        f"dc vforce {top_v} 0 -{step_v}",
-        *_sweep_script("down", "last"),
+        "* read the way down",
+        *_sweep_script("down", "last", f"[{points},{2 * points}]"),
         "if crossings gt 0",
         "  echo hold_v = $&crossing",
         "else",

@@ -81,10 +81,10 @@ def test_exported_testbench_keeps_bench_options(exported):
     assert ".option noinit klu" in exported["tb_dc"].splitlines()
 
 
-def run_on_standin(text, netlist, folder):
+def run_on_standin(text, netlist, folder, analyses=2):
     deck = tb.swap(text, CASES / netlist, CASES / "header_standin.spice")
     log = spice.run(deck, folder, "standin")
-    tb.check_log(log, 2, 25.0, "stand-in run")
+    tb.check_log(log, analyses, 25.0, "stand-in run")
     return log
 
 
@@ -100,7 +100,7 @@ def test_pulse_and_ramp_run_on_standin_clamp(exported, tmp_path):
 
 
 def test_dc_leaves_out_points_outside_the_rails(exported, tmp_path):
-    log = run_on_standin(exported["tb_dc"], "clamp_standin_dc.spice", tmp_path)
+    log = run_on_standin(exported["tb_dc"], "clamp_standin_dc.spice", tmp_path, analyses=1)
     found = tb.figures(log, {"trip_v": 1, "hold_v": 1, "leak_a": 1, "i_5v_a": 1, "i_10v_a": 0}, "dc")
     print(f"stand-in: {found}")
     assert found["trip_v"][0] == pytest.approx(3.855, abs=1e-4)
@@ -108,10 +108,11 @@ def test_dc_leaves_out_points_outside_the_rails(exported, tmp_path):
     assert found["leak_a"][0] == pytest.approx(0.305e-3, rel=1e-3)
     assert found["i_5v_a"][0] == pytest.approx(2.005e-3, rel=1e-3)
     assert "tb_dc: i_10v_a is withheld as the point lies outside the rails" in log
-    assert "tb_dc: the up sweep has 50 of 1001 points outside the rails" in log
-    assert "tb_dc: the up sweep is outside the rails from 1.01 V to 1.49 V" in log
+    assert "tb_dc: the up sweep has 54 of 1001 points outside the rails" in log
+    assert "tb_dc: the up sweep is outside the rails from 1 V to 1.52 V" in log
     assert "tb_dc: the up sweep is outside the rails from 10 V to 10 V" in log
     assert "tb_dc: the down sweep is outside the rails from 10 V to 10 V" in log
+    assert "tb_dc: the down sweep is outside the rails from 1.52 V to 0.99 V" in log
 
 
 # figures in logs
@@ -306,11 +307,11 @@ def lay_out(folder, **replace):
     return ["--no-run", "--signoff", str(folder / "signoff"), "--exports", str(folder / "exports")]
 
 
-def test_comparison_of_case_logs_passes_with_the_known_miss(tmp_path, capsys):
+def test_comparison_of_case_logs_passes(tmp_path, capsys):
     assert tb.main(lay_out(tmp_path)) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "tb: 4 of 5 pairs agree, 1 known miss(es), 0 failed" in out
+    assert "tb: 5 of 5 pairs agree, 0 known miss(es), 0 failed" in out
 
 
 @pytest.mark.parametrize("replace, message", [
@@ -329,10 +330,15 @@ def test_comparison_with_bad_input_fails(tmp_path, capsys, replace, message):
     assert captured.out.rstrip().endswith("tb: FAIL")
 
 
-def test_comparison_fails_on_a_disagreement(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(tb, "KNOWN_MISSES", {})
-    assert tb.main(lay_out(tmp_path)) == 1
-    assert "difference -114.67 mV, limit 50 mV: FAIL" in capsys.readouterr().out
+def test_comparison_fails_on_a_disagreement(tmp_path, capsys):
+    assert tb.main(lay_out(tmp_path, **{"exports/tb_dc/tb_dc.log": "tb_dc_far.txt"})) == 1
+    assert "difference -50.31 mV, limit 50 mV: FAIL" in capsys.readouterr().out
+
+
+def test_disagreement_listed_as_known_miss_passes(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(tb, "KNOWN_MISSES", {"trip_v": "a listed reason for the test"})
+    assert tb.main(lay_out(tmp_path, **{"exports/tb_dc/tb_dc.log": "tb_dc_far.txt"})) == 0
+    assert "tb: 4 of 5 pairs agree, 1 known miss(es), 0 failed" in capsys.readouterr().out
 
 
 def test_comparison_without_signoff_run_fails(tmp_path, capsys):
