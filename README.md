@@ -28,9 +28,12 @@ This command installs the test runner, NumPy, which the hand equations use, and 
 | sizing | `make size` | `design/clamp.sizes.toml` and `doc/sizing.rst` from `liptrim size`, then the schematic and the device table for the new sizes |
 | short sizing check | `make size-check` | the same with two trials a step, under `build/size-check/` |
 | schematic | `make schematic` | `xschem/clamp.sch`, typed out by `liptrim.schematic` from the sizes |
+| testbenches | `make testbenches` | `xschem/tb_pulse.sch`, `tb_ramp.sch` and `tb_dc.sch`, typed out by `liptrim.testbenches` from the bench settings and the sizes |
 | netlist | `make netlist` | `build/cells/clamp.spice`, exported by xschem in batch |
 | layout | `make layout` | `build/gds/clamp.gds`, from Magic's device generators and `layout/clamp.py` |
 | sign-off | `make signoff` | `build/signoff/clamp/report.json`, and the table of every row in `build/signoff/clamp/spec/table.md` |
+| second simulation | `make tb` | the three testbenches exported to `build/tb/`, run at `tt` on the sign-off's extracted netlist and compared with the command benches |
+| DC characterisation | `make characterise` | the `dc` bench at `tt`, `ss` and `ff` and -40, 25 and 125 C, in `build/signoff/characterise.sim.dc/spec/values.csv` |
 
 Nothing under `build/` is committed. The specification is locked in `../shared/lock`, and `make lock` copies it into the project.
 
@@ -96,6 +99,22 @@ The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once 
 The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 20 us, first with the trim pins at code 0 and then at code 8, in one ngspice process. It prints `peak_a`, the largest current into `vdd`, for each code in that order, and `settled_a`, the current at the end of the hold. Code 0 is the power-up code: the trim pins must be held there until the calibrated code is loaded, because code 8 gives a part trimmed to a low code a trip well below its own. The bench refuses a run whose rail is more than 1 mV from 0 V at the start or from 3.3 V at the end of the ramp and of the hold, or whose analysis ran at another temperature than the corner's.
 
 Until the calibrator exists, the pulse bench applies the reset code 8 (bit 3 set).
+
+## Schematics and testbenches
+
+`xschem/clamp.sch` draws the detector, the inverter chain and the big FET from left to right, with the diode stack and the trim string below them. Repeated devices are xschem instance arrays (`MBIG[42:0]` for the 43 fingers of the big FET), which netlist as separate instances. `xschem/clamp.sym` is the clamp's symbol, with `vdd` at the top, `vss` at the bottom and `trim0` to `trim3` on the left, in the order of the LEF.
+
+The testbenches `tb_pulse`, `tb_ramp` and `tb_dc` place the symbol, load the kit's models through the PDK's corner symbol (set to `tt`; change it there for another corner), and carry their ngspice control scripts, which print `name = value` lines. They apply the same stimuli as the `pulse`, `ramp` and `dc` benches. Open one with the repository's `xschem` folder on xschem's library path, for example from that folder, or xschem reports the clamp as missing.
+
+`make tb` is their second simulation of the command benches' figures and runs after the sign-off. It exports each testbench in batch to `build/tb/`, swaps in the extracted netlist of the sign-off run and its `tt` header, runs ngspice, and compares:
+
+| testbench figure | command bench figure | limit |
+|---|---|---|
+| `peak_v` of run A and of run B | `pulse` bench `peak_v`, in the same order | 50 mV |
+| `peak_a` at code 0 and at code 8 | `ramp` bench `peak_a`, in the same order | 20% |
+| `trip_v` | `pulse` bench `trip_up_v` | 50 mV |
+
+It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In a run on the extracted layout of the present sizes (`make tb`, 8 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V against the pulse bench's 4.045 V, 10.6 mV apart.
 
 ## DC characterisation
 
