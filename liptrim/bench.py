@@ -23,6 +23,12 @@ PRECHARGE_OHM = 10e3
 RECOVERY_S = 20e-6
 FIRING_S = 50e-9
 
+# Run A powers its rail up from 0 V through the precharge resistor rather than solving the operating
+# point at vdd. There Newton can settle on a false state in which an xhigh_po body segment holds over
+# 100 V, where the kit's voltage coefficient makes its resistance negative (tt mismatch samples 138 and 167).
+PRECHARGE_UP_S = 20e-6
+PRECHARGE_SETTLE_S = 10e-6
+
 # shape the slow ramp for trip and hold
 RAMP_TOP_V = 5.0
 RAMP_UP_S = 100e-6
@@ -40,7 +46,7 @@ RESET_CODE = 8
 
 DISCHARGED_V = 0.1
 PRECHARGED_V = 0.1
-MEASURES = ("start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b", "trip_up", "hold")
+MEASURES = ("zero_a", "start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b", "trip_up", "hold")
 RUNS = 3
 
 
@@ -104,12 +110,14 @@ def _number(value):
 
 
 def deck(setting, threshold, code=RESET_CODE):
-    plateau = DELAY_S + RISE_S
-    surge_end = plateau + WIDTH_S + FALL_S
-    recovery = surge_end + RECOVERY_S
+    start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
+    plateau = start + DELAY_S + RISE_S
+    recovery = plateau + WIDTH_S + FALL_S + RECOVERY_S
+    discharged_end = DELAY_S + RISE_S + WIDTH_S + FALL_S + RECOVERY_S + 1e-6
+    slow_end = RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S
     ramp = (f"0 0 {_number(RAMP_UP_S)} {_number(RAMP_TOP_V)} {_number(RAMP_UP_S + RAMP_DWELL_S)} {_number(RAMP_TOP_V)} "
-            f"{_number(RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S)} {_number(RAMP_BOTTOM_V)}")
-    pulse = f"{_number(DELAY_S)} {_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
+            f"{_number(slow_end)} {_number(RAMP_BOTTOM_V)}")
+    edges = f"{_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
     lines = [
         "* pulse bench of the rail clamp",
         f'.include "{setting.header}"',
@@ -125,12 +133,12 @@ def deck(setting, threshold, code=RESET_CODE):
         "vsense rail vdd 0",
         "",
         "* surge and load",
-        f"isurge 0 rail pulse(0 {_number(SURGE_A)} {pulse})",
+        f"isurge 0 rail pulse(0 {_number(SURGE_A)} {_number(start + DELAY_S)} {edges})",
         f"cload rail 0 {_number(LOAD_F)}",
         "",
-        "* precharge source",
+        "* precharge source, from 0 V so that every operating point is the discharged clamp",
         f"rprecharge rail supply {_number(PRECHARGE_OHM)}",
-        "vsupply supply 0 {vdd}",
+        f"vsupply supply 0 pwl(0 0 {_number(PRECHARGE_UP_S)} {{vdd}})",
         "",
         "* The ramp source stays open until run C, where it is made stiff by altering rforce.",
         "rforce rail force 1e12",
@@ -139,23 +147,25 @@ def deck(setting, threshold, code=RESET_CODE):
         ".control",
         "set num_threads=1",
         "",
-        "* run A from the precharged rail",
+        "* run A, surge on the rail once it is precharged",
         f"tran 1n {_number(recovery + 1e-6)} 0 50n",
-        f"meas tran start_a find v(vdd) at={_number(DELAY_S / 2)}",
-        "meas tran peak_a max v(vdd)",
+        "meas tran zero_a find v(vdd) at=0",
+        f"meas tran start_a find v(vdd) at={_number(start + DELAY_S / 2)}",
+        f"meas tran peak_a max v(vdd) from={_number(start)}",
         f"meas tran gate_min min v(xdut.g) from={_number(plateau + FIRING_S)} to={_number(plateau + WIDTH_S)}",
         f"meas tran recovered find v(vdd) at={_number(recovery)}",
         "",
         "* run B from 0 V",
-        "alter vsupply dc=0",
-        f"tran 1n {_number(recovery + 1e-6)} 0 50n",
+        f"alter @vsupply[pwl] = [ 0 0 {_number(PRECHARGE_UP_S)} 0 ]",
+        f"alter @isurge[pulse] = [ 0 {_number(SURGE_A)} {_number(DELAY_S)} {edges} ]",
+        f"tran 1n {_number(discharged_end)} 0 50n",
         f"meas tran start_b find v(vdd) at={_number(DELAY_S / 2)}",
         "meas tran peak_b max v(vdd)",
         "",
         "* run C on the stiff ramp",
-        f"alter @isurge[pulse] = [ 0 0 {pulse} ]",
+        f"alter @isurge[pulse] = [ 0 0 {_number(DELAY_S)} {edges} ]",
         "alter rforce 1m",
-        f"tran 100n {_number(RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S)} 0 200n",
+        f"tran 100n {_number(slow_end)} 0 200n",
         f"meas tran trip_up find v(vdd) when i(vsense)={_number(threshold)} rise=1",
         f"meas tran hold find v(vdd) when i(vsense)={_number(threshold)} fall=last",
         "quit",
@@ -176,10 +186,13 @@ def check_analyses(text, temp, runs=RUNS):
 
 def check_runs(measured, vdd):
     """Each run must start where it claims to, or its peak belongs to another case."""
+    if abs(measured["zero_a"]) > DISCHARGED_V:
+        raise BenchError(f"run A started at {measured['zero_a']:.3g} V, not from a discharged rail before its precharge")
+
     # A clamp that conducts at or below vdd settles lower, and its peak would not be the precharged case.
     # The 0.1 V allowed is 10 uA through the 10 kOhm, the most that the ramp row lets the clamp draw.
     if abs(measured["start_a"] - vdd) > PRECHARGED_V:
-        raise BenchError(f"run A started at {measured['start_a']:.3g} V, not from the rail precharged to {vdd:g} V")
+        raise BenchError(f"run A reached {measured['start_a']:.3g} V before the surge, not the rail precharged to {vdd:g} V")
     if abs(measured["start_b"]) > DISCHARGED_V:
         raise BenchError(f"run B started at {measured['start_b']:.3g} V, not from a discharged rail")
 

@@ -13,7 +13,7 @@ from liptrim import bench, sizes, spice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
-MEASURED = {"start_a": 3.3, "peak_a": 5.6, "peak_b": 4.46, "gate_min": 4.45, "recovered": 3.29, "start_b": 0.0, "trip_up": 3.93, "hold": 3.66}
+MEASURED = {"zero_a": 0.0, "start_a": 3.3, "peak_a": 5.6, "peak_b": 4.46, "gate_min": 4.45, "recovered": 3.29, "start_b": 0.0, "trip_up": 3.93, "hold": 3.66}
 
 
 def signoff_environment(folder, netlist=CASES / "clamp_standin.spice"):
@@ -71,6 +71,79 @@ def test_precharged_start_limits():
             bench.check_runs(MEASURED | {"start_a": start}, 3.3)
 
 
+def test_run_a_discharged_before_precharge_limits():
+    for zero in (0.09, -0.09):
+        bench.check_runs(MEASURED | {"zero_a": zero}, 3.3)
+    for zero in (0.11, -0.11, 0.99):
+        with pytest.raises(bench.BenchError, match="run A started at .* not from a discharged rail"):
+            bench.check_runs(MEASURED | {"zero_a": zero}, 3.3)
+
+
+def test_false_start_reported_before_precharge():
+    with pytest.raises(bench.BenchError, match="run A started at 0.99"):
+        bench.check_runs(MEASURED | {"zero_a": 0.99, "start_a": 0.99}, 3.3)
+
+
+def test_log_without_zero_a_fails():
+    text = spice.read_log(CASES / "pulse_good.txt").replace("zero_a ", "first_a ")
+    with pytest.raises(spice.SpiceError, match="zero_a is missing"):
+        spice.measures(text, bench.MEASURES)
+
+
+# check the deck
+
+def deck_lines():
+    setting = bench.Setting(CASES / "header_standin.spice", CASES / "clamp_standin.spice", Path("run"), "tt", 25.0, 3.3)
+    return bench.deck(setting, 1e-3).splitlines()
+
+
+def line_starting(lines, start):
+    found = [line for line in lines if line.startswith(start)]
+    assert len(found) == 1, f"{len(found)} lines start with {start!r}"
+    return found[0]
+
+
+def source_values(line):
+    return line[line.index("(") + 1:line.index(")")].split()
+
+
+def altered_values(line):
+    return line.split("= [")[1].split("]")[0].split()
+
+
+def test_run_a_powers_up_from_zero_before_the_surge():
+    lines = deck_lines()
+    start = bench.PRECHARGE_UP_S + bench.PRECHARGE_SETTLE_S
+    supply = source_values(line_starting(lines, "vsupply "))
+    assert supply == ["0", "0", f"{bench.PRECHARGE_UP_S:g}", "{vdd}"]
+    delay = float(source_values(line_starting(lines, "isurge "))[2])
+    assert delay == pytest.approx(start + bench.DELAY_S)
+    assert float(line_starting(lines, "meas tran zero_a ").split("at=")[1]) == 0
+    assert start < float(line_starting(lines, "meas tran start_a ").split("at=")[1]) < delay
+    assert float(line_starting(lines, "meas tran peak_a ").split("from=")[1]) == pytest.approx(start)
+    gate_from = float(line_starting(lines, "meas tran gate_min ").split("from=")[1].split()[0])
+    assert gate_from == pytest.approx(delay + bench.RISE_S + bench.FIRING_S)
+    recovered = float(line_starting(lines, "meas tran recovered ").split("at=")[1])
+    assert recovered == pytest.approx(delay + bench.RISE_S + bench.WIDTH_S + bench.FALL_S + bench.RECOVERY_S)
+
+
+def test_run_b_discharged_with_surge_at_its_start():
+    lines = deck_lines()
+    run_b = lines[lines.index("* run B from 0 V"):lines.index("* run C on the stiff ramp")]
+    supply = altered_values(line_starting(run_b, "alter @vsupply[pwl]"))
+    assert [float(word) for word in supply[1::2]] == [0, 0]
+    surge = altered_values(line_starting(run_b, "alter @isurge[pulse]"))
+    assert float(surge[1]) == bench.SURGE_A and float(surge[2]) == pytest.approx(bench.DELAY_S)
+    assert float(line_starting(run_b, "meas tran start_b ").split("at=")[1]) < bench.DELAY_S
+
+
+def test_every_run_of_the_deck_measured_once():
+    text = "\n".join(deck_lines())
+    for name in bench.MEASURES:
+        assert text.count(f"meas tran {name} ") == 1
+    assert text.count("\ntran ") == bench.RUNS
+
+
 def test_analyses_counted_and_at_corner_temperature():
     good = spice.read_log(CASES / "pulse_good.txt")
     bench.check_analyses(good, 25.0)
@@ -123,7 +196,8 @@ def test_netlist_without_clamp_fails(tmp_path):
 
 @pytest.mark.parametrize("case, words", [("pulse_failed_measure.txt", "out of interval"),
                                          ("pulse_garbled.txt", "no numeric value"),
-                                         ("pulse_aborted.txt", "Timestep too small")])
+                                         ("pulse_aborted.txt", "Timestep too small"),
+                                         ("pulse_false_start.txt", "not from a discharged rail")])
 def test_bad_log_exits_nonzero(tmp_path, monkeypatch, capsys, case, words):
     folder = tmp_path / "bin"
     folder.mkdir()
