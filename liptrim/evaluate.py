@@ -11,6 +11,7 @@ from liptrim import schematic
 from liptrim import sizes as sizing
 from liptrim import spice
 from liptrim.bench import AMPS_PER_UM, DELAY_S, FALL_S, FIRING_S, LOAD_F, PRECHARGE_OHM, RECOVERY_S, RISE_S, SURGE_A, WIDTH_S
+from liptrim.bench import PRECHARGE_SETTLE_S, PRECHARGE_UP_S
 from liptrim.bench import RESET_CODE as UNTRIMMED_CODE
 
 KIT = "sky130"
@@ -101,8 +102,8 @@ def trim_alters(code):
     return [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
 
 
-def _pulse_spec(amps):
-    return f"0 {_number(amps)} {_number(DELAY_S)} {_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
+def _pulse_spec(amps, delay=DELAY_S):
+    return f"0 {_number(amps)} {_number(delay)} {_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
 
 
 def _pwl(points):
@@ -116,18 +117,24 @@ SLOW = ((0, 0.0), (SLOW_LEAD_S, SLOW_START_V), (2 * SLOW_LEAD_S, SLOW_START_V),
         (2 * SLOW_LEAD_S + SLOW_UP_S + SLOW_DWELL_S + SLOW_DOWN_S, SLOW_BOTTOM_V))
 POWER_UP = ((0, 0.0), (POWER_UP_S, POWER_UP_V), (POWER_UP_S + POWER_HOLD_S, POWER_UP_V))
 
+# The pulse run powers the precharge up from 0 V, as the pulse bench does, because the operating
+# point solved with the rail precharged can be a false state.
+PRECHARGE = ((0, 0.0), (PRECHARGE_UP_S, STANDBY_V))
+DISCHARGE = ((0, 0.0), (PRECHARGE_UP_S, 0.0))
+
 
 def _stiff(points):
     """Drive the rail from the stiff source along points, with the surge and the precharge off."""
-    return ["alter rforce 1m", "alter vsupply dc=0", f"alter @isurge[pulse] = [ {_pulse_spec(0.0)} ]",
+    return ["alter rforce 1m", f"alter @vsupply[pwl] = [ {_pwl(DISCHARGE)} ]", f"alter @isurge[pulse] = [ {_pulse_spec(0.0)} ]",
             f"alter @vforce[pwl] = [ {_pwl(points)} ]"]
 
 
 def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
     """One ngspice deck for a list of runs: ("trip", code), ("pulse", code) and ("ramp", code)."""
-    plateau = DELAY_S + RISE_S
-    surge_end = plateau + WIDTH_S + FALL_S
-    recovery = surge_end + RECOVERY_S
+    start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
+    plateau = start + DELAY_S + RISE_S
+    recovery = plateau + WIDTH_S + FALL_S + RECOVERY_S
+    discharged_end = DELAY_S + RISE_S + WIDTH_S + FALL_S + 1e-6
     lines = [
         f"* {title}",
         header.rstrip(),
@@ -146,7 +153,7 @@ def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
         f"isurge 0 rail pulse({_pulse_spec(0.0)})",
         f"cload rail 0 {_number(LOAD_F)}",
         f"rprecharge rail supply {_number(PRECHARGE_OHM)}",
-        f"vsupply supply 0 {_number(STANDBY_V)}",
+        f"vsupply supply 0 pwl({_pwl(DISCHARGE)})",
         "",
         "* stiff rail source, open until a run closes rforce",
         "rforce rail force 1e12",
@@ -169,17 +176,18 @@ def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
                       f"meas tran standby_{code} find i(vsense) at={_number(POWER_UP[-1][0])}"]
             names += [f"ramp_{code}", f"standby_{code}"]
         elif kind == "pulse":
-            lines += ["alter rforce 1e12", f"alter vsupply dc={_number(STANDBY_V)}",
-                      f"alter @isurge[pulse] = [ {_pulse_spec(SURGE_A)} ]",
+            lines += ["alter rforce 1e12", f"alter @vsupply[pwl] = [ {_pwl(PRECHARGE)} ]",
+                      f"alter @isurge[pulse] = [ {_pulse_spec(SURGE_A, start + DELAY_S)} ]",
                       f"tran 1n {_number(recovery + 1e-6)} 0 50n",
-                      f"meas tran start_a find v(vdd) at={_number(DELAY_S / 2)}",
-                      "meas tran peak_a max v(vdd)",
+                      f"meas tran start_a find v(vdd) at={_number(start + DELAY_S / 2)}",
+                      f"meas tran peak_a max v(vdd) from={_number(start)}",
                       f"meas tran plateau_low min v(vdd) from={_number(plateau + SETTLED_S)} to={_number(plateau + WIDTH_S)}",
                       f"meas tran plateau_high max v(vdd) from={_number(plateau + SETTLED_S)} to={_number(plateau + WIDTH_S)}",
                       f"meas tran gate_min min v(xdut.g) from={_number(plateau + FIRING_S)} to={_number(plateau + WIDTH_S)}",
                       f"meas tran recovered find v(vdd) at={_number(recovery)}",
-                      "alter vsupply dc=0",
-                      f"tran 1n {_number(surge_end + 1e-6)} 0 50n",
+                      f"alter @vsupply[pwl] = [ {_pwl(DISCHARGE)} ]",
+                      f"alter @isurge[pulse] = [ {_pulse_spec(SURGE_A)} ]",
+                      f"tran 1n {_number(discharged_end)} 0 50n",
                       f"meas tran start_b find v(vdd) at={_number(DELAY_S / 2)}",
                       "meas tran peak_b max v(vdd)"]
             names += ["start_a", "peak_a", "plateau_low", "plateau_high", "gate_min", "recovered", "start_b", "peak_b"]

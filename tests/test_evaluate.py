@@ -74,6 +74,34 @@ def test_deck_names_each_figure_once():
     assert ".temp 25" in text
 
 
+def test_pulse_run_powers_the_rail_up_before_the_surge():
+    text, _ = evaluate.deck("* models", "clamp.spice", 25.0, 1e-3, [("trip", 8), ("pulse", 8), ("ramp", 0)])
+    lines = text.splitlines()
+    run = lines[lines.index("* pulse at code 8"):lines.index("* ramp at code 0")]
+    supply = [line for line in lines if line.startswith("vsupply ")][0]
+    assert supply.split("pwl(")[1].rstrip(")").split()[1::2] == ["0", "0"]
+    start = evaluate.PRECHARGE_UP_S + evaluate.PRECHARGE_SETTLE_S
+    tran = [k for k, line in enumerate(run) if line.startswith("tran ")]
+    assert len(tran) == 2
+    before_a = run[:tran[0]]
+    assert f"alter @vsupply[pwl] = [ 0 0 {evaluate.PRECHARGE_UP_S:g} {evaluate.STANDBY_V:g} ]" in before_a
+    surge_a = [line for line in before_a if line.startswith("alter @isurge[pulse]")][0]
+    assert float(surge_a.split("= [")[1].split()[2]) == pytest.approx(start + evaluate.DELAY_S)
+    start_a = [line for line in run if line.startswith("meas tran start_a ")][0]
+    assert start < float(start_a.split("at=")[1]) < start + evaluate.DELAY_S
+    before_b = run[tran[0]:tran[1]]
+    assert f"alter @vsupply[pwl] = [ 0 0 {evaluate.PRECHARGE_UP_S:g} 0 ]" in before_b
+    surge_b = [line for line in before_b if line.startswith("alter @isurge[pulse]")][0]
+    assert float(surge_b.split("= [")[1].split()[2]) == pytest.approx(evaluate.DELAY_S)
+
+
+def test_stiff_runs_hold_the_precharge_at_zero():
+    text, _ = evaluate.deck("* models", "clamp.spice", 25.0, 1e-3, [("pulse", 8), ("trip", 8)])
+    lines = text.splitlines()
+    run = lines[lines.index("* trip at code 8"):]
+    assert f"alter @vsupply[pwl] = [ 0 0 {evaluate.PRECHARGE_UP_S:g} 0 ]" in run
+
+
 def test_deck_refuses_unknown_run():
     with pytest.raises(evaluate.EvaluateError):
         evaluate.deck("* models", "clamp.spice", 25.0, 1e-3, [("sweep", 8)])
