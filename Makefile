@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic netlist layout views update-views devices hand compare size size-check signoff test clean
+.PHONY: all lock schematic netlist layout views update-views devices hand compare size size-check signoff pulse-samples test clean
 
 all: netlist layout views
 
@@ -68,6 +68,10 @@ update-views: build/lef/clamp.lef
 
 signoff: netlist layout views
 	signoff run signoff/clamp.toml
+
+# run the pulse bench on 200 tt mismatch samples, among them 138 and 167, whose operating point at the precharged rail was false
+pulse-samples: netlist layout views
+	signoff sim signoff/clamp.toml pulse --corner tt --samples 200
 
 test:
 	$(PYTHON) -m pytest -q tests
