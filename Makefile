@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise test clean
+.PHONY: all lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise pulse-samples test clean
 
 all: netlist layout views
 
@@ -89,6 +89,10 @@ build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 	HOME=$(XSCHEM_HOME) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 		--tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/tb -N $*.spice $<
 	grep -q '^xdut .* clamp$$' $@
+
+# run the pulse bench on 200 tt mismatch samples, among them 138 and 167, whose operating point at the precharged rail was false
+pulse-samples: netlist layout views
+	signoff sim signoff/clamp.toml pulse --corner tt --samples 200
 
 test:
 	$(PYTHON) -m pytest -q tests
