@@ -167,8 +167,9 @@ def pulse_sheet():
     right = _clamp(sheet, bench.RESET_CODE)
 
     # surge, load and precharge from left to right
-    surge = f"pulse(0 {_spice(bench.SURGE_A)} {_spice(bench.DELAY_S)} {_spice(bench.RISE_S)} " \
-            f"{_spice(bench.FALL_S)} {_spice(bench.WIDTH_S)} 1)"
+    precharged = bench.PRECHARGE_UP_S + bench.PRECHARGE_SETTLE_S
+    edges = f"{_spice(bench.RISE_S)} {_spice(bench.FALL_S)} {_spice(bench.WIDTH_S)} 1"
+    surge = f"pulse(0 {_spice(bench.SURGE_A)} {_spice(precharged + bench.DELAY_S)} {edges})"
     top, bottom = sheet.two_pin("devices/isource.sym", 0, GROUND_Y - 60, "ISURGE", surge, rot=2)
     sheet.wire((0, RAIL_Y), top)
     sheet.ground(*bottom)
@@ -177,14 +178,16 @@ def pulse_sheet():
     sheet.ground(*bottom)
     top, middle = sheet.two_pin("devices/res.sym", 400, RAIL_Y + 40, "RPRECHARGE", _spice(bench.PRECHARGE_OHM), m=1)
     sheet.wire((400, RAIL_Y), top)
-    supply, bottom = sheet.two_pin("devices/vsource.sym", 400, GROUND_Y - 60, "VSUPPLY", "{vdd}", savecurrent="false")
+    supply, bottom = sheet.two_pin("devices/vsource.sym", 400, GROUND_Y - 60, "VSUPPLY",
+                                   f"pwl(0 0 {_spice(bench.PRECHARGE_UP_S)} {{vdd}})", savecurrent="false")
     sheet.wire(middle, supply)
     sheet.label(400, supply[1] - 20, "supply", flip=1)
     sheet.ground(*bottom)
     sheet.wire((0, RAIL_Y), (right, RAIL_Y))
     sheet.name(100, RAIL_Y, "rail")
-    sheet.text(LEFT + 40, GROUND_Y + 60, "Run A starts from the rail precharged to vdd through RPRECHARGE.", 0.3)
-    sheet.text(LEFT + 40, GROUND_Y + 90, "Run B sets VSUPPLY to 0 V and starts from a discharged rail.", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 60, f"Run A ramps VSUPPLY up in {_number(bench.PRECHARGE_UP_S * 1e6)} us and lets the rail settle through RPRECHARGE", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 90, f"for {_number(bench.PRECHARGE_SETTLE_S * 1e6)} us before the surge, as the operating point at the precharged rail can be false.", 0.3)
+    sheet.text(LEFT + 40, GROUND_Y + 120, "Run B holds VSUPPLY at 0 V and surges a discharged rail.", 0.3)
 
     # models, settings and the script
     _models(sheet, "trtol=0.2 noinit klu gminsteps=0", (
@@ -192,23 +195,23 @@ def pulse_sheet():
         "and the peak reads up to 0.7 V low.",
         "Gmin stepping found a false operating point (s at -1.3 V)",
         "at ss_cold, so source stepping is used."))
-    plateau = bench.DELAY_S + bench.RISE_S
-    stop = _spice(plateau + bench.WIDTH_S + bench.FALL_S + bench.RECOVERY_S + 1e-6)
-    start = _spice(bench.DELAY_S / 2)
+    surge_s = bench.DELAY_S + bench.RISE_S + bench.WIDTH_S + bench.FALL_S + bench.RECOVERY_S + 1e-6
+    stop_a, stop_b = _spice(precharged + surge_s), _spice(surge_s)
     script = [
         ".control",
         "set num_threads=1",
         "",
-        "* run A from the precharged rail",
-        f"tran 1n {stop} 0 50n",
-        f"meas tran start_a find v(vdd) at={start}",
-        "meas tran peak_a max v(vdd)",
+        "* run A on the precharged rail",
+        f"tran 1n {stop_a} 0 50n",
+        f"meas tran start_a find v(vdd) at={_spice(precharged + bench.DELAY_S / 2)}",
+        f"meas tran peak_a max v(vdd) from={_spice(precharged)}",
         "echo peak_v = $&peak_a",
         "",
         "* run B from 0 V",
-        "alter vsupply dc=0",
-        f"tran 1n {stop} 0 50n",
-        f"meas tran start_b find v(vdd) at={start}",
+        f"alter @vsupply[pwl] = [ 0 0 {_spice(bench.PRECHARGE_UP_S)} 0 ]",
+        f"alter @isurge[pulse] = [ 0 {_spice(bench.SURGE_A)} {_spice(bench.DELAY_S)} {edges} ]",
+        f"tran 1n {stop_b} 0 50n",
+        f"meas tran start_b find v(vdd) at={_spice(bench.DELAY_S / 2)}",
         "meas tran peak_b max v(vdd)",
         "echo peak_v = $&peak_b",
         ".endc",
