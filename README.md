@@ -96,7 +96,7 @@ When any of `tt`, `ff`, `ss`, `fs` and `sf` has an untrimmed trip at 25 C more t
 
 The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once for each corner on the extracted netlist. It drives 0.5 A into the rail and 100 pF (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V, and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after the surge (`recovered_v`) only when the hold voltage is 3.45 V or more, because a clamp that holds below the operating rail stays latched on a real storage capacitor even though the 10 kOhm source lets it release in the bench.
 
-Run A does not trust the operating point at the precharged rail. It starts from 0 V, ramps the precharge supply up to 3.3 V in 20 us, lets the rail settle for 10 us and only then applies the surge, and the bench refuses a run whose rail is more than 0.1 V from 0 V at the start. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of a 200-sample draw at `tt` settled on false solutions (the rail at 0.99 V, `s` at 23 V, and two segments of a poly resistor with 158 V to 266 V across their bodies, where the kit's voltage coefficient makes the resistance negative). `make pulse-samples` runs the pulse bench on the same 200 samples (`signoff sim signoff/clamp.toml pulse --corner tt --samples 200`), and CI runs it. The optimiser's pulse run starts the same way.
+Run A does not trust the operating point at the precharged rail. It starts from 0 V, ramps the precharge supply up to 3.3 V in 20 us, lets the rail settle for 10 us and only then applies the surge, and the bench refuses a run whose rail is more than 0.1 V from 0 V at the start. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of a 200-sample draw at `tt` settled on false solutions, with the rail near 1 V and two segments of one poly resistor carrying 158 V to 266 V across their bodies, where the kit's voltage coefficient makes the resistance negative. `make pulse-samples` runs the pulse bench on the same 200 samples (`signoff sim signoff/clamp.toml pulse --corner tt --samples 200`), and CI runs it. The optimiser's pulse run starts the same way.
 
 The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 20 us, first with the trim pins at code 0 and then at code 8, in one ngspice process. It prints `peak_a`, the largest current into `vdd`, for each code in that order, and `settled_a`, the current at the end of the hold. Code 0 is the power-up code: the trim pins must be held there until the calibrated code is loaded, because code 8 gives a part trimmed to a low code a trip well below its own. The bench refuses a run whose rail is more than 1 mV from 0 V at the start or from 3.3 V at the end of the ramp and of the hold, or whose analysis ran at another temperature than the corner's.
 
