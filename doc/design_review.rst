@@ -81,7 +81,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
 Found while building the first cut
 ----------------------------------
 
-Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open.
+Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open. F7 turned up with the benches on the extracted layout and is fixed in the benches.
 
 .. list-table::
    :header-rows: 1
@@ -115,3 +115,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
      - The architecture keeps the stack current at the trip, ``I_t``, at 0.45 uA or less so that the standby current stays under 0.3 uA at 25 C. No attempt has reached either. The stack must drop the trip less the sense voltage, about 3 V, at ``I_t``, and the kit's 5 V devices are binned only up to L = 20.2 um. The optimiser's hand seed scans the device table's stack candidates (pfet and nfet, W 0.42 um, L 2 to 20 um, one to three devices) at 0.4, 0.5, 0.6, 0.7 and 0.8 uA. At 0.4 uA no candidate centred the trip at 4.0 V with a step of 0.05 to 0.09 V and a hold at 125 C 0.1 V above its rule, and at 0.5 uA one pfet of L = 20 um did (log of the sizing report's run). In that run's leakage step the TPE trials with two- and three-device stacks scored worse on the rules than one device.
      - None yet. Three attempts are recorded. (1) The first cut (stack 0.42/20, ``R_S`` of 176 um): ``I_t`` 0.65 to 0.95 uA by hand. (2) The optimiser with the standby current as the leakage step's only aim: stack 0.42/16, ``R_S`` of 266 um, ``I_t`` 0.50 to 0.71 uA by hand, standby 0.543 uA worst at ``ss_rc_low``. Its mean trim step was 0.091 V and its hold at code 8 3.473 V, both close to their limits, so the leakage step's cost was given aims of 0.085 V for the step and 3.5 V for the hold. (3) That optimiser, the run of the sizing report: its leakage step kept the first cut's static path, standby 0.656 uA worst at ``ss_rc_low``, mean step 0.062 V, hold at code 8 3.529 V. The best standby figure is that of attempt 2. The committed sizes are those of attempt 3, because the committed optimiser makes them and the trim step and hold margins matter more than the 0.3 uA budget. Neither is a locked row: the ``leakage`` row asks for 1 uA.
      - ``liptrim hand`` prints ``I_t`` at every corner and names each over 0.45 uA. The item stays open in ``signoff/pending`` (``liptrim:optimiser``).
+   * - F7
+     - The kit models the body of ``res_xhigh_po`` with a voltage coefficient whose factor falls to zero near 100 V across a segment (96 V for ``R_G``, 226 V for the longest ``R_S`` segment) and turns negative beyond it. Newton iterations that wander there settle on false solutions. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of 200 at ``tt`` started run A of the pulse bench at about 1 V, with two segments of ``R_H`` or ``R_B3`` carrying 158 V to 266 V. A DC sweep of the rail from 0 to 10 V restarted failed points from scratch and landed on such solutions or on the latch's other state, from 3.94 V on at ``tt``, and stopped with errors at most of the nine characterisation points.
+     - Every bench starts from the discharged clamp at 0 V. Run A of the pulse bench and of the optimiser's pulse run ramp the precharge up inside the transient and settle before the surge. The ``dc`` bench and ``tb_dc`` ramp the rail slowly (1 s each way) instead of sweeping it, and the ``dc`` bench uses no sample at which an inner net or a resistor terminal lies more than 0.5 V outside the rails.
+     - ``make pulse-samples`` (the pulse bench on the same 200 samples, in CI), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
