@@ -342,9 +342,9 @@ def _base(net):
     return net.split("__")[0].lower()
 
 
-def big_fets(netlist, count):
-    """Instances of the big FET in a clamp netlist: NMOS from vdd to vss with the gate on g."""
-    found, inside = [], False
+def clamp_instances(netlist):
+    """The words of every subcircuit instance inside .subckt clamp."""
+    inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words:
@@ -353,7 +353,15 @@ def big_fets(netlist, count):
             inside = len(words) > 1 and words[1].lower() == "clamp"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "xX" and len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_g5v0d10v5":
+        elif inside and words[0][0] in "xX":
+            yield words
+
+
+def big_fets(netlist, count):
+    """Instances of the big FET in a clamp netlist: NMOS from vdd to vss with the gate on g."""
+    found = []
+    for words in clamp_instances(netlist):
+        if len(words) > 5 and words[5].lower() == "sky130_fd_pr__nfet_g5v0d10v5":
             drain, gate, source = (_base(net) for net in words[1:4])
             if gate == "g" and {drain, source} == {"vdd", "vss"}:
                 found.append(words[0].lower())
@@ -377,16 +385,9 @@ def probed_netlist(setting):
 
 def resistor_nets(netlist):
     """Nets on the terminals of every poly resistor in a clamp netlist, where false DC solutions hide."""
-    found, inside = set(), False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == "clamp"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "xX" and len(words) > 4 and words[4].lower().startswith(RESISTOR_MODEL):
+    found = set()
+    for words in clamp_instances(netlist):
+        if len(words) > 4 and words[4].lower().startswith(RESISTOR_MODEL):
             found.update(net.lower() for net in words[1:3])
     found -= {"vdd", "vss"}
     if not found:

@@ -11,7 +11,7 @@ from liptrim import schematic
 from liptrim import sizes as sizing
 from liptrim import spice
 from liptrim.bench import AMPS_PER_UM, DELAY_S, FALL_S, FIRING_S, LOAD_F, PRECHARGE_OHM, RECOVERY_S, RISE_S, SURGE_A, WIDTH_S
-from liptrim.bench import PRECHARGE_SETTLE_S, PRECHARGE_UP_S
+from liptrim.bench import POWER_HOLD_S, POWER_UP_S, PRECHARGE_SETTLE_S, PRECHARGE_UP_S
 from liptrim.bench import RESET_CODE as UNTRIMMED_CODE
 
 KIT = "sky130"
@@ -20,8 +20,6 @@ SETTLED_S = 200e-9
 
 # power-up ramp of the ramp row
 POWER_UP_V = 3.3
-POWER_UP_S = 20e-6
-POWER_HOLD_S = 20e-6
 
 # slow ramp for trip and hold: it rises at 50 mV/us as the pulse bench does, but falls at
 # 50 mV/us where the pulse bench falls at 10 mV/us, to keep each optimiser run short, so
