@@ -116,7 +116,7 @@ The testbenches `tb_pulse`, `tb_ramp` and `tb_dc` place the symbol, load the kit
 | `peak_a` at code 0 and at code 8 | `ramp` bench `peak_a`, in the same order | 20% |
 | `trip_v` | `pulse` bench `trip_up_v` | 50 mV |
 
-It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In a run on the extracted layout of the present sizes (`make tb`, 8 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V against the pulse bench's 4.045 V, 10.6 mV apart.
+It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In a run of `.ci/run` on the extracted layout of the present sizes (`make tb`, 7 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V against the pulse bench's 4.044 V, 10.3 mV apart.
 
 ## DC characterisation
 
