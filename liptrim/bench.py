@@ -265,19 +265,26 @@ def retrim_lines(code):
     return [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
 
 
-def ramp_deck(setting, codes=POWER_UP_CODES):
-    top = _number(setting.vdd)
-    end = POWER_UP_S + POWER_HOLD_S
-    lines = [
-        "* power-up ramp bench of the rail clamp",
+def clamp_lines(title, setting, trims):
+    """Title, corner, netlist and options of a deck, then the clamp with its trim pins and its sense source."""
+    return [
+        f"* {title}",
         f'.include "{setting.header}"',
         f'.include "{setting.netlist}"',
         ".option noinit klu",
         "",
         "* clamp and its trim pins",
         "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
-        *trim_sources(codes[0]),
+        *trims,
         "vsense rail vdd 0",
+    ]
+
+
+def ramp_deck(setting, codes=POWER_UP_CODES):
+    top = _number(setting.vdd)
+    end = POWER_UP_S + POWER_HOLD_S
+    lines = [
+        *clamp_lines("power-up ramp bench of the rail clamp", setting, trim_sources(codes[0])),
         "",
         "* rail from 0 V, so the operating point is the discharged clamp",
         f"vramp rail 0 pwl(0 0 {_number(POWER_UP_S)} {top} {_number(end)} {top})",
@@ -411,15 +418,7 @@ def dc_deck(setting, fingers, nets, code=RESET_CODE):
     top, ramp = _number(SWEEP_TOP_V), _number(SWEEP_RAMP_S)
     step = _number(SWEEP_RAMP_S * SWEEP_STEP_V / SWEEP_TOP_V)
     lines = [
-        "* DC sweep bench of the rail clamp",
-        f'.include "{setting.header}"',
-        f'.include "{setting.netlist}"',
-        ".option noinit klu",
-        "",
-        "* clamp and its trim pins",
-        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
-        *trim_lines(code),
-        "vsense rail vdd 0",
+        *clamp_lines("DC sweep bench of the rail clamp", setting, trim_lines(code)),
         "",
         "* The rail is ramped up and down as a slow transient instead of a DC sweep. A DC sweep restarts a",
         "* failed point from scratch and lands on false solutions, in which a poly resistor body is driven",
