@@ -124,7 +124,7 @@ def deck(setting, threshold, code=RESET_CODE):
         f'.include "{setting.netlist}"',
         "* At the default trtol the firing edge is stepped over and the peak reads up to 0.7 V low.",
         "* KLU runs the extracted netlist about 2.5 times faster than the default solver.",
-        "* Gmin stepping found a false operating point (s at -1.3 V) at ss_cold, so source stepping is used.",
+        "* Source stepping is kept: gmin stepping found a false operating point (s at -1.3 V) at ss_cold when it was solved at the precharged rail.",
         ".option trtol=0.2 noinit klu gminsteps=0",
         "",
         "* clamp and its trim pins",

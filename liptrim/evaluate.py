@@ -139,7 +139,7 @@ def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
         f".temp {_number(temp)}",
         f'.include "{netlist}"',
         "* At the default trtol the firing edge is stepped over and the peak reads low.",
-        "* Gmin stepping found a false operating point at ss_cold, so source stepping is used.",
+        "* Source stepping is kept: gmin stepping found a false operating point at ss_cold when it was solved at the precharged rail.",
         ".option trtol=0.2 noinit klu gminsteps=0",
         "",
         "* clamp, with each trim pin following vdd when its bit is set",

@@ -193,8 +193,8 @@ def pulse_sheet():
     _models(sheet, "trtol=0.2 noinit klu gminsteps=0", (
         "At the default trtol the firing edge is stepped over",
         "and the peak reads up to 0.7 V low.",
-        "Gmin stepping found a false operating point (s at -1.3 V)",
-        "at ss_cold, so source stepping is used."))
+        "Source stepping is kept: gmin stepping found a false operating",
+        "point (s at -1.3 V) at ss_cold when it was solved at the precharged rail."))
     surge_s = bench.DELAY_S + bench.RISE_S + bench.WIDTH_S + bench.FALL_S + bench.RECOVERY_S + 1e-6
     stop_a, stop_b = _spice(precharged + surge_s), _spice(surge_s)
     script = [
