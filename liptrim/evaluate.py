@@ -10,6 +10,7 @@ from liptrim import devices as table_maker
 from liptrim import schematic
 from liptrim import sizes as sizing
 from liptrim import spice
+from liptrim.spice import measure_failure
 from liptrim.bench import AMPS_PER_UM, DELAY_S, FALL_S, FIRING_S, LOAD_F, PRECHARGE_OHM, RECOVERY_S, RISE_S, SURGE_A, WIDTH_S
 from liptrim.bench import POWER_HOLD_S, POWER_UP_S, PRECHARGE_SETTLE_S, PRECHARGE_UP_S
 from liptrim.bench import RESET_CODE as UNTRIMMED_CODE
@@ -40,8 +41,6 @@ TARGET_V = 4.0
 TRIM_CODES = 16
 
 RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-MEASURE_FAILED = (re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE),
-                  re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$", re.IGNORECASE))
 
 
 class EvaluateError(RuntimeError):
@@ -193,14 +192,6 @@ def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
             raise EvaluateError(f"unknown run {kind!r}")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", names
-
-
-def measure_failure(line):
-    """The name of the measure that a line reports as failed, else None."""
-    for pattern in MEASURE_FAILED:
-        if match := pattern.match(line):
-            return match[1].lower()
-    return None
 
 
 def read(text, names):

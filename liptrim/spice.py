@@ -12,6 +12,8 @@ INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set nor
 RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
+MEASURE_FAILED = (re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE),
+                  re.compile(r"^\s*meas\s+\w+\s+(\w+)\s.*failed!\s*$", re.IGNORECASE))
 PROBLEMS = re.compile(
     r"^\s*(error|fatal)\b|failed!|out of interval|timestep too small|simulation\(s\) aborted|"
     r"no such vector|unable to open|could not find|is not a valid .* line|undefined parameter",
@@ -71,6 +73,14 @@ def problems(text):
     return [line.strip() for line in text.splitlines() if PROBLEMS.search(line)]
 
 
+def measure_failure(line):
+    """The name of the measure that a line reports as failed, else None."""
+    for pattern in MEASURE_FAILED:
+        if match := pattern.match(line):
+            return match[1].lower()
+    return None
+
+
 def temperatures(text):
     found = []
     for line in text.splitlines():
@@ -83,9 +93,14 @@ def temperatures(text):
     return found
 
 
-def measures(text, names):
-    """The value of every named measure in a log, each present exactly once and finite."""
-    if wrong := problems(text):
+def measures(text, names, may_fail=()):
+    """The value of every named measure in a log, each present exactly once and finite.
+
+    A measure named in may_fail that ngspice reports as failed is None; any other problem raises.
+    """
+    allowed = {name.lower() for name in may_fail}
+    failed = {measure_failure(line) for line in text.splitlines()} & allowed
+    if wrong := [line for line in problems(text) if measure_failure(line) not in allowed]:
         raise SpiceError(f"ngspice reported {len(wrong)} problem(s), first: {wrong[0]}")
 
     # collect the lines of the wanted names
@@ -100,6 +115,11 @@ def measures(text, names):
     values = {}
     for name in names:
         found = seen.get(name.lower(), [])
+        if name.lower() in failed:
+            if found:
+                raise SpiceError(f"measure {name} is reported both failed and with a value")
+            values[name] = None
+            continue
         if not found:
             raise SpiceError(f"measure {name} is missing from the log")
         if len(found) > 1:

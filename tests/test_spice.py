@@ -100,3 +100,31 @@ def test_own_spiceinit_without_signoff(tmp_path, monkeypatch):
     assert found["SPICE_USERINIT_DIR"] == str(tmp_path)
     assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text()
 
+
+
+# measures that a bench lets fail
+
+def test_allowed_failed_measure_is_none():
+    text = spice.read_log(CASES / "trim_no_crossing.txt")
+    names = bench.trip_names(bench.TRIM_CODES)
+    values = spice.measures(text, names, may_fail=["trip_15"])
+    assert values["trip_15"] is None
+    assert values["trip_8"] == pytest.approx(4.035242)
+
+
+def test_failed_measure_not_allowed_fails():
+    text = spice.read_log(CASES / "trim_no_crossing.txt")
+    with pytest.raises(spice.SpiceError, match="trip_15"):
+        spice.measures(text, bench.trip_names(bench.TRIM_CODES), may_fail=["trip_8"])
+
+
+def test_other_problem_fails_beside_an_allowed_failure():
+    text = spice.read_log(CASES / "trim_no_crossing.txt") + "doAnalyses: TRAN:  Timestep too small\n"
+    with pytest.raises(spice.SpiceError, match="Timestep too small"):
+        spice.measures(text, bench.trip_names(bench.TRIM_CODES), may_fail=["trip_15"])
+
+
+def test_measure_both_failed_and_valued_fails():
+    text = spice.read_log(CASES / "trim_no_crossing.txt") + "trip_15             =  3.624311e+00\n"
+    with pytest.raises(spice.SpiceError, match="both failed and with a value"):
+        spice.measures(text, bench.trip_names(bench.TRIM_CODES), may_fail=["trip_15"])
