@@ -345,6 +345,183 @@ def ramp(setting):
     print(f"ramp: done in {time.monotonic() - started:.1f} s")
 
 
+# shape the trip ramp: a lead from 0 V to below every trip, a settle, then a slow rise across the window
+TRIP_LEAD_V = 3.0
+TRIP_LEAD_S = 20e-6
+TRIP_SETTLE_S = 5e-6
+TRIP_TOP_V = 5.5
+TRIP_RATE_V_PER_S = 5e3
+TRIP_STEP_S = 2e-6
+TRIM_CODES = (0, RESET_CODE, 15)
+STEP_CODES = tuple(range(16))
+TRIP_MEASURES = ("zero", "base", "start", "trip")
+
+# The slow part rises at 5 mV/us, a tenth of the pulse bench's ramp. At 50 mV/us the trip at tt and code 8
+# read 9 mV above the 5 mV/us figure and single steps came out up to 3.5 mV short. A 2 us step reads the
+# trip within 0.2 mV of a 0.5 us step.
+# The lead climbs at 0.15 V/us, slower than the power-up ramp, so it does not fire the detector.
+
+# A run stops once the rail current on the slow part passes this multiple of the trip current, so the
+# latched clamp is not simulated up to the top of the ramp.
+TRIP_STOP = 2.0
+
+
+def trip_times():
+    """Start of the slow part and end of the ramp."""
+    slow = TRIP_LEAD_S + TRIP_SETTLE_S
+    return slow, slow + (TRIP_TOP_V - TRIP_LEAD_V) / TRIP_RATE_V_PER_S
+
+
+def trip_deck(setting, threshold, codes, title):
+    slow, end = trip_times()
+    step = _number(TRIP_STEP_S)
+    lines = [
+        *clamp_lines(title, setting, trim_sources(codes[0])),
+        "",
+        "* rail from 0 V, never an operating point near 3.3 V, where the poly resistors give false solutions",
+        f"vramp rail 0 pwl(0 0 {_number(TRIP_LEAD_S)} {_number(TRIP_LEAD_V)} {_number(slow)} {_number(TRIP_LEAD_V)} "
+        f"{_number(end)} {_number(TRIP_TOP_V)})",
+        "",
+        ".control",
+        "set num_threads=1",
+        "",
+        "* stop each run once the clamp has fired on the slow part",
+        f"stop when time > {_number(slow + TRIP_STEP_S)} when i(vsense) > {_number(TRIP_STOP * threshold)}",
+    ]
+    for k, code in enumerate(codes):
+        lines += ["", f"* run at code {code}", *(retrim_lines(code) if k else [])]
+        lines += [
+            f"tran {step} {_number(end)} 0 {step}",
+            f"meas tran zero_{code} find v(vdd) at=0",
+            f"meas tran base_{code} find v(vdd) at={_number(slow)}",
+            f"meas tran start_{code} find i(vsense) at={_number(slow)}",
+            f"meas tran trip_{code} find v(vdd) when i(vsense)={_number(threshold)} rise=1",
+        ]
+    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+
+
+def trip_names(codes):
+    return [f"{name}_{code}" for code in codes for name in TRIP_MEASURES]
+
+
+def check_trip_rails(measured, codes):
+    """Each run must start from 0 V and reach the lead voltage where its slow ramp starts."""
+    for code in codes:
+        if abs(measured[f"zero_{code}"]) > REACHED_V:
+            raise BenchError(f"the run at code {code} started at {measured[f'zero_{code}']:.3g} V, not from 0 V")
+        if abs(measured[f"base_{code}"] - TRIP_LEAD_V) > REACHED_V:
+            raise BenchError(f"the rail of the run at code {code} is {measured[f'base_{code}']:.4g} V at the start of "
+                             f"the slow ramp, not {TRIP_LEAD_V:g} V")
+
+
+def read_trips(text, codes, temp):
+    """The measures of every code's run, the trip None where the ramp never crossed the trip current."""
+    measured = spice.measures(text, trip_names(codes), may_fail=[f"trip_{code}" for code in codes])
+    check_analyses(text, temp, len(codes))
+    check_trip_rails(measured, codes)
+    return measured
+
+
+def trips(measured, codes, threshold):
+    """The trip of each code, None where it has none, and a message for each code without one.
+
+    A clamp that already draws the trip current where the slow ramp starts has no rising crossing there, and
+    a crossing found earlier, on the lead, is not its trip.
+    """
+    found, notes = {}, []
+    for code in codes:
+        start, trip = measured[f"start_{code}"], measured[f"trip_{code}"]
+        if start >= threshold:
+            found[code] = None
+            notes.append(f"code {code} already draws {start:.3g} A at {TRIP_LEAD_V:g} V, above the trip current of "
+                         f"{threshold:.3g} A, so it has no rising crossing and its trip is withheld")
+        elif trip is None:
+            found[code] = None
+            notes.append(f"code {code} never draws the trip current of {threshold:.3g} A up to {TRIP_TOP_V:g} V, "
+                         f"so its trip is withheld")
+        else:
+            found[code] = trip
+    return found, notes
+
+
+def trim_figure_lines(found, measured, codes=TRIM_CODES):
+    """untrimmed_v, trip_highest_v and trip_lowest_v where their codes tripped, then each code's start current."""
+    lines = []
+    for name, code in (("untrimmed_v", RESET_CODE), ("trip_highest_v", codes[0]), ("trip_lowest_v", codes[-1])):
+        if found[code] is None:
+            lines.append(f"trim: {name} is withheld, as code {code} has no trip")
+        else:
+            lines.append(f"{name} = {_number(found[code])}")
+    lines += [f"start_a = {_number(measured[f'start_{code}'])}" for code in codes]
+    return lines
+
+
+def trim(setting):
+    started = time.monotonic()
+    threshold = threshold_amps(sizing.load())
+    print(f"trim: codes {', '.join(str(code) for code in TRIM_CODES)}, corner {setting.corner} at {setting.temp:g} C, "
+          f"trip at {threshold * 1e3:.3g} mA, rail from 0 to {TRIP_LEAD_V:g} V in {TRIP_LEAD_S * 1e6:g} us, then "
+          f"{TRIP_RATE_V_PER_S * 1e-3:g} mV/us up to {TRIP_TOP_V:g} V, log in {setting.folder / 'trim.log'}")
+
+    # simulate the codes in one ngspice process
+    text = spice.run(trip_deck(setting, threshold, TRIM_CODES, "trim bench of the rail clamp"), setting.folder, "trim")
+    measured = read_trips(text, TRIM_CODES, setting.temp)
+    found, notes = trips(measured, TRIM_CODES, threshold)
+
+    # print the figures
+    for note in notes:
+        print(f"trim: {note}")
+    for line in trim_figure_lines(found, measured):
+        print(line)
+    print(f"trim: done in {time.monotonic() - started:.1f} s")
+
+
+# Each set bit leaves its switch's on-resistance in series with the string, so a step that sets a bit and
+# clears the ones below it changes by their difference. The bit-3 switch sees the least gate drive, because
+# its source sits highest in the string (about 1.5 V at a 4.0 V trip at tt) and it has the most body effect.
+# It still dropped only 0.23 mV at tt and code 8, about 300 Ohm or 0.4% of R_LSB. On a 50 mV/us ramp the
+# steps that set a higher bit read up to 3.5 mV short, on the schematic too, while on 10 mV/us and slower
+# ramps every step at tt fell smoothly with the code; that came from the ramp, not from the switches.
+def trip_changes(found, codes=STEP_CODES):
+    """The trip change from each code to the next, positive where the trip falls as the code rises."""
+    return [found[low] - found[high] for low, high in zip(codes, codes[1:])]
+
+
+def steps_lines(found, codes=STEP_CODES):
+    """step_max_v and step_min_v, with the codes whose trip does not fall, or a message where a code has no trip."""
+    if missing := [code for code in codes if found[code] is None]:
+        return [f"steps: step_max_v and step_min_v are withheld, as code(s) {', '.join(map(str, missing))} have no trip"]
+    changes = trip_changes(found, codes)
+    lines = [f"step_max_v = {_number(max(changes))}", f"step_min_v = {_number(min(changes))}"]
+    for low, high, change in zip(codes, codes[1:], changes):
+        if change <= 0:
+            lines.append(f"steps: the trip does not fall from code {low} to code {high}: "
+                         f"{found[low]:.4f} V to {found[high]:.4f} V")
+    return lines
+
+
+def steps(setting):
+    started = time.monotonic()
+    threshold = threshold_amps(sizing.load())
+    print(f"steps: codes 0 to 15, corner {setting.corner} at {setting.temp:g} C, trip at {threshold * 1e3:.3g} mA, "
+          f"log in {setting.folder / 'steps.log'}")
+
+    # simulate all codes in one ngspice process
+    text = spice.run(trip_deck(setting, threshold, STEP_CODES, "trim step bench of the rail clamp"), setting.folder, "steps")
+    measured = read_trips(text, STEP_CODES, setting.temp)
+    found, notes = trips(measured, STEP_CODES, threshold)
+
+    # print each code's trip, then the figures
+    for note in notes:
+        print(f"steps: {note}")
+    for code in STEP_CODES:
+        if found[code] is not None:
+            print(f"steps: code {code} trips at {found[code]:.4f} V")
+    for line in steps_lines(found):
+        print(line)
+    print(f"steps: done in {time.monotonic() - started:.1f} s")
+
+
 def _base(net):
     return net.split("__")[0].lower()
 
@@ -570,7 +747,7 @@ def dc(setting):
     print(f"dc: done in {time.monotonic() - started:.1f} s")
 
 
-BENCHES = {"pulse": pulse, "ramp": ramp, "dc": dc}
+BENCHES = {"pulse": pulse, "ramp": ramp, "trim": trim, "steps": steps, "dc": dc}
 
 
 def main(argv=None):

@@ -1,0 +1,281 @@
+"""Trim and steps bench tests"""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from liptrim import bench
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+THRESHOLD = 0.86e-3
+
+
+def signoff_environment(folder, netlist=CASES / "clamp_standin.spice", temp="25"):
+    return {"SIGNOFF_HEADER": str(CASES / "header_standin.spice"), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "3.3"}
+
+
+def figures(text):
+    return [tuple(part.strip() for part in line.split("=")) for line in text.splitlines() if " = " in line]
+
+
+def run_on_log(name, case, tmp_path, monkeypatch, capsys, temp="25"):
+    """Run a bench with an ngspice that only prints a stored log."""
+    print(f"{name} bench on {case}")
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n" if case else "#!/bin/sh\nexit 0\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+    for key, value in signoff_environment(tmp_path / "run", temp=temp).items():
+        monkeypatch.setenv(key, value)
+    status = bench.main([name])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+def measured(codes, trips, starts=None):
+    starts = starts or {}
+    found = {}
+    for code in codes:
+        found.update({f"zero_{code}": 0.0, f"base_{code}": bench.TRIP_LEAD_V, f"start_{code}": starts.get(code, 4e-7),
+                      f"trip_{code}": trips.get(code)})
+    return found
+
+
+# write the deck
+
+def test_deck_runs_each_code_from_zero_in_order():
+    print("writing the trim deck")
+    setting = bench.Setting(CASES / "header_standin.spice", CASES / "clamp_standin.spice", Path("/tmp"), "tt", 25.0, 3.3)
+    deck = bench.trip_deck(setting, THRESHOLD, bench.TRIM_CODES, "trim bench")
+    slow, end = bench.trip_times()
+    assert "vramp rail 0 pwl(0 0 2e-05 3 2.5e-05 3 0.000525 5.5)" in deck
+    assert (slow, end) == pytest.approx((25e-6, 525e-6))
+    assert deck.count("tran 2e-06 0.000525 0 2e-06") == 3
+    assert deck.index("* run at code 0") < deck.index("* run at code 8") < deck.index("* run at code 15")
+    assert "etrim3 trim3 0 vdd 0 0" in deck
+    assert deck.index("* run at code 8") < deck.index("alter etrim3 gain=1") < deck.index("* run at code 15")
+    assert deck.count("stop when time > 2.7e-05 when i(vsense) > 0.00172") == 1
+    assert "meas tran trip_15 find v(vdd) when i(vsense)=0.00086 rise=1" in deck
+    assert " td=" not in deck
+
+
+def test_steps_deck_alters_through_every_code():
+    print("writing the steps deck")
+    setting = bench.Setting(CASES / "header_standin.spice", CASES / "clamp_standin.spice", Path("/tmp"), "tt", 25.0, 3.3)
+    deck = bench.trip_deck(setting, THRESHOLD, bench.STEP_CODES, "steps bench")
+    assert deck.count("tran 2e-06") == 16
+    assert [line for line in deck.splitlines() if line.startswith("* run at code")] == \
+        [f"* run at code {code}" for code in range(16)]
+
+
+# judge the start of the slow ramp
+
+def test_start_just_below_trip_current_keeps_the_trip():
+    print("start current just below the trip current")
+    found, notes = bench.trips(measured([8], {8: 4.03}, {8: THRESHOLD * 0.999}), [8], THRESHOLD)
+    assert found == {8: 4.03} and notes == []
+
+
+def test_start_just_above_trip_current_withholds_the_trip():
+    print("start current just above the trip current")
+    found, notes = bench.trips(measured([8], {8: 0.86}, {8: THRESHOLD * 1.001}), [8], THRESHOLD)
+    assert found == {8: None}
+    assert "no rising crossing" in notes[0] and "code 8" in notes[0]
+
+
+def test_no_crossing_withholds_the_trip():
+    print("a ramp that never reaches the trip current")
+    found, notes = bench.trips(measured([15], {}), [15], THRESHOLD)
+    assert found == {15: None}
+    assert "up to 5.5 V" in notes[0]
+
+
+@pytest.mark.parametrize("name, value, words", [("zero_8", 0.0011, "started at"), ("zero_8", -0.0011, "started at"),
+                                                ("base_8", 3.0011, "start of the slow ramp"),
+                                                ("base_8", 2.9989, "start of the slow ramp")])
+def test_rail_just_past_limits_fails(name, value, words):
+    print(f"{name} at {value} V")
+    values = measured([0, 8], {0: 4.5, 8: 4.0})
+    with pytest.raises(bench.BenchError, match=words):
+        bench.check_trip_rails(values | {name: value}, [0, 8])
+
+
+def test_rail_just_inside_limits_passes():
+    print("rail 0.9 mV from its marks")
+    values = measured([0, 8], {0: 4.5, 8: 4.0})
+    bench.check_trip_rails(values | {"zero_0": 0.0009, "base_8": 3.0009, "base_0": 2.9991}, [0, 8])
+
+
+# print the trim figures
+
+def test_trim_figures_name_their_codes():
+    print("trim figures from unequal trips")
+    values = measured(bench.TRIM_CODES, {0: 4.51, 8: 4.03, 15: 3.62})
+    found, _ = bench.trips(values, bench.TRIM_CODES, THRESHOLD)
+    assert figures("\n".join(bench.trim_figure_lines(found, values)))[:3] == \
+        [("untrimmed_v", "4.03"), ("trip_highest_v", "4.51"), ("trip_lowest_v", "3.62")]
+
+
+def test_reversed_trim_is_printed_as_it_is():
+    print("a trim whose trip rises with the code")
+    values = measured(bench.TRIM_CODES, {0: 3.62, 8: 4.03, 15: 4.51})
+    found, _ = bench.trips(values, bench.TRIM_CODES, THRESHOLD)
+    assert figures("\n".join(bench.trim_figure_lines(found, values)))[:3] == \
+        [("untrimmed_v", "4.03"), ("trip_highest_v", "3.62"), ("trip_lowest_v", "4.51")]
+
+
+# compute the steps
+
+def test_steps_with_unequal_steps_in_both_orders():
+    print("largest and smallest step, each in both places")
+    codes = (0, 1, 2)
+    for trips, largest, smallest in (({0: 4.10, 1: 4.03, 2: 3.98}, 0.07, 0.05), ({0: 4.10, 1: 4.05, 2: 3.98}, 0.07, 0.05)):
+        found = dict(trips)
+        assert bench.trip_changes(found, codes) == pytest.approx(
+            [trips[0] - trips[1], trips[1] - trips[2]])
+        lines = figures("\n".join(bench.steps_lines(found, codes)))
+        assert [name for name, _ in lines] == ["step_max_v", "step_min_v"]
+        assert float(lines[0][1]) == pytest.approx(largest)
+        assert float(lines[1][1]) == pytest.approx(smallest)
+
+
+def test_step_just_past_the_limit_is_printed():
+    print("a step of 0.1001 V")
+    lines = figures("\n".join(bench.steps_lines({0: 4.1001, 1: 4.0}, (0, 1))))
+    assert float(lines[0][1]) == pytest.approx(0.1001)
+
+
+def test_non_falling_trip_is_printed_as_it_is():
+    print("a trip that rises from code 1 to code 2")
+    lines = bench.steps_lines({0: 4.10, 1: 4.04, 2: 4.05, 3: 3.93}, (0, 1, 2, 3))
+    values = dict(figures("\n".join(lines)))
+    assert float(values["step_min_v"]) == pytest.approx(-0.01)
+    assert float(values["step_max_v"]) == pytest.approx(0.12)
+    assert any("does not fall from code 1 to code 2" in line for line in lines)
+    assert not any("from code 0 to code 1" in line for line in lines)
+
+
+def test_code_without_trip_withholds_the_steps():
+    print("a code without a trip")
+    lines = bench.steps_lines({0: 4.10, 1: None, 2: 3.98}, (0, 1, 2))
+    assert figures("\n".join(lines)) == []
+    assert "code(s) 1" in lines[0]
+
+
+# read the ngspice log
+
+def test_good_trim_log(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("trim", "trim_good.txt", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert figures(out) == [("untrimmed_v", "4.03524"), ("trip_highest_v", "4.51206"), ("trip_lowest_v", "3.62431"),
+                            ("start_a", "3.81491e-07"), ("start_a", "4.45787e-07"), ("start_a", "5.35732e-07")]
+
+
+def logged_trips(case):
+    found = [float(line.split("=")[1]) for line in (CASES / case).read_text().splitlines() if line.startswith("trip_")]
+    assert len(found) == 16
+    return found
+
+
+def test_good_steps_log(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("steps", "steps_good.txt", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    values = dict(figures(out))
+    trips = logged_trips("steps_good.txt")
+    changes = [high - low for high, low in zip(trips, trips[1:])]
+    assert float(values["step_max_v"]) == pytest.approx(max(changes), abs=1e-6)
+    assert float(values["step_min_v"]) == pytest.approx(min(changes), abs=1e-6)
+    assert max(changes) == pytest.approx(4.452234 - 4.392399) and min(changes) == pytest.approx(3.682620 - 3.624311)
+    assert "does not fall" not in out
+
+
+def test_non_falling_steps_log(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("steps", "steps_not_falling.txt", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    values = dict(figures(out))
+    assert float(values["step_min_v"]) == pytest.approx(4.035242 - 4.040118)
+    assert float(values["step_max_v"]) == pytest.approx(4.040118 - 3.917206)
+    assert "does not fall from code 8 to code 9" in out
+
+
+def test_no_crossing_log_withholds_the_lowest_trip(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("trim", "trim_no_crossing.txt", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert [name for name, _ in figures(out)] == ["untrimmed_v", "trip_highest_v", "start_a", "start_a", "start_a"]
+    assert "trip_lowest_v is withheld" in out
+
+
+def test_conducting_log_withholds_the_untrimmed_trip(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("trim", "trim_conducting.txt", tmp_path, monkeypatch, capsys)
+    assert status == 0, err
+    assert ("start_a", "0.231506") in figures(out)
+    assert "untrimmed_v" not in dict(figures(out))
+    assert "code 8 already draws 0.232 A" in out
+
+
+@pytest.mark.parametrize("case, words", [("trim_missing_code.txt", "zero_15 is missing"),
+                                         ("trim_garbled.txt", "start_8 has no numeric value"),
+                                         ("trim_failed_measure.txt", "out of interval"),
+                                         ("trim_hot.txt", "ran at 125 C, not 25 C"),
+                                         ("trim_short_lead.txt", "2.998 V at the start of the slow ramp")])
+def test_bad_trim_log_exits_nonzero(tmp_path, monkeypatch, capsys, case, words):
+    status, out, err = run_on_log("trim", case, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert words in err
+    assert figures(out) == []
+
+
+def test_trim_log_at_another_corner_temperature_exits_nonzero(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("trim", "trim_good.txt", tmp_path, monkeypatch, capsys, temp="125")
+    assert status == 1
+    assert "ran at 25 C, not 125 C" in err
+
+
+def test_steps_log_lacking_codes_exits_nonzero(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("steps", "trim_good.txt", tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "zero_1 is missing" in err
+    assert figures(out) == []
+
+
+def test_missing_trim_log_exits_nonzero(tmp_path, monkeypatch, capsys):
+    status, out, err = run_on_log("trim", None, tmp_path, monkeypatch, capsys)
+    assert status == 1
+    assert "empty" in err
+
+
+# run ngspice on stand-in clamps
+
+def run_bench(name, netlist, folder):
+    assert shutil.which("ngspice"), "ngspice must be on PATH"
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    return subprocess.run([sys.executable, "-m", "liptrim.bench", name], cwd=ROOT, capture_output=True, text=True,
+                          env=environment | signoff_environment(folder, netlist), timeout=300)
+
+
+def test_trim_bench_on_standin_latch(tmp_path):
+    print("trim bench on the stand-in latch")
+    done = run_bench("trim", CASES / "clamp_standin.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
+
+    # the stand-in switch closes at 3.95 V whatever the code
+    found = dict(figures(done.stdout))
+    for name in ("untrimmed_v", "trip_highest_v", "trip_lowest_v"):
+        assert float(found[name]) == pytest.approx(3.95, abs=0.02)
+
+
+def test_trim_bench_on_clamp_that_conducts_from_the_start(tmp_path):
+    print("trim bench on a 1 kOhm stand-in")
+    done = run_bench("trim", CASES / "clamp_conducting.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert [name for name, _ in found] == ["start_a"] * 3
+    assert all(float(value) == pytest.approx(3e-3, rel=0.01) for _, value in found)
+    assert done.stdout.count("no rising crossing") == 3
