@@ -8,8 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from liptrim import bench, hand, spice
 from liptrim import sizes as sizing
-from liptrim import spice
 
 CORNER = "tt"
 SIGNOFF = sizing.ROOT / "build" / "signoff" / "clamp"
@@ -51,7 +51,14 @@ TESTBENCHES = {
     "tb_ramp": Testbench("ramp", 2, {"peak_a": 2}),
     "tb_dc": Testbench("pulse", 1, {"trip_v": 1}),
 }
-BENCHES = {"pulse": {"peak_v": 2, "trip_up_v": 1}, "ramp": {"peak_a": 2}}
+BENCHES = {"pulse": {"peak_v": 2, "trip_up_v": 1}, "ramp": {"peak_a": 2},
+           "trim": {"untrimmed_v": 1, "trip_highest_v": 1, "trip_lowest_v": 1, "start_a": 3},
+           "steps": {"step_max_v": 1, "step_min_v": 1}}
+
+# Figures that no testbench prints are compared with the hand equations instead, under the testbench name
+# "hand". The limits are those of liptrim.compare for the whole-clamp trip (80 mV), the trim step (10%) and
+# the standby current (25%). Codes 0 and 15 swapped would be 0.9 V off, and a step twice too large 100%.
+HAND = "hand"
 
 PAIRS = (
     Pair("peak_v run A", "tb_pulse", "peak_v", "pulse", "peak_v", 0, 0.05),
@@ -59,6 +66,13 @@ PAIRS = (
     Pair("peak_a code 0", "tb_ramp", "peak_a", "ramp", "peak_a", 0, 0.2, relative=True, unit="A"),
     Pair("peak_a code 8", "tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, relative=True, unit="A"),
     Pair("trip_v", "tb_dc", "trip_v", "pulse", "trip_up_v", 0, 0.05),
+    Pair("untrimmed_v", "tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02),
+    Pair("trip_highest_v", HAND, "trip_0", "trim", "trip_highest_v", 0, 0.08),
+    Pair("trip_lowest_v", HAND, "trip_15", "trim", "trip_lowest_v", 0, 0.08),
+    Pair("step_max_v", HAND, "step_max", "steps", "step_max_v", 0, 0.1, relative=True),
+    Pair("step_min_v", HAND, "step_min", "steps", "step_min_v", 0, 0.1, relative=True),
+    *(Pair(f"start_a code {code}", HAND, "start_a", "trim", "start_a", k, 0.25, relative=True, unit="A")
+      for k, code in enumerate(bench.TRIM_CODES)),
 )
 
 # Pairs that may disagree, by label, with the reason printed beside them. A listed pair that agrees fails,
@@ -178,6 +192,22 @@ def simulate(name, exports=EXPORTS, signoff=SIGNOFF):
     return text
 
 
+def hand_figures(sizes=sizing.SIZES, table=hand.TABLE, limits=hand.LIMITS):
+    """The hand trips at codes 0 and 15, the greatest and least hand step over the codes, and the standby
+    current of each trim bench code where its slow ramp starts, at tt."""
+    try:
+        corner = next((each for each in hand.corners(limits) if each.name == CORNER), None)
+        if corner is None:
+            raise TbError(f"{limits} has no corner {CORNER}")
+        clamp = hand.Clamp(sizing.load(sizes), hand.Table(table), corner)
+        steps = [clamp.step(code) for code in range(15)]
+        return {"trip_0": [clamp.trip(0)[0]], "trip_15": [clamp.trip(15)[0]], "step_max": [max(steps)],
+                "step_min": [min(steps)],
+                "start_a": [clamp.standby(bench.TRIP_LEAD_V, code)[0] for code in bench.TRIM_CODES]}
+    except (hand.HandError, sizing.SizesError) as error:
+        raise TbError(f"hand figures: {error}") from None
+
+
 def judge(pair, ours, theirs):
     """The difference of one pair, absolute or relative to the bench, and whether it lies within the limit."""
     difference = ours - theirs
@@ -205,7 +235,7 @@ def compare(tb_figures, bench_figures, pairs=PAIRS, known=None):
             spread = f"difference {difference * 100:+.2f} %, limit {pair.limit * 100:g} %"
         else:
             spread = f"difference {difference * 1e3:+.2f} mV, limit {pair.limit * 1e3:g} mV"
-        line = (f"tb: {pair.label:14} {pair.testbench} {ours:.6g} {pair.unit}, {pair.bench} bench "
+        line = (f"tb: {pair.label:15} {pair.testbench} {ours:.6g} {pair.unit}, {pair.bench} bench "
                 f"{theirs:.6g} {pair.unit}, {spread}")
         if agrees and pair.label in known:
             failed += 1
@@ -249,6 +279,8 @@ def main(argv=None):
                 text = simulate(name, args.exports, args.signoff)
             check_log(text, testbench.analyses, header_temp(header_path(testbench.bench, args.signoff)), str(log))
             tb_figures[name] = figures(text, testbench.figures, str(log))
+        print(f"tb: hand figures at {CORNER} from {sizing.SIZES.name} and {hand.TABLE.name}")
+        tb_figures[HAND] = hand_figures()
 
         agreed, missed, failed = compare(tb_figures, bench_figures)
     except (TbError, spice.SpiceError) as error:

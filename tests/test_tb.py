@@ -21,12 +21,20 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def figures_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0447):
-    return {"tb_pulse": {"peak_v": list(pulse)}, "tb_ramp": {"peak_a": list(ramp)}, "tb_dc": {"trip_v": [trip]}}
+HAND = {"trip_0": [4.5676], "trip_15": [3.6470], "step_max": [0.05625], "step_min": [0.05431],
+        "start_a": [3.823e-07, 4.472e-07, 5.409e-07]}
 
 
-def benches_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0447):
-    return {"pulse": {"peak_v": list(pulse), "trip_up_v": [trip]}, "ramp": {"peak_a": list(ramp)}}
+def figures_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0447, hand=None):
+    return {"tb_pulse": {"peak_v": list(pulse)}, "tb_ramp": {"peak_a": list(ramp)}, "tb_dc": {"trip_v": [trip]},
+            "hand": HAND | (hand or {})}
+
+
+def benches_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0447, untrimmed=4.0352, steps=(0.059835, 0.058309)):
+    return {"pulse": {"peak_v": list(pulse), "trip_up_v": [trip]}, "ramp": {"peak_a": list(ramp)},
+            "trim": {"untrimmed_v": [untrimmed], "trip_highest_v": [4.51206], "trip_lowest_v": [3.62431],
+                     "start_a": [3.81491e-07, 4.45787e-07, 5.35732e-07]},
+            "steps": {"step_max_v": [steps[0]], "step_min_v": [steps[1]]}}
 
 
 # schematics
@@ -128,6 +136,11 @@ def test_bench_logs_read():
         "peak_v": [5.65749, 5.00669], "trip_up_v": [4.0447]}
     assert tb.figures(case("ramp_command_good.txt"), tb.BENCHES["ramp"], "case") == {
         "peak_a": [1.16121e-06, 1.25425e-06]}
+    assert tb.figures(case("trim_command_good.txt"), tb.BENCHES["trim"], "case") == {
+        "untrimmed_v": [4.03524], "trip_highest_v": [4.51206], "trip_lowest_v": [3.62431],
+        "start_a": [3.81491e-07, 4.45787e-07, 5.35732e-07]}
+    assert tb.figures(case("steps_command_good.txt"), tb.BENCHES["steps"], "case") == {
+        "step_max_v": [0.059835], "step_min_v": [0.058309]}
 
 
 @pytest.mark.parametrize("name, message", [
@@ -231,6 +244,23 @@ def test_missing_netlist_or_header_fails(tmp_path):
     ("peak_a code 0", 1e-9, 0.0, False),
     ("trip_v", 4.0, 4.0499, True),
     ("trip_v", 4.0, 4.0501, False),
+    ("untrimmed_v", 4.0, 4.0199, True),
+    ("untrimmed_v", 4.0, 4.0201, False),
+    ("untrimmed_v", 4.0201, 4.0, False),
+    ("untrimmed_v", 4.0199, 4.0, True),
+    ("trip_highest_v", 4.5, 4.5799, True),
+    ("trip_highest_v", 4.5, 4.5801, False),
+    ("trip_lowest_v", 3.7, 3.6201, True),
+    ("trip_lowest_v", 3.7, 3.6199, False),
+    ("step_max_v", 0.0659, 0.06, True),
+    ("step_max_v", 0.0661, 0.06, False),
+    ("step_min_v", 0.0541, 0.06, True),
+    ("step_min_v", 0.0539, 0.06, False),
+    ("step_min_v", 0.12, 0.06, False),
+    ("start_a code 8", 1.249e-6, 1e-6, True),
+    ("start_a code 8", 1.251e-6, 1e-6, False),
+    ("start_a code 8", 0.751e-6, 1e-6, True),
+    ("start_a code 8", 0.749e-6, 1e-6, False),
 ])
 def test_limits(label, ours, theirs, agrees):
     pair = next(pair for pair in tb.PAIRS if pair.label == label)
@@ -248,6 +278,14 @@ def test_pairs_and_limits_as_specified():
         "peak_a code 0": ("tb_ramp", "peak_a", "ramp", "peak_a", 0, 0.2, True),
         "peak_a code 8": ("tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, True),
         "trip_v": ("tb_dc", "trip_v", "pulse", "trip_up_v", 0, 0.05, False),
+        "untrimmed_v": ("tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02, False),
+        "trip_highest_v": ("hand", "trip_0", "trim", "trip_highest_v", 0, 0.08, False),
+        "trip_lowest_v": ("hand", "trip_15", "trim", "trip_lowest_v", 0, 0.08, False),
+        "step_max_v": ("hand", "step_max", "steps", "step_max_v", 0, 0.1, True),
+        "step_min_v": ("hand", "step_min", "steps", "step_min_v", 0, 0.1, True),
+        "start_a code 0": ("hand", "start_a", "trim", "start_a", 0, 0.25, True),
+        "start_a code 8": ("hand", "start_a", "trim", "start_a", 1, 0.25, True),
+        "start_a code 15": ("hand", "start_a", "trim", "start_a", 2, 0.25, True),
     }
 
 
@@ -255,24 +293,24 @@ def test_pairs_and_limits_as_specified():
 
 @pytest.mark.parametrize("peaks", [PULSE_PEAKS, PULSE_PEAKS[::-1]])
 def test_peak_v_compared_run_by_run(peaks):
-    assert tb.compare(figures_of(pulse=peaks), benches_of(pulse=peaks), known={}) == (5, 0, 0)
-    assert tb.compare(figures_of(pulse=peaks[::-1]), benches_of(pulse=peaks), known={}) == (3, 0, 2)
+    assert tb.compare(figures_of(pulse=peaks), benches_of(pulse=peaks), known={}) == (13, 0, 0)
+    assert tb.compare(figures_of(pulse=peaks[::-1]), benches_of(pulse=peaks), known={}) == (11, 0, 2)
 
 
 @pytest.mark.parametrize("peaks", [RAMP_PEAKS, (2e-6, 1e-6)])
 def test_peak_a_compared_code_by_code(peaks):
     ramp = (peaks[0], 3 * peaks[1])
-    assert tb.compare(figures_of(ramp=ramp), benches_of(ramp=ramp), known={}) == (5, 0, 0)
-    assert tb.compare(figures_of(ramp=ramp[::-1]), benches_of(ramp=ramp), known={}) == (3, 0, 2)
+    assert tb.compare(figures_of(ramp=ramp), benches_of(ramp=ramp), known={}) == (13, 0, 0)
+    assert tb.compare(figures_of(ramp=ramp[::-1]), benches_of(ramp=ramp), known={}) == (11, 0, 2)
 
 
 def test_known_miss_does_not_fail(capsys):
-    assert tb.compare(figures_of(trip=3.93003), benches_of(), known={"trip_v": "a reason"}) == (4, 1, 0)
+    assert tb.compare(figures_of(trip=3.99003), benches_of(untrimmed=3.99), known={"trip_v": "a reason"}) == (12, 1, 0)
     assert "known miss, a reason" in capsys.readouterr().out
 
 
 def test_known_miss_that_agrees_fails(capsys):
-    assert tb.compare(figures_of(), benches_of(), known={"trip_v": "a reason"}) == (4, 0, 1)
+    assert tb.compare(figures_of(trip=4.0352), benches_of(), known={"trip_v": "a reason"}) == (12, 0, 1)
     assert "listed as a known miss" in capsys.readouterr().out
 
 
@@ -295,6 +333,8 @@ def lay_out(folder, **replace):
         "signoff/spec/pulse/tt/header.spice": "header_tt.spice",
         "signoff/spec/ramp/tt/command.log": "ramp_command_good.txt",
         "signoff/spec/ramp/tt/header.spice": "header_tt.spice",
+        "signoff/spec/trim/tt/command.log": "trim_command_good.txt",
+        "signoff/spec/steps/tt/command.log": "steps_command_good.txt",
         "exports/tb_pulse/tb_pulse.log": "tb_pulse_good.txt",
         "exports/tb_ramp/tb_ramp.log": "tb_ramp_good.txt",
         "exports/tb_dc/tb_dc.log": "tb_dc_good.txt",
@@ -311,7 +351,7 @@ def test_comparison_of_case_logs_passes(tmp_path, capsys):
     assert tb.main(lay_out(tmp_path)) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "tb: 5 of 5 pairs agree, 0 known miss(es), 0 failed" in out
+    assert "tb: 13 of 13 pairs agree, 0 known miss(es), 0 failed" in out
 
 
 @pytest.mark.parametrize("replace, message", [
@@ -320,6 +360,9 @@ def test_comparison_of_case_logs_passes(tmp_path, capsys):
     ({"exports/tb_dc/tb_dc.log": "tb_dc_withheld.txt"}, "prints trip_v 0 times"),
     ({"exports/tb_ramp/tb_ramp.log": None}, "no tb_ramp log"),
     ({"signoff/spec/ramp/tt/command.log": None}, "no ramp bench log"),
+    ({"signoff/spec/trim/tt/command.log": None}, "no trim bench log"),
+    ({"signoff/spec/trim/tt/command.log": "ramp_command_good.txt"}, "prints untrimmed_v 0 times"),
+    ({"signoff/spec/steps/tt/command.log": None}, "no steps bench log"),
     ({"signoff/spec/pulse/tt/header.spice": None}, "no corner header"),
     ({"signoff/spec/pulse/tt/command.log": "ramp_command_good.txt"}, "prints peak_v 0 times"),
 ])
@@ -332,15 +375,54 @@ def test_comparison_with_bad_input_fails(tmp_path, capsys, replace, message):
 
 def test_comparison_fails_on_a_disagreement(tmp_path, capsys):
     assert tb.main(lay_out(tmp_path, **{"exports/tb_dc/tb_dc.log": "tb_dc_far.txt"})) == 1
-    assert "difference -50.31 mV, limit 50 mV: FAIL" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "difference -50.31 mV, limit 50 mV: FAIL" in out
+    assert "trim bench 4.03524 V, difference -40.85 mV, limit 20 mV: FAIL" in out
 
 
 def test_disagreement_listed_as_known_miss_passes(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(tb, "KNOWN_MISSES", {"trip_v": "a listed reason for the test"})
+    monkeypatch.setattr(tb, "KNOWN_MISSES", {"trip_v": "a listed reason for the test",
+                                             "untrimmed_v": "another listed reason for the test"})
     assert tb.main(lay_out(tmp_path, **{"exports/tb_dc/tb_dc.log": "tb_dc_far.txt"})) == 0
-    assert "tb: 4 of 5 pairs agree, 1 known miss(es), 0 failed" in capsys.readouterr().out
+    assert "tb: 11 of 13 pairs agree, 2 known miss(es), 0 failed" in capsys.readouterr().out
 
 
 def test_comparison_without_signoff_run_fails(tmp_path, capsys):
     assert tb.main(["--signoff", str(tmp_path / "none"), "--exports", str(tmp_path / "exports")]) == 1
     assert "no pulse bench log" in capsys.readouterr().err
+
+
+# hand figures
+
+@pytest.mark.parametrize("steps", [(0.066, 0.054), (0.054, 0.066)])
+def test_step_max_and_min_compared_in_their_own_pairs(steps):
+    print(f"bench steps {steps}")
+    hand = {"step_max": [steps[0]], "step_min": [steps[1]]}
+    assert tb.compare(figures_of(hand=hand), benches_of(steps=steps), known={}) == (13, 0, 0)
+    assert tb.compare(figures_of(hand=hand), benches_of(steps=steps[::-1]), known={}) == (11, 0, 2)
+
+
+def test_start_currents_compared_code_by_code():
+    print("start currents of codes 0 and 15 swapped")
+    swapped = {"start_a": HAND["start_a"][::-1]}
+    assert tb.compare(figures_of(hand=swapped), benches_of(), known={}) == (11, 0, 2)
+
+
+def test_hand_figures_at_tt():
+    found = tb.hand_figures()
+    print(found)
+    assert found["trip_0"][0] > found["trip_15"][0] + 0.5
+    assert found["step_max"][0] >= found["step_min"][0] > 0.03
+    assert 1e-7 < found["start_a"][0] < found["start_a"][1] < found["start_a"][2] < 1e-6
+
+
+def test_hand_figures_without_sizes_fail(tmp_path):
+    with pytest.raises(tb.TbError, match="no sizes file"):
+        tb.hand_figures(sizes=tmp_path / "none.toml")
+
+
+def test_hand_figures_without_tt_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 3.3\ntemp = 25\n')
+    with pytest.raises(tb.TbError, match="no corner tt"):
+        tb.hand_figures(limits=limits)
