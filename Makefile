@@ -4,7 +4,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise pulse-samples test clean
+.PHONY: all lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise mc test clean
 
 all: netlist layout views
 
@@ -90,9 +90,17 @@ build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 		--tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/tb -N $*.spice $<
 	grep -q '^xdut .* clamp$$' $@
 
-# run the pulse bench on 200 tt mismatch samples, among them 138 and 167, whose operating point at the precharged rail was false
-pulse-samples: netlist layout views
-	signoff sim signoff/clamp.toml pulse --corner tt --samples 200
+# Run the mismatch studies outside CI and write doc/mc.rst. signoff sim exits 1 while rows that read the trim
+# bench lack their figures (trip_v and leak_a wait for the calibrator), so its status is not used, and
+# liptrim.mc fails on any sample that printed no figure. The pulse samples include 138 and 167, whose
+# operating point at the precharged rail was false.
+MC_TRIM_SAMPLES := 500
+MC_PULSE_SAMPLES := 200
+
+mc: netlist layout views
+	-signoff sim signoff/clamp.toml trim --corner tt --samples $(MC_TRIM_SAMPLES)
+	-signoff sim signoff/clamp.toml pulse --corner tt --samples $(MC_PULSE_SAMPLES)
+	$(PYTHON) -m liptrim.mc --trim $(MC_TRIM_SAMPLES) --pulse $(MC_PULSE_SAMPLES)
 
 test:
 	$(PYTHON) -m pytest -q tests
