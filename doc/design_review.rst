@@ -41,7 +41,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The linear part of the string still carries about half of ``I_t`` at 3.3 V, so 800 kOhm gave 0.55 to 0.75 uA of standby current.
      - minor
      - ``I_t`` of 0.45 uA or less and about 6 MOhm of poly.
-     - ``leakage`` row, which needs the trim bench (``build:trim_bench``). The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and with the optimiser's sizes ``liptrim hand`` prints 0.51 to 1.23 uA over the 13 corners. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the trimmed standby current at 25 C is 0.500 to 0.656 uA (worst at ``ss_rc_low``), inside the 1 uA row but over the 0.3 uA budget, and ``I_t`` stays over 0.45 uA (F6).
+     - ``leakage`` row, which the trim bench prints once the calibrator exists (``liptrim:calibrator``). The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and with the optimiser's sizes ``liptrim hand`` prints 0.51 to 1.23 uA over the 13 corners. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the trimmed standby current at 25 C is 0.500 to 0.656 uA (worst at ``ss_rc_low``), inside the 1 uA row but over the 0.3 uA budget, and ``I_t`` stays over 0.45 uA (F6).
    * - R7
      - With ``C_T`` below ``x``, an open ``C_T`` left about 60 fF on ``x``, so the detector still fired and the fault could never fail.
      - breaks the fault gate
@@ -106,7 +106,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F4
      - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.002 V at ``ff_hot``, -0.008 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
      - Not restored. The optimiser's first step judges the ramp by the current the clamp draws on it, not by the margin of ``x``, and it kept ``tau`` at about 500 ns (``R_T`` of 21 um, ``C_T`` of 40 by 40 um). With its sizes ``liptrim compare`` gives the margin at ``ff_hot`` as 0.003 V by hand and -0.029 V in ngspice, least at a 0.76 V rail, while in the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the clamp draws at most 1.99 uA on the 20 us ramp, at ``sf_hot``, against 10 uA. So ``x`` does cross the threshold, but the chain does not turn the big FET on in the schematic.
-     - ``ramp_margin`` in ``liptrim compare``, the optimiser's ramp rule at every corner, and the ramp bench at every corner on the extracted layout later (``build:trim_bench``).
+     - ``ramp_margin`` in ``liptrim compare``, the optimiser's ramp rule at every corner, and ``ramp_peak`` from the ramp bench at every corner on the extracted layout in every ``signoff run``.
    * - F5
      - An operating point that ngspice solved with the rail at 3 V, in the optimiser's first slow-ramp deck, came out latched, with ``s`` at about 16 V, far above the rail, so the trip read from that run was meaningless. The case was seen while the deck was written; its corner and sizes were not recorded.
      - The optimiser's slow ramp and power-up ramp start from 0 V inside the transient and read trip and hold only after a 10 us lead-in, so no figure depends on an operating point solved at 3 V. The pulse bench's run A still starts from an operating point at 3.3 V; issue 8 makes every bench start from a state it can trust.
@@ -118,4 +118,29 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F7
      - The kit models the body of ``res_xhigh_po`` with a voltage coefficient whose factor falls to zero near 100 V across a segment (96 V for ``R_G``, 226 V for the longest ``R_S`` segment) and turns negative beyond it. Newton iterations that wander there settle on false solutions. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of 200 at ``tt`` started run A of the pulse bench at about 1 V, with two segments of ``R_H`` or ``R_B3`` carrying 158 V to 266 V. A DC sweep of the rail from 0 to 10 V restarted failed points from scratch and landed on such solutions or on the latch's other state, from 3.94 V on at ``tt``, and stopped with errors at most of the nine characterisation points.
      - Every bench starts from the discharged clamp at 0 V. Run A of the pulse bench and of the optimiser's pulse run ramp the precharge up inside the transient and settle before the surge. The ``dc`` bench and ``tb_dc`` ramp the rail slowly (1 s each way) instead of sweeping it, and the ``dc`` bench uses no sample at which an inner net or a resistor terminal lies more than 0.5 V outside the rails.
-     - ``make pulse-samples`` (the pulse bench on the same 200 samples, in CI), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
+     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran in the run of ``doc/mc.rst``), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
+
+Third review
+------------
+
+A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches and are below. T1 comes with the planted faults (``fault:r_short``, ``fault:c_open``), T4 with the characterisation of the highest operating rail and T5 with the datasheet (``views:datasheet``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 13 28 22
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - covered by
+   * - T2
+     - The trim bench was to ramp across the window from an operating point. Near 3.3 V such a start gave false solutions before (F5 with ``s`` at 16 V, F7 with 158 V to 266 V across poly segments). With the extra inverter the clamp conducts from the start, so there is no rising crossing, and a bench that treats the missing crossing as a failed simulation exits non-zero before the calibrator's refusal path can print ``leak_a``.
+     - spoils the 500-sample proof, loses ``extra_inverter``
+     - Every trim and steps run starts from 0 V inside its transient: 0 to 3.0 V in 20 us, 5 us of settling, then 5 mV/us towards 5.5 V. A code that already draws the trip current where the slow ramp starts, or never reaches it, has its trip withheld with a message, and the bench exits normally; a failed simulation still exits non-zero.
+     - ``tests/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples and all 200 pulse samples printed every figure (``doc/mc.rst``). The fault ``extra_inverter`` itself comes later (``fault:extra_inverter``).
+   * - T3
+     - With 200 pulse samples in CI, each trimmed first once the calibrator exists, the pulse runs alone take about 47 minutes on two cores, and CI about 80.
+     - breaks the 60 minute CI limit on two cores
+     - CI keeps to the specification's 40 samples in ``signoff run``. The 200 pulse samples moved into ``make mc`` with the 500 trim samples, outside CI. A trim run must stay under 10 s and a steps run under 40 s on one core. The benchmarks for two cores are ``signoff run`` under 25 minutes and CI under 45.
+     - ``signoff run signoff/clamp.toml`` under ``taskset -c 0,1``: 163 s in all, trim runs 1.1 to 2.2 s and steps runs 4.3 to 5.9 s. The calibrator will add a trim at 25 C to every pulse and ramp run.

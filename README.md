@@ -16,7 +16,7 @@ This command installs the test runner, NumPy, which the hand equations use, and 
 
     python3 -m pip install --no-cache-dir pytest numpy optuna==5.1.0 && make test
 
-`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb`, `make characterise` and `make pulse-samples`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone took 6 minutes 17 seconds on eight cores.
+`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone took 6 minutes 17 seconds on eight cores.
 
 ## Flow
 
@@ -34,6 +34,7 @@ This command installs the test runner, NumPy, which the hand equations use, and 
 | sign-off | `make signoff` | `build/signoff/clamp/report.json`, and the table of every row in `build/signoff/clamp/spec/table.md` |
 | second simulation | `make tb` | the three testbenches exported to `build/tb/`, run at `tt` on the sign-off's extracted netlist and compared with the command benches |
 | DC characterisation | `make characterise` | the `dc` bench at `tt`, `ss` and `ff` and -40, 25 and 125 C, in `build/signoff/characterise.sim.dc/spec/values.csv` |
+| mismatch | `make mc` | the trim bench on 500 and the pulse bench on 200 `tt` samples, outside CI, and `doc/mc.rst` from `liptrim.mc` |
 
 Nothing under `build/` is committed. The specification is locked in `../shared/lock`, and `make lock` copies it into the project.
 
@@ -96,9 +97,22 @@ When any of `tt`, `ff`, `ss`, `fs` and `sf` has an untrimmed trip at 25 C more t
 
 The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once for each corner on the extracted netlist. It drives 0.5 A into the rail and 100 pF (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V, and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after the surge (`recovered_v`) only when the hold voltage is 3.45 V or more, because a clamp that holds below the operating rail stays latched on a real storage capacitor even though the 10 kOhm source lets it release in the bench.
 
-Run A does not trust the operating point at the precharged rail. It starts from 0 V, ramps the precharge supply up to 3.3 V in 20 us, lets the rail settle for 10 us and only then applies the surge, and the bench refuses a run whose rail is more than 0.1 V from 0 V at the start. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of a 200-sample draw at `tt` settled on false solutions, with the rail near 1 V and two segments of one poly resistor carrying 158 V to 266 V across their bodies, where the kit's voltage coefficient makes the resistance negative. `make pulse-samples` runs the pulse bench on the same 200 samples (`signoff sim signoff/clamp.toml pulse --corner tt --samples 200`), and CI runs it. The optimiser's pulse run starts the same way.
+Run A does not trust the operating point at the precharged rail. It starts from 0 V, ramps the precharge supply up to 3.3 V in 20 us, lets the rail settle for 10 us and only then applies the surge, and the bench refuses a run whose rail is more than 0.1 V from 0 V at the start. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of a 200-sample draw at `tt` settled on false solutions, with the rail near 1 V and two segments of one poly resistor carrying 158 V to 266 V across their bodies, where the kit's voltage coefficient makes the resistance negative. `make mc` runs the pulse bench on the same 200 samples outside CI (`signoff sim signoff/clamp.toml pulse --corner tt --samples 200`). The optimiser's pulse run starts the same way.
 
 The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 20 us, first with the trim pins at code 0 and then at code 8, in one ngspice process. It prints `peak_a`, the largest current into `vdd`, for each code in that order, and `settled_a`, the current at the end of the hold. Code 0 is the power-up code: the trim pins must be held there until the calibrated code is loaded, because code 8 gives a part trimmed to a low code a trip well below its own. The bench refuses a run whose rail is more than 1 mV from 0 V at the start or from 3.3 V at the end of the ramp and of the hold, or whose analysis ran at another temperature than the corner's.
+
+The `trim` and `steps` benches read the trip, the rail voltage at which the current into `vdd` reaches 1 uA per um of big-FET width, on a rising rail. Each code is one transient in the bench's single ngspice process. The rail rises from 0 V to 3.0 V in 20 us, settles for 5 us and then climbs at 5 mV/us towards 5.5 V, and the run stops once the current passes twice the trip current. No run starts from an operating point near 3.3 V, where the poly resistors give false solutions (design review findings F5 and F7). The trip is the first rising crossing of the whole run.
+
+| bench | codes | figures | rows |
+|---|---|---|---|
+| `trim` | 0, 8, 15 | `untrimmed_v` (code 8), `trip_highest_v` (code 0), `trip_lowest_v` (code 15), and `start_a` for each code, the current where the slow ramp starts | `reach_low`, `reach_high`, `reach_low_mc`, `reach_high_mc` |
+| `steps` | 0 to 15 | `step_max_v` and `step_min_v`, the largest and smallest fall of the trip from one code to the next | `trim_step` |
+
+A code that already draws the trip current where the slow ramp starts has no rising crossing, and a code that never reaches it below 5.5 V has none either. The bench then withholds that code's trip with a message and exits normally, so the rows that need it fail on a missing figure. A trip that does not fall with the code is printed as it is, and the steps bench names the codes. Both benches refuse a log that lacks a code's run, shows an analysis at another temperature, holds a garbled or failed measure other than the trip, or whose rail is more than 1 mV from 0 V at the start or from 3.0 V where the slow ramp starts. Until the calibrator exists the trim bench prints no `trip_v`, `code` or `leak_a`, and the trimmed rows stay on the pending list.
+
+The slow ramp is ten times slower than the pulse bench's, because at 50 mV/us the trip at `tt` and code 8 read 9 mV higher (4.0444 V) and single steps came out up to 3.5 mV short, on the schematic as well as on the extracted layout. At 5 mV/us the trip at `tt` and code 8 is 4.0352 V, 1.1 mV above the `dc` bench's up crossing in the table below (`signoff sim signoff/clamp.toml trim --corner tt`).
+
+`make mc` runs the trim bench on 500 mismatch samples at `tt` and the pulse bench on 200, and `liptrim.mc` writes `doc/mc.rst` from their run folders: the mean, sigma and extremes of each figure with the sample and seed where they lie, a histogram of `untrimmed_v`, and the reach margin of the worst sample. It lists every sample that printed no figure, with its seed and the bench's message, and then exits non-zero. CI runs the specification's 40 samples in `signoff run` instead.
 
 Until the calibrator exists, the pulse bench applies the reset code 8 (bit 3 set).
 
@@ -115,6 +129,15 @@ The testbenches `tb_pulse`, `tb_ramp` and `tb_dc` place the symbol, load the kit
 | `peak_v` of run A and of run B | `pulse` bench `peak_v`, in the same order | 50 mV |
 | `peak_a` at code 0 and at code 8 | `ramp` bench `peak_a`, in the same order | 20% |
 | `trip_v` | `pulse` bench `trip_up_v` | 50 mV |
+| `trip_v` | `trim` bench `untrimmed_v` | 20 mV |
+
+No testbench prints the other figures of the trim and steps benches, so `make tb` compares them with the hand equations at `tt` instead (`liptrim.hand`, from the committed sizes and device table), at the limits that `make compare` uses for the same quantities:
+
+| hand figure | command bench figure | limit |
+|---|---|---|
+| trip at code 0 and at code 15 | `trim` bench `trip_highest_v` and `trip_lowest_v` | 80 mV |
+| greatest and least step over the codes | `steps` bench `step_max_v` and `step_min_v` | 10% |
+| standby current at 3.0 V at codes 0, 8 and 15 | `trim` bench `start_a`, in the same order | 25% |
 
 It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In a run of `.ci/run` on the extracted layout of the present sizes (`make tb`, 7 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V against the pulse bench's 4.044 V, 10.3 mV apart.
 
@@ -144,7 +167,7 @@ No row of the specification reads the bench. `make characterise` runs it at `tt`
 | `ff` | 25 | 0.6401 | 0.5154 | 2.0251 | 0.8484 | 3.8506 | 3.7301 |
 | `ff` | 125 | 1.1494 | 0.4329 | 1.7184 | 0.7146 | 3.6504 | 3.5701 |
 
-The pulse bench reads its trip and hold on a ramp 5,000 times faster (5 V in 100 us). At the seven sign-off corners among these points its trip lies 8 to 13 mV above the DC one and its hold within 12 mV of it, about one DC sample. The cause of the 10 mV in the trip has not been studied.
+The pulse bench reads its trip and hold on a ramp 5,000 times faster (5 V in 100 us). At the seven sign-off corners among these points its trip lies 8 to 13 mV above the DC one and its hold within 12 mV of it, about one DC sample. The trim bench's ramp, ten times slower again, reads the trip at `tt` 1.1 mV above the DC one, so most of the pulse bench's 10 mV comes from its ramp rate.
 
 ## Reading the sign-off
 
