@@ -456,21 +456,24 @@ def trim_figure_lines(found, measured, codes=TRIM_CODES):
     return lines
 
 
+def simulate_trips(setting, name, codes, title):
+    """The trip of every code from one ngspice process, with the measures; says why a code has none."""
+    threshold = threshold_amps(sizing.load())
+    listed = ", ".join(map(str, codes)) if len(codes) < 4 else f"{codes[0]} to {codes[-1]}"
+    print(f"{name}: codes {listed}, corner {setting.corner} at {setting.temp:g} C, trip at {threshold * 1e3:.3g} mA, "
+          f"rail from 0 to {TRIP_LEAD_V:g} V in {TRIP_LEAD_S * 1e6:g} us, then {TRIP_RATE_V_PER_S * 1e-3:g} mV/us "
+          f"up to {TRIP_TOP_V:g} V, log in {setting.folder / f'{name}.log'}")
+    text = spice.run(trip_deck(setting, threshold, codes, title), setting.folder, name)
+    measured = read_trips(text, codes, setting.temp)
+    found, notes = trips(measured, codes, threshold)
+    for note in notes:
+        print(f"{name}: {note}")
+    return found, measured
+
+
 def trim(setting):
     started = time.monotonic()
-    threshold = threshold_amps(sizing.load())
-    print(f"trim: codes {', '.join(str(code) for code in TRIM_CODES)}, corner {setting.corner} at {setting.temp:g} C, "
-          f"trip at {threshold * 1e3:.3g} mA, rail from 0 to {TRIP_LEAD_V:g} V in {TRIP_LEAD_S * 1e6:g} us, then "
-          f"{TRIP_RATE_V_PER_S * 1e-3:g} mV/us up to {TRIP_TOP_V:g} V, log in {setting.folder / 'trim.log'}")
-
-    # simulate the codes in one ngspice process
-    text = spice.run(trip_deck(setting, threshold, TRIM_CODES, "trim bench of the rail clamp"), setting.folder, "trim")
-    measured = read_trips(text, TRIM_CODES, setting.temp)
-    found, notes = trips(measured, TRIM_CODES, threshold)
-
-    # print the figures
-    for note in notes:
-        print(f"trim: {note}")
+    found, measured = simulate_trips(setting, "trim", TRIM_CODES, "trim bench of the rail clamp")
     for line in trim_figure_lines(found, measured):
         print(line)
     print(f"trim: done in {time.monotonic() - started:.1f} s")
@@ -502,18 +505,9 @@ def steps_lines(found, codes=STEP_CODES):
 
 def steps(setting):
     started = time.monotonic()
-    threshold = threshold_amps(sizing.load())
-    print(f"steps: codes 0 to 15, corner {setting.corner} at {setting.temp:g} C, trip at {threshold * 1e3:.3g} mA, "
-          f"log in {setting.folder / 'steps.log'}")
-
-    # simulate all codes in one ngspice process
-    text = spice.run(trip_deck(setting, threshold, STEP_CODES, "trim step bench of the rail clamp"), setting.folder, "steps")
-    measured = read_trips(text, STEP_CODES, setting.temp)
-    found, notes = trips(measured, STEP_CODES, threshold)
+    found, _ = simulate_trips(setting, "steps", STEP_CODES, "trim step bench of the rail clamp")
 
     # print each code's trip, then the figures
-    for note in notes:
-        print(f"steps: {note}")
     for code in STEP_CODES:
         if found[code] is not None:
             print(f"steps: code {code} trips at {found[code]:.4f} V")

@@ -19,7 +19,6 @@ REPORT = sizing.ROOT / "doc" / "mc.rst"
 BIN_V = 0.01
 BAR_WIDTH = 50
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 SEED = re.compile(r"^\s*\.option\s+seed\s*=\s*(\d+)\s*$", re.IGNORECASE)
 
 
@@ -76,7 +75,7 @@ def read_sample(folder, number, study):
     wanted = {name for _, name, _ in study.figures}
     printed = {name: [] for name in wanted}
     for line in lines:
-        match = FIGURE.match(line)
+        match = spice.FIGURE.match(line)
         if not match or match[1] not in wanted:
             continue
         word = match[2].strip()

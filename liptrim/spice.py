@@ -10,6 +10,7 @@ TIMEOUT_S = 600
 INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck", "set norefvalue")
 
 RESULT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ANALYSIS = re.compile(r"^Doing analysis at TEMP = (\S+)")
 MEASURE_FAILED = (re.compile(r"^\s*error: measure\s+(\w+)\s", re.IGNORECASE),

@@ -15,7 +15,6 @@ CORNER = "tt"
 SIGNOFF = sizing.ROOT / "build" / "signoff" / "clamp"
 EXPORTS = sizing.ROOT / "build" / "tb"
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 PARAM_VDD = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
 TEMP = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
 MODELS = re.compile(r"^\s*\.lib\s+\S*sky130\.lib\.spice\s+(\S+)\s*$", re.IGNORECASE)
@@ -94,7 +93,7 @@ def figures(text, counts, source):
     """The values printed as 'name = number' for each wanted name, each exactly as often as counted."""
     found = {name: [] for name in counts}
     for number, line in enumerate(text.splitlines(), start=1):
-        match = FIGURE.match(line)
+        match = spice.FIGURE.match(line)
         if not match or match[1] not in counts:
             continue
         word = match[2].strip()
