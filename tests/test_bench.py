@@ -10,15 +10,12 @@ import pytest
 
 from liptrim import bench, sizes, spice
 
+from conftest import signoff_environment
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
 MEASURED = {"zero_a": 0.0, "start_a": 3.3, "peak_a": 5.6, "peak_b": 4.46, "gate_min": 4.45, "recovered": 3.29, "start_b": 0.0, "trip_up": 3.93, "hold": 3.66}
-
-
-def signoff_environment(folder, netlist=CASES / "clamp_standin.spice"):
-    return {"SIGNOFF_HEADER": str(CASES / "header_standin.spice"), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "3.3"}
 
 
 def figures(lines):
@@ -198,16 +195,9 @@ def test_netlist_without_clamp_fails(tmp_path):
                                          ("pulse_garbled.txt", "no numeric value"),
                                          ("pulse_aborted.txt", "Timestep too small"),
                                          ("pulse_false_start.txt", "not from a discharged rail")])
-def test_bad_log_exits_nonzero(tmp_path, monkeypatch, capsys, case, words):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    for name, value in signoff_environment(tmp_path / "run").items():
-        monkeypatch.setenv(name, value)
-    assert bench.main(["pulse"]) == 1
-    out, err = capsys.readouterr()
+def test_bad_log_exits_nonzero(bench_on_log, case, words):
+    status, out, err = bench_on_log("pulse", case)
+    assert status == 1
     assert words in err
     assert "peak_v" not in out
 

@@ -10,6 +10,8 @@ import pytest
 
 from liptrim import bench
 
+from conftest import signoff_environment
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 
@@ -17,28 +19,8 @@ REACHED = {f"{name}_{code}": value for code in bench.POWER_UP_CODES
            for name, value in (("start", 0.0), ("top", 3.3), ("end", 3.3), ("peak", 1.2e-6), ("settled", 0.5e-6))}
 
 
-def signoff_environment(folder):
-    return {"SIGNOFF_HEADER": str(CASES / "header_standin.spice"), "SIGNOFF_NETLIST": str(CASES / "clamp_standin.spice"),
-            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "25", "SIGNOFF_VDD": "3.3"}
-
-
 def figures(text):
     return [tuple(part.strip() for part in line.split("=")) for line in text.splitlines() if " = " in line]
-
-
-def run_on_log(case, tmp_path, monkeypatch, capsys):
-    """Run the bench with an ngspice that only prints a stored log."""
-    print(f"ramp bench on {case}")
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n" if case else "#!/bin/sh\nexit 0\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    for name, value in signoff_environment(tmp_path / "run").items():
-        monkeypatch.setenv(name, value)
-    status = bench.main(["ramp"])
-    out, err = capsys.readouterr()
-    return status, out, err
 
 
 # judge the rail of each run
@@ -82,8 +64,8 @@ def test_deck_runs_code_zero_first_and_alters_to_the_reset_code():
 
 # read the ngspice log
 
-def test_good_log_prints_both_codes(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("ramp_good.txt", tmp_path, monkeypatch, capsys)
+def test_good_log_prints_both_codes(bench_on_log):
+    status, out, err = bench_on_log("ramp", "ramp_good.txt")
     assert status == 0, err
     assert figures(out) == [("peak_a", "1.16121e-06"), ("peak_a", "1.25425e-06"),
                             ("settled_a", "4.59139e-07"), ("settled_a", "5.54527e-07")]
@@ -94,15 +76,15 @@ def test_good_log_prints_both_codes(tmp_path, monkeypatch, capsys):
                                          ("ramp_one_code.txt", "start_8 is missing"),
                                          ("ramp_cold.txt", "ran at -40 C, not 25 C"),
                                          ("ramp_short_rail.txt", "3.298 V at the end of the ramp")])
-def test_bad_log_exits_nonzero(tmp_path, monkeypatch, capsys, case, words):
-    status, out, err = run_on_log(case, tmp_path, monkeypatch, capsys)
+def test_bad_log_exits_nonzero(bench_on_log, case, words):
+    status, out, err = bench_on_log("ramp", case)
     assert status == 1
     assert words in err
     assert "peak_a" not in out
 
 
-def test_missing_log_exits_nonzero(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log(None, tmp_path, monkeypatch, capsys)
+def test_missing_log_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("ramp", None)
     assert status == 1
     assert "empty" in err
     assert "peak_a" not in out

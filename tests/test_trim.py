@@ -10,33 +10,15 @@ import pytest
 
 from liptrim import bench
 
+from conftest import signoff_environment
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 THRESHOLD = 0.86e-3
 
 
-def signoff_environment(folder, netlist=CASES / "clamp_standin.spice", temp="25"):
-    return {"SIGNOFF_HEADER": str(CASES / "header_standin.spice"), "SIGNOFF_NETLIST": str(netlist),
-            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "3.3"}
-
-
 def figures(text):
     return [tuple(part.strip() for part in line.split("=")) for line in text.splitlines() if " = " in line]
-
-
-def run_on_log(name, case, tmp_path, monkeypatch, capsys, temp="25"):
-    """Run a bench with an ngspice that only prints a stored log."""
-    print(f"{name} bench on {case}")
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n" if case else "#!/bin/sh\nexit 0\n")
-    (folder / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-    for key, value in signoff_environment(tmp_path / "run", temp=temp).items():
-        monkeypatch.setenv(key, value)
-    status = bench.main([name])
-    out, err = capsys.readouterr()
-    return status, out, err
 
 
 def measured(codes, trips, starts=None):
@@ -171,8 +153,8 @@ def test_code_without_trip_withholds_the_steps():
 
 # read the ngspice log
 
-def test_good_trim_log(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("trim", "trim_good.txt", tmp_path, monkeypatch, capsys)
+def test_good_trim_log(bench_on_log):
+    status, out, err = bench_on_log("trim", "trim_good.txt")
     assert status == 0, err
     assert figures(out) == [("untrimmed_v", "4.03524"), ("trip_highest_v", "4.51206"), ("trip_lowest_v", "3.62431"),
                             ("start_a", "3.81491e-07"), ("start_a", "4.45787e-07"), ("start_a", "5.35732e-07")]
@@ -184,8 +166,8 @@ def logged_trips(case):
     return found
 
 
-def test_good_steps_log(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("steps", "steps_good.txt", tmp_path, monkeypatch, capsys)
+def test_good_steps_log(bench_on_log):
+    status, out, err = bench_on_log("steps", "steps_good.txt")
     assert status == 0, err
     values = dict(figures(out))
     trips = logged_trips("steps_good.txt")
@@ -196,8 +178,8 @@ def test_good_steps_log(tmp_path, monkeypatch, capsys):
     assert "does not fall" not in out
 
 
-def test_non_falling_steps_log(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("steps", "steps_not_falling.txt", tmp_path, monkeypatch, capsys)
+def test_non_falling_steps_log(bench_on_log):
+    status, out, err = bench_on_log("steps", "steps_not_falling.txt")
     assert status == 0, err
     values = dict(figures(out))
     assert float(values["step_min_v"]) == pytest.approx(4.035242 - 4.040118)
@@ -205,15 +187,15 @@ def test_non_falling_steps_log(tmp_path, monkeypatch, capsys):
     assert "does not fall from code 8 to code 9" in out
 
 
-def test_no_crossing_log_withholds_the_lowest_trip(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("trim", "trim_no_crossing.txt", tmp_path, monkeypatch, capsys)
+def test_no_crossing_log_withholds_the_lowest_trip(bench_on_log):
+    status, out, err = bench_on_log("trim", "trim_no_crossing.txt")
     assert status == 0, err
     assert [name for name, _ in figures(out)] == ["untrimmed_v", "trip_highest_v", "start_a", "start_a", "start_a"]
     assert "trip_lowest_v is withheld" in out
 
 
-def test_conducting_log_withholds_the_untrimmed_trip(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("trim", "trim_conducting.txt", tmp_path, monkeypatch, capsys)
+def test_conducting_log_withholds_the_untrimmed_trip(bench_on_log):
+    status, out, err = bench_on_log("trim", "trim_conducting.txt")
     assert status == 0, err
     assert ("start_a", "0.231506") in figures(out)
     assert "untrimmed_v" not in dict(figures(out))
@@ -225,28 +207,28 @@ def test_conducting_log_withholds_the_untrimmed_trip(tmp_path, monkeypatch, caps
                                          ("trim_failed_measure.txt", "out of interval"),
                                          ("trim_hot.txt", "ran at 125 C, not 25 C"),
                                          ("trim_short_lead.txt", "2.998 V at the start of the slow ramp")])
-def test_bad_trim_log_exits_nonzero(tmp_path, monkeypatch, capsys, case, words):
-    status, out, err = run_on_log("trim", case, tmp_path, monkeypatch, capsys)
+def test_bad_trim_log_exits_nonzero(bench_on_log, case, words):
+    status, out, err = bench_on_log("trim", case)
     assert status == 1
     assert words in err
     assert figures(out) == []
 
 
-def test_trim_log_at_another_corner_temperature_exits_nonzero(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("trim", "trim_good.txt", tmp_path, monkeypatch, capsys, temp="125")
+def test_trim_log_at_another_corner_temperature_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("trim", "trim_good.txt", temp="125")
     assert status == 1
     assert "ran at 25 C, not 125 C" in err
 
 
-def test_steps_log_lacking_codes_exits_nonzero(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("steps", "trim_good.txt", tmp_path, monkeypatch, capsys)
+def test_steps_log_lacking_codes_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("steps", "trim_good.txt")
     assert status == 1
     assert "zero_1 is missing" in err
     assert figures(out) == []
 
 
-def test_missing_trim_log_exits_nonzero(tmp_path, monkeypatch, capsys):
-    status, out, err = run_on_log("trim", None, tmp_path, monkeypatch, capsys)
+def test_missing_trim_log_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("trim", None)
     assert status == 1
     assert "empty" in err
 

@@ -1,0 +1,32 @@
+"""Shared test fixtures"""
+
+from pathlib import Path
+
+import pytest
+
+from liptrim import bench
+
+CASES = Path(__file__).parent / "cases"
+
+
+def signoff_environment(folder, netlist=CASES / "clamp_standin.spice", temp="25"):
+    return {"SIGNOFF_HEADER": str(CASES / "header_standin.spice"), "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "3.3"}
+
+
+@pytest.fixture
+def bench_on_log(tmp_path, monkeypatch, capsys):
+    """Run a bench with an ngspice that only prints a stored log (or prints nothing), giving status, out and err."""
+    def run(name, case, temp="25"):
+        print(f"{name} bench on {case}")
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n" if case else "#!/bin/sh\nexit 0\n")
+        (folder / "ngspice").chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+        for key, value in signoff_environment(tmp_path / "run", temp=temp).items():
+            monkeypatch.setenv(key, value)
+        status = bench.main([name])
+        out, err = capsys.readouterr()
+        return status, out, err
+    return run
