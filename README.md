@@ -16,7 +16,7 @@ This command installs the test runner, NumPy, which the hand equations use, and 
 
     python3 -m pip install --no-cache-dir pytest numpy optuna==5.1.0 && make test
 
-`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone took 6 minutes 17 seconds on eight cores.
+`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 12 minutes 48 seconds, of which `signoff run` took 155 s and the tests 179 s.
 
 ## Flow
 
