@@ -139,7 +139,7 @@ No testbench prints the other figures of the trim and steps benches, so `make tb
 | greatest and least step over the codes | `steps` bench `step_max_v` and `step_min_v` | 10% |
 | standby current at 3.0 V at codes 0, 8 and 15 | `trim` bench `start_a`, in the same order | 25% |
 
-It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In a run of `.ci/run` on the extracted layout of the present sizes (`make tb`, 7 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V against the pulse bench's 4.044 V, 10.3 mV apart.
+It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In the two-core run of `.ci/run` named under Setting up (`make tb`, 13 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V, 10.3 mV below the pulse bench's and 1.2 mV below the trim bench's. The hand trips at codes 0 and 15 lay 55.5 and 22.7 mV above the trim bench's, the hand steps 6.0% and 6.9% below the steps bench's largest and smallest, and the hand standby currents within 1% of `start_a`.
 
 ## DC characterisation
 
