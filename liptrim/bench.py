@@ -425,8 +425,9 @@ def read_trips(text, codes, temp):
 def trips(measured, codes, threshold):
     """The trip of each code, None where it has none, and a message for each code without one.
 
-    A clamp that already draws the trip current where the slow ramp starts has no rising crossing there, and
-    a crossing found earlier, on the lead, is not its trip.
+    The trip is the first rising crossing of the whole run, on the lead too where the current fell back
+    before the slow ramp. A clamp that still draws the trip current where the slow ramp starts has no
+    rising crossing there, and its crossing on the lead is not taken as a trip.
     """
     found, notes = {}, []
     for code in codes:

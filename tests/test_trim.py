@@ -72,6 +72,12 @@ def test_start_just_above_trip_current_withholds_the_trip():
     assert "no rising crossing" in notes[0] and "code 8" in notes[0]
 
 
+def test_crossing_on_the_lead_is_the_trip():
+    print("a clamp that fired on the lead and fell back below the trip current")
+    found, notes = bench.trips(measured([8], {8: 1.2}, {8: 5e-7}), [8], THRESHOLD)
+    assert found == {8: 1.2} and notes == []
+
+
 def test_no_crossing_withholds_the_trip():
     print("a ramp that never reaches the trip current")
     found, notes = bench.trips(measured([15], {}), [15], THRESHOLD)
