@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from liptrim import bench, hand, spice
+from liptrim.compare import TOLERANCES
 from liptrim import sizes as sizing
 
 CORNER = "tt"
@@ -55,8 +56,8 @@ BENCHES = {"pulse": {"peak_v": 2, "trip_up_v": 1}, "ramp": {"peak_a": 2},
            "steps": {"step_max_v": 1, "step_min_v": 1}}
 
 # Figures that no testbench prints are compared with the hand equations instead, under the testbench name
-# "hand". The limits are those of liptrim.compare for the whole-clamp trip (80 mV), the trim step (10%) and
-# the standby current (25%). Codes 0 and 15 swapped would be 0.9 V off, and a step twice too large 100%.
+# "hand", at liptrim.compare's limits for the whole-clamp trip, the trim step and the standby current.
+# Codes 0 and 15 swapped would be 0.9 V off, and a step twice too large 100%.
 HAND = "hand"
 
 PAIRS = (
@@ -66,11 +67,11 @@ PAIRS = (
     Pair("peak_a code 8", "tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, relative=True, unit="A"),
     Pair("trip_v", "tb_dc", "trip_v", "pulse", "trip_up_v", 0, 0.05),
     Pair("untrimmed_v", "tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02),
-    Pair("trip_highest_v", HAND, "trip_0", "trim", "trip_highest_v", 0, 0.08),
-    Pair("trip_lowest_v", HAND, "trip_15", "trim", "trip_lowest_v", 0, 0.08),
-    Pair("step_max_v", HAND, "step_max", "steps", "step_max_v", 0, 0.1, relative=True),
-    Pair("step_min_v", HAND, "step_min", "steps", "step_min_v", 0, 0.1, relative=True),
-    *(Pair(f"start_a code {code}", HAND, "start_a", "trim", "start_a", k, 0.25, relative=True, unit="A")
+    Pair("trip_highest_v", HAND, "trip_0", "trim", "trip_highest_v", 0, TOLERANCES["trip"]),
+    Pair("trip_lowest_v", HAND, "trip_15", "trim", "trip_lowest_v", 0, TOLERANCES["trip"]),
+    Pair("step_max_v", HAND, "step_max", "steps", "step_max_v", 0, TOLERANCES["step"], relative=True),
+    Pair("step_min_v", HAND, "step_min", "steps", "step_min_v", 0, TOLERANCES["step"], relative=True),
+    *(Pair(f"start_a code {code}", HAND, "start_a", "trim", "start_a", k, TOLERANCES["standby"], relative=True, unit="A")
       for k, code in enumerate(bench.TRIM_CODES)),
 )
 
