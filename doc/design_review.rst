@@ -41,7 +41,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The linear part of the string still carries about half of ``I_t`` at 3.3 V, so 800 kOhm gave 0.55 to 0.75 uA of standby current.
      - minor
      - ``I_t`` of 0.45 uA or less and about 6 MOhm of poly.
-     - ``leakage`` row, which the trim bench prints once the calibrator exists (``liptrim:calibrator``). The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and with the optimiser's sizes ``liptrim hand`` prints 0.51 to 1.23 uA over the 13 corners. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the trimmed standby current at 25 C is 0.500 to 0.656 uA (worst at ``ss_rc_low``), inside the 1 uA row but over the 0.3 uA budget, and ``I_t`` stays over 0.45 uA (F6).
+     - ``leakage`` row, judged on the trim bench's ``leak_a`` at the calibrated code: 0.500 to 0.656 uA over the seven 25 C corners in ``signoff run``, worst at ``ss_rc_low``, against 1 uA. The hand standby estimate matches an ngspice operating point of the whole schematic at ``tt`` and code 8 within 1% (0.559 against 0.554 uA, ``liptrim compare``), and with the optimiser's sizes ``liptrim hand`` prints 0.51 to 1.23 uA over the 13 corners. In the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the trimmed standby current at 25 C is 0.500 to 0.656 uA (worst at ``ss_rc_low``), inside the 1 uA row but over the 0.3 uA budget, and ``I_t`` stays over 0.45 uA (F6).
    * - R7
      - With ``C_T`` below ``x``, an open ``C_T`` left about 60 fF on ``x``, so the detector still fired and the fault could never fail.
      - breaks the fault gate
@@ -51,12 +51,12 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - An extra inverter makes every code trip near 0.84 V, so the calibrator divided by a zero step and the bench crashed.
      - breaks the fault gate and CI
      - The calibrator refuses a degenerate or reversed trim, and the trim bench then prints only ``untrimmed_v`` and ``leak_a`` at code 8.
-     - Fault ``extra_inverter`` and the calibrator's tests, both later (``liptrim:calibrator``).
+     - ``tests/test_calibrate.py`` (each refusal just past its limit) and ``tests/test_trim.py``, where the stand-in latch, whose trip does not move with the code, and a 1 kOhm stand-in that conducts from the start both make the calibrator refuse and the bench print ``leak_a`` and exit 0. The fault ``extra_inverter`` comes later (``fault:extra_inverter``).
    * - R9
      - A one-code error moves the trip by at most 0.1 V and never leaves the 0.2 V window, so ``calibrator_off_by_one`` could never fail ``trip``.
      - breaks the fault gate and the release
      - The ``trip`` fault is the off-by-one bit index in the code-to-pin mapping. The one-code error is aimed at ``trip_centre``.
-     - Faults ``calibrator_off_by_one`` and ``calibrator_off_by_one_centre``, later.
+     - Faults ``calibrator_off_by_one`` and ``calibrator_off_by_one_centre`` in every ``signoff run``. In the run named under T3 the first failed ``trip`` at ``ff_rc_high`` (3.562 V, four corners outside the window) and the second failed ``trip_centre`` at ``tt`` (0.083 V, three corners over 0.07 V).
    * - R10
      - The Verilog-A check asked for 20% current agreement across a 400-fold jump between 10 mV sweep points.
      - breaks the project's own check

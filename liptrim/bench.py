@@ -9,8 +9,11 @@ import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from liptrim import calibrate
+from liptrim import hand
 from liptrim import sizes as sizing
 from liptrim import spice
+from liptrim.calibrate import pins
 
 # shape the surge
 DELAY_S = 100e-9
@@ -41,8 +44,8 @@ AMPS_PER_UM = 1e-6
 # 10 kOhm source of run A cannot keep it on. Recovery is therefore reported only above this hold.
 HOLD_MIN_V = 3.45
 
-# Apply the reset code until the calibrator exists.
-RESET_CODE = 8
+# The code of the untrimmed trip, applied too where the calibrator refuses
+RESET_CODE = calibrate.UNTRIMMED_CODE
 
 DISCHARGED_V = 0.1
 PRECHARGED_V = 0.1
@@ -100,9 +103,7 @@ def threshold_amps(sizes):
 
 def trim_lines(code):
     """Ties each trim pin to the clamp's vdd when its bit is set, else to ground."""
-    if not 0 <= code < 16:
-        raise BenchError(f"trim code {code} is outside 0 to 15")
-    return [f"vtrim{bit} trim{bit} {'vdd' if code >> bit & 1 else '0'} 0" for bit in range(4)]
+    return [f"vtrim{bit} trim{bit} {'vdd' if level else '0'} 0" for bit, level in enumerate(pins(code))]
 
 
 def _number(value):
@@ -217,16 +218,18 @@ def figure_lines(measured):
 def pulse(setting):
     started = time.monotonic()
     threshold = threshold_amps(sizing.load())
-    print(f"pulse: trim code {RESET_CODE} (trim3 set), the reset code, as no calibrator exists yet")
-    print(f"pulse: corner {setting.corner} at {setting.temp:g} C, hold and trip at {threshold * 1e3:.3g} mA, log in {setting.folder / 'pulse.log'}")
+    code = applied_code(setting, "pulse")
+    print(f"pulse: code {code}, corner {setting.corner} at {setting.temp:g} C, hold and trip at {threshold * 1e3:.3g} mA, "
+          f"log in {setting.folder / 'pulse.log'}")
 
     # simulate the three runs in one ngspice process
-    text = spice.run(deck(setting, threshold), setting.folder, "pulse")
+    text = spice.run(deck(setting, threshold, code), setting.folder, "pulse")
     measured = spice.measures(text, MEASURES)
     check_analyses(text, setting.temp)
     check_runs(measured, setting.vdd)
 
     # print the figures
+    print(f"code = {code}")
     for line in figure_lines(measured):
         print(line)
     print(f"pulse: done in {time.monotonic() - started:.1f} s")
@@ -235,7 +238,8 @@ def pulse(setting):
 # shape the power-up ramp
 POWER_UP_S = 20e-6
 POWER_HOLD_S = 20e-6
-POWER_UP_CODES = (0, RESET_CODE)
+POWER_UP_CODE = 0
+POWER_UP_CODES = (POWER_UP_CODE, RESET_CODE)
 POWER_UP_MEASURES = ("start", "top", "end", "peak", "settled")
 REACHED_V = 1e-3
 
@@ -256,13 +260,11 @@ SWEEP_RAMP_S = 1.0
 
 def trim_sources(code):
     """Ties each trim pin to vdd through a source whose gain is its bit, so that a later run can alter the code."""
-    trim_lines(code)
-    return [f"etrim{bit} trim{bit} 0 vdd 0 {code >> bit & 1}" for bit in range(4)]
+    return [f"etrim{bit} trim{bit} 0 vdd 0 {level}" for bit, level in enumerate(pins(code))]
 
 
 def retrim_lines(code):
-    trim_lines(code)
-    return [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+    return [f"alter etrim{bit} gain={level}" for bit, level in enumerate(pins(code))]
 
 
 def clamp_lines(title, setting, trims):
@@ -328,19 +330,22 @@ def ramp_lines(measured, codes=POWER_UP_CODES):
 
 def ramp(setting):
     started = time.monotonic()
-    print(f"ramp: codes {', '.join(str(code) for code in POWER_UP_CODES)} (code 0 at power-up, then the pulse bench's code)")
+    codes = tuple(dict.fromkeys((POWER_UP_CODE, applied_code(setting, "ramp"))))
+    print(f"ramp: code(s) {', '.join(map(str, codes))} (code {POWER_UP_CODE} from power-up until the code is loaded, "
+          f"then the calibrated code)")
     print(f"ramp: corner {setting.corner} at {setting.temp:g} C, 0 to {setting.vdd:g} V in {POWER_UP_S * 1e6:g} us, "
           f"held {POWER_HOLD_S * 1e6:g} us, log in {setting.folder / 'ramp.log'}")
 
-    # simulate both codes in one ngspice process
-    text = spice.run(ramp_deck(setting), setting.folder, "ramp")
-    names = [f"{name}_{code}" for code in POWER_UP_CODES for name in POWER_UP_MEASURES]
+    # simulate every code in one ngspice process
+    text = spice.run(ramp_deck(setting, codes), setting.folder, "ramp")
+    names = [f"{name}_{code}" for code in codes for name in POWER_UP_MEASURES]
     measured = spice.measures(text, names)
-    check_analyses(text, setting.temp, len(POWER_UP_CODES))
-    check_ramp(measured, setting.vdd)
+    check_analyses(text, setting.temp, len(codes))
+    check_ramp(measured, setting.vdd, codes)
 
     # print the figures
-    for line in ramp_lines(measured):
+    print(f"code = {codes[-1]}")
+    for line in ramp_lines(measured, codes):
         print(line)
     print(f"ramp: done in {time.monotonic() - started:.1f} s")
 
@@ -365,6 +370,30 @@ TRIP_MEASURES = ("zero", "base", "start", "trip")
 # latched clamp is not simulated up to the top of the ramp.
 TRIP_STOP = 2.0
 
+# power up for the standby current, then hold the rail; the current must be steady over the last part
+TRIM_TEMP = 25.0
+STANDBY_UP_S = 20e-6
+STANDBY_HOLD_S = 30e-6
+STANDBY_STEP_S = 0.5e-6
+STANDBY_SETTLED_S = 10e-6
+STANDBY_MEASURES = ("zero_standby", "rail_standby", "early_standby", "leak_standby")
+STANDBY_STEADY = 0.01
+STANDBY_STEADY_A = 1e-9
+RETRIP_V = 1e-4
+
+
+def standby_ramp(vdd):
+    """Up to the rail in the power-up time, then held; four points, as the trip ramp that replaces it."""
+    held = STANDBY_UP_S + STANDBY_HOLD_S
+    return (f"0 0 {_number(STANDBY_UP_S)} {_number(vdd)} {_number(held - STANDBY_SETTLED_S)} {_number(vdd)} "
+            f"{_number(held)} {_number(vdd)}")
+
+
+def trip_ramp():
+    slow, end = trip_times()
+    return (f"0 0 {_number(TRIP_LEAD_S)} {_number(TRIP_LEAD_V)} {_number(slow)} {_number(TRIP_LEAD_V)} "
+            f"{_number(end)} {_number(TRIP_TOP_V)}")
+
 
 def trip_times():
     """Start of the slow part and end of the ramp."""
@@ -372,22 +401,31 @@ def trip_times():
     return slow, slow + (TRIP_TOP_V - TRIP_LEAD_V) / TRIP_RATE_V_PER_S
 
 
-def trip_deck(setting, threshold, codes, title):
+def trip_deck(setting, threshold, codes, title, temp=None, standby=None):
+    """The trip of each code in one process, optionally at another temperature and followed by a standby run."""
     slow, end = trip_times()
     step = _number(TRIP_STEP_S)
-    lines = [
-        *clamp_lines(title, setting, trim_sources(codes[0])),
+    first = codes[0] if codes else standby
+    lines = clamp_lines(title, setting, trim_sources(first))
+    if temp is not None:
+        lines += ["", "* The trim is set at 25 C at every corner, and this line overrides the header's temperature.",
+                  f".temp {temp:g}"]
+    lines += [
         "",
         "* rail from 0 V, never an operating point near 3.3 V, where the poly resistors give false solutions",
-        f"vramp rail 0 pwl(0 0 {_number(TRIP_LEAD_S)} {_number(TRIP_LEAD_V)} {_number(slow)} {_number(TRIP_LEAD_V)} "
-        f"{_number(end)} {_number(TRIP_TOP_V)})",
+        f"vramp rail 0 pwl({trip_ramp() if codes else standby_ramp(setting.vdd)})",
         "",
         ".control",
         "set num_threads=1",
-        "",
-        "* stop each run once the clamp has fired on the slow part",
-        f"stop when time > {_number(slow + TRIP_STEP_S)} when i(vsense) > {_number(TRIP_STOP * threshold)}",
     ]
+
+    # trip of each code
+    if codes:
+        lines += [
+            "",
+            "* stop each run once the clamp has fired on the slow part",
+            f"stop when time > {_number(slow + TRIP_STEP_S)} when i(vsense) > {_number(TRIP_STOP * threshold)}",
+        ]
     for k, code in enumerate(codes):
         lines += ["", f"* run at code {code}", *(retrim_lines(code) if k else [])]
         lines += [
@@ -397,6 +435,22 @@ def trip_deck(setting, threshold, codes, title):
             f"meas tran start_{code} find i(vsense) at={_number(slow)}",
             f"meas tran trip_{code} find v(vdd) when i(vsense)={_number(threshold)} rise=1",
         ]
+
+    # standby current with the rail powered up and held, without the stop, which would cut a latched clamp short
+    if standby is None:
+        return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+    held = STANDBY_UP_S + STANDBY_HOLD_S
+    lines += ["", f"* standby run at code {standby}"]
+    if codes:
+        lines += ["delete all", f"alter @vramp[pwl] = [ {standby_ramp(setting.vdd)} ]"]
+        lines += retrim_lines(standby) if standby != codes[-1] else []
+    lines += [
+        f"tran {_number(STANDBY_STEP_S)} {_number(held)} 0 {_number(STANDBY_STEP_S)}",
+        "meas tran zero_standby find v(vdd) at=0",
+        f"meas tran rail_standby find v(vdd) at={_number(held)}",
+        f"meas tran early_standby find i(vsense) at={_number(held - STANDBY_SETTLED_S)}",
+        f"meas tran leak_standby find i(vsense) at={_number(held)}",
+    ]
     return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
 
 
@@ -414,11 +468,29 @@ def check_trip_rails(measured, codes):
                              f"the slow ramp, not {TRIP_LEAD_V:g} V")
 
 
-def read_trips(text, codes, temp):
-    """The measures of every code's run, the trip None where the ramp never crossed the trip current."""
-    measured = spice.measures(text, trip_names(codes), may_fail=[f"trip_{code}" for code in codes])
-    check_analyses(text, temp, len(codes))
+def check_standby(measured, vdd):
+    """The standby run must power the rail up from 0 V to vdd and settle there."""
+    if abs(measured["zero_standby"]) > REACHED_V:
+        raise BenchError(f"the standby run started at {measured['zero_standby']:.3g} V, not from 0 V")
+    if abs(measured["rail_standby"] - vdd) > REACHED_V:
+        raise BenchError(f"the rail of the standby run is {measured['rail_standby']:.4g} V at its end, not {vdd:g} V")
+    early, leak = measured["early_standby"], measured["leak_standby"]
+    if abs(leak - early) > STANDBY_STEADY * abs(leak) + STANDBY_STEADY_A:
+        raise BenchError(f"the standby current moved from {early:.4g} A to {leak:.4g} A over the last "
+                         f"{STANDBY_SETTLED_S * 1e6:g} us of the hold, so it has not settled")
+
+
+def read_trips(text, codes, temp, vdd=None):
+    """The measures of every run, the trip None where the ramp never crossed the trip current.
+
+    With vdd given, the log also holds the standby run at that rail, after the trip runs.
+    """
+    names = trip_names(codes) + (list(STANDBY_MEASURES) if vdd is not None else [])
+    measured = spice.measures(text, names, may_fail=[f"trip_{code}" for code in codes])
+    check_analyses(text, temp, len(codes) + (vdd is not None))
     check_trip_rails(measured, codes)
+    if vdd is not None:
+        check_standby(measured, vdd)
     return measured
 
 
@@ -457,25 +529,107 @@ def trim_figure_lines(found, measured, codes=TRIM_CODES):
     return lines
 
 
-def simulate_trips(setting, name, codes, title):
-    """The trip of every code from one ngspice process, with the measures; says why a code has none."""
+def simulate_trips(setting, name, codes, title, log=None, temp=None, standby=None):
+    """The trip of every code from one ngspice process, with the measures; says why a code has none.
+
+    With temp, the process runs at that temperature instead of the corner's; with standby, it then
+    holds the rail at vdd at that code.
+    """
     threshold = threshold_amps(sizing.load())
-    listed = ", ".join(map(str, codes)) if len(codes) < 4 else f"{codes[0]} to {codes[-1]}"
-    print(f"{name}: codes {listed}, corner {setting.corner} at {setting.temp:g} C, trip at {threshold * 1e3:.3g} mA, "
-          f"rail from 0 to {TRIP_LEAD_V:g} V in {TRIP_LEAD_S * 1e6:g} us, then {TRIP_RATE_V_PER_S * 1e-3:g} mV/us "
-          f"up to {TRIP_TOP_V:g} V, log in {setting.folder / f'{name}.log'}")
-    text = spice.run(trip_deck(setting, threshold, codes, title), setting.folder, name)
-    measured = read_trips(text, codes, setting.temp)
+    log = log or name
+    at = setting.temp if temp is None else temp
+    if standby is not None:
+        print(f"{name}: standby at code {standby}, corner {setting.corner} at {at:g} C, rail from 0 to {setting.vdd:g} V "
+              f"in {STANDBY_UP_S * 1e6:g} us and held {STANDBY_HOLD_S * 1e6:g} us, log in {setting.folder / f'{log}.log'}")
+    if codes:
+        listed = ", ".join(map(str, codes)) if len(codes) < 4 else f"{codes[0]} to {codes[-1]}"
+        print(f"{name}: code(s) {listed}, corner {setting.corner} at {at:g} C, trip at {threshold * 1e3:.3g} mA, "
+              f"rail from 0 to {TRIP_LEAD_V:g} V in {TRIP_LEAD_S * 1e6:g} us, then {TRIP_RATE_V_PER_S * 1e-3:g} mV/us "
+              f"up to {TRIP_TOP_V:g} V, log in {setting.folder / f'{log}.log'}")
+    text = spice.run(trip_deck(setting, threshold, codes, title, temp, standby), setting.folder, log)
+    measured = read_trips(text, codes, at, None if standby is None else setting.vdd)
     found, notes = trips(measured, codes, threshold)
     for note in notes:
         print(f"{name}: {note}")
     return found, measured
 
 
+def calibrated(setting, name):
+    """The code that the calibrator chooses from this corner's or sample's trips at 25 C, or None where it refuses.
+
+    The trips at codes 0, 8 and 15 come from their own ngspice process at 25 C, whatever the corner's
+    temperature, with the same process corner, passives and mismatch sample.
+    """
+    step = calibrate.design_step()
+    found, measured = simulate_trips(setting, name, TRIM_CODES, "trim analysis of the rail clamp at 25 C",
+                                     log="calibrate", temp=TRIM_TEMP)
+    try:
+        code = calibrate.calibrate(found, step)
+    except calibrate.CalibrationError as error:
+        print(f"{name}: the calibrator refused: {error}")
+        return None, found, measured
+    levels = " ".join(f"trim{bit}={level}" for bit, level in enumerate(pins(code)))
+    print(f"{name}: the calibrator chose code {code} ({levels}) at 25 C, from a step of "
+          f"{(found[0] - found[15]) / 15 * 1e3:.1f} mV and an untrimmed trip of {found[RESET_CODE]:.4f} V")
+    return code, found, measured
+
+
+def applied_code(setting, name):
+    """The calibrated code for a bench at any temperature, or the reset code where the calibrator refused."""
+    code, _, _ = calibrated(setting, name)
+    if code is None:
+        print(f"{name}: code {RESET_CODE} is applied, so the trimmed rows fail on the trim bench")
+        return RESET_CODE
+    return code
+
+
+def check_retrip(code, found, trimmed):
+    """A code also measured in the trim analysis at 25 C must trip where it did there, or the samples differ."""
+    if found.get(code) is None or trimmed.get(code) is None:
+        return
+    if abs(found[code] - trimmed[code]) > RETRIP_V:
+        raise BenchError(f"code {code} trips at {trimmed[code]:.5f} V in the trimmed run and at {found[code]:.5f} V "
+                         f"in the trim analysis at the same temperature, so the two runs are not the same clamp")
+
+
+def trimmed_lines(code, found, measured, trimmed, leak, temp, warm):
+    """The trim bench's figures: the 25 C trips at a 25 C corner, then code, trip_v, trip_error_v and leak_a.
+
+    Where the calibrator refused (code None), only untrimmed_v and leak_a at code 8 are printed.
+    """
+    lines = []
+    if code is None:
+        lines += trim_figure_lines(found, measured)[:1] if warm else []
+    elif warm:
+        lines += trim_figure_lines(found, measured)
+    else:
+        lines += [f"trim: at 25 C code {each} trips at " + ("no voltage" if found[each] is None else f"{found[each]:.4f} V")
+                  for each in TRIM_CODES]
+    if code is not None:
+        lines.append(f"code = {code}")
+        if trimmed[code] is None:
+            lines.append(f"trim: trip_v and trip_error_v are withheld, as code {code} has no trip at {temp:g} C")
+        else:
+            lines += [f"trip_v = {_number(trimmed[code])}", f"trip_error_v = {_number(abs(trimmed[code] - calibrate.TARGET_V))}"]
+    lines.append(f"leak_a = {_number(leak)}")
+    return lines
+
+
 def trim(setting):
     started = time.monotonic()
-    found, measured = simulate_trips(setting, "trim", TRIM_CODES, "trim bench of the rail clamp")
-    for line in trim_figure_lines(found, measured):
+    warm = abs(setting.temp - TRIM_TEMP) < 0.01
+    code, found, measured = calibrated(setting, "trim")
+
+    # re-simulate at the corner's temperature: standby, then the trip at the code
+    applied = RESET_CODE if code is None else code
+    codes = () if code is None else (code,)
+    trimmed, standby = simulate_trips(setting, "trim", codes, "trimmed trip and standby current of the rail clamp",
+                                      standby=applied)
+    if warm and code is not None:
+        check_retrip(code, found, trimmed)
+
+    # print the figures
+    for line in trimmed_lines(code, found, measured, trimmed, standby["leak_standby"], setting.temp, warm):
         print(line)
     print(f"trim: done in {time.monotonic() - started:.1f} s")
 
@@ -751,7 +905,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](read_setting())
-    except (BenchError, spice.SpiceError, sizing.SizesError) as error:
+    except (BenchError, spice.SpiceError, sizing.SizesError, calibrate.CalibrationError, hand.HandError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,7 +9,8 @@ COMMANDS = {
     "hand": ("liptrim.hand", "print the hand predictions at every sign-off corner"),
     "compare": ("liptrim.compare", "compare the hand predictions with ngspice"),
     "size": ("liptrim.size", "size the clamp in three steps over every sign-off corner"),
-    "bench": ("liptrim.bench", "run a command bench (pulse) for signoff"),
+    "calibrate": ("liptrim.calibrate", "choose the trim code nearest 4.0 V from the trips at codes 0, 8 and 15"),
+    "bench": ("liptrim.bench", "run a command bench (pulse, ramp, trim, steps, dc) for signoff"),
     "testbenches": ("liptrim.testbenches", "write the xschem testbenches tb_pulse, tb_ramp and tb_dc"),
     "tb": ("liptrim.tb", "run the exported testbenches on the extracted clamp and compare them with the benches"),
 }

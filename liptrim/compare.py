@@ -9,6 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from liptrim import devices as table_maker
+from liptrim import calibrate
 from liptrim import hand
 from liptrim import sizes as sizing
 from liptrim import spice
@@ -245,7 +246,7 @@ def static_path(sizes, table, folder, kit="sky130", corners=(TYPICAL, HOT), code
     """The stack, trim string, R_H and R_S alone, swept up, read where s reaches a fixed sense voltage."""
     path = static_devices(sizing.devices(sizes))
     nets = {"vss": "0", "vdd": "rail", "g": "gate"}
-    nets |= {f"trim{bit}": "rail" if code >> bit & 1 else "0" for bit in range(4)}
+    nets |= {f"trim{bit}": "rail" if level else "0" for bit, level in enumerate(calibrate.pins(code))}
     outcomes = []
     trips = {}
     for corner in corners:
@@ -276,7 +277,7 @@ def static_delay(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.U
     level = clamp.sense_threshold(figures["hold_v"])
     devices = sizing.devices(sizes)
     nets = {"vss": "0", "vdd": "rail", "g": "rail", "n1": "rail"}
-    nets |= {f"trim{bit}": "rail" if code >> bit & 1 else "0" for bit in range(4)}
+    nets |= {f"trim{bit}": "rail" if level else "0" for bit, level in enumerate(calibrate.pins(code))}
     body = [f"vrail rail 0 pwl(0 {corner.vdd:g} 100n {corner.vdd:g} 101n {figures['clamp_v']:.6g})",
             *device_lines(static_devices(devices) + pick(devices, "MSN"), nets)]
     control = ["tran 0.2n 3u 0 0.2n", f"meas tran t_static trig at=101n targ v(s) val={level:.6g} rise=1"]
@@ -293,7 +294,7 @@ def trim_step(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTR
             *device_lines(path, {"vss": "0", "vdd": "rail", "g": "0"})]
     control = []
     for k, each in enumerate((code, code + 1)):
-        control += [f"alter vtrim{bit} dc={6 if each >> bit & 1 else 0}" for bit in range(4)]
+        control += [f"alter vtrim{bit} dc={6 if level else 0}" for bit, level in enumerate(calibrate.pins(each))]
         control += [f"dc vrail {SWEEP_FROM_V:g} 6 {SWEEP_STEP_V:g}", f"meas dc trip_{k} when v(s)={level:.6g} rise=1"]
     found = simulate(deck(corner, kit, body, control), folder, "trim_step", ("trip_0", "trip_1"), corner.temp)
     predicted = clamp.stack_trip(level, code) - clamp.stack_trip(level, code + 1)
@@ -312,7 +313,7 @@ def big_fet(sizes, table, folder, kit="sky130", corner=TYPICAL):
 
 def standby(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMMED_CODE):
     devices = sizing.devices(sizes)
-    nets = {"vss": "0"} | {f"trim{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(4)}
+    nets = {"vss": "0"} | {f"trim{bit}": "vdd" if level else "0" for bit, level in enumerate(calibrate.pins(code))}
     body = [f"vrail vdd 0 {corner.vdd:g}", *device_lines(devices, nets)]
     amps = operating_point(corner, kit, body, folder, "standby", "i(vrail)")
     predicted = hand.Clamp(sizes, table, corner).standby(corner.vdd, code)[0]
@@ -322,7 +323,7 @@ def standby(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIM
 def trip(sizes, table, folder, kit="sky130", corner=TYPICAL, code=hand.UNTRIMMED_CODE):
     """The whole clamp on a slow ramp of the rail up and down, read at 1 uA per um of big FET."""
     devices = sizing.devices(sizes)
-    nets = {"vss": "0"} | {f"trim{bit}": "vdd" if code >> bit & 1 else "0" for bit in range(4)}
+    nets = {"vss": "0"} | {f"trim{bit}": "vdd" if level else "0" for bit, level in enumerate(calibrate.pins(code))}
     clamp = hand.Clamp(sizes, table, corner)
     threshold = clamp.trip_current()
     body = ["vrail rail 0 pwl(0 0 100u 5 110u 5 360u 2.5)", "vsense rail vdd 0", *device_lines(devices, nets)]

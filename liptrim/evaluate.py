@@ -6,6 +6,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from liptrim import calibrate
 from liptrim import devices as table_maker
 from liptrim import schematic
 from liptrim import sizes as sizing
@@ -96,7 +97,7 @@ def export(sizes, folder, rcfile=None):
 def trim_alters(code):
     if not 0 <= code < TRIM_CODES:
         raise EvaluateError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
-    return [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+    return [f"alter etrim{bit} gain={level}" for bit, level in enumerate(calibrate.pins(code))]
 
 
 def _pulse_spec(amps, delay=DELAY_S):
@@ -253,8 +254,7 @@ def trim_code(trip_8, trip_0, trip_15, target=TARGET_V):
     step = (trip_0 - trip_15) / (TRIM_CODES - 1)
     if step <= 0:
         return None
-    code = UNTRIMMED_CODE + round((trip_8 - target) / step)
-    return min(max(code, 0), TRIM_CODES - 1)
+    return calibrate.nearest(trip_8, step, target)
 
 
 def calibrated_at(corner, corners):

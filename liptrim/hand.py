@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from liptrim import calibrate
 from liptrim import sizes as sizing
 
 KIT = "sky130"
@@ -455,7 +456,7 @@ class Clamp:
         if not 0 <= code <= 15:
             raise HandError(f"trim code {code} is outside 0 to 15")
         unit = resistance(self.table, self.sizes["r_lsb"], self.corner, self.temp)
-        return unit * sum(2 ** bit for bit in range(4) if not code >> bit & 1)
+        return unit * sum(2 ** bit for bit, level in enumerate(calibrate.pins(code)) if not level)
 
     def stack_drop(self, amps, bottom):
         """Voltage across the diode stack at amps, its lowest source at bottom."""
@@ -516,8 +517,8 @@ class Clamp:
         unit = resistance(self.table, self.sizes["r_lsb"], self.corner, self.temp)
         node = sense_v + amps * self.resistor("r_h")
         found = {}
-        for bit in range(4):
-            if code >> bit & 1:
+        for bit, level in enumerate(calibrate.pins(code)):
+            if level:
                 found[bit] = (rail - node, node)
             else:
                 node += amps * unit * 2 ** bit

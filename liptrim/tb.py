@@ -8,9 +8,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from liptrim import bench, hand, spice
+from liptrim import bench, calibrate, hand, spice
 from liptrim.compare import TOLERANCES
 from liptrim import sizes as sizing
+from liptrim.testbenches import TT_CODE
 
 CORNER = "tt"
 SIGNOFF = sizing.ROOT / "build" / "signoff" / "clamp"
@@ -18,6 +19,7 @@ EXPORTS = sizing.ROOT / "build" / "tb"
 
 PARAM_VDD = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
 TEMP = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+STEP_TRIP = re.compile(r"^steps: code (\d+) trips at (\S+) V$")
 MODELS = re.compile(r"^\s*\.lib\s+\S*sky130\.lib\.spice\s+(\S+)\s*$", re.IGNORECASE)
 
 
@@ -51,8 +53,9 @@ TESTBENCHES = {
     "tb_ramp": Testbench("ramp", 2, {"peak_a": 2}),
     "tb_dc": Testbench("pulse", 1, {"trip_v": 1}),
 }
-BENCHES = {"pulse": {"peak_v": 2, "trip_up_v": 1}, "ramp": {"peak_a": 2},
-           "trim": {"untrimmed_v": 1, "trip_highest_v": 1, "trip_lowest_v": 1, "start_a": 3},
+BENCHES = {"pulse": {"code": 1, "peak_v": 2, "trip_up_v": 1}, "ramp": {"code": 1, "peak_a": 2},
+           "trim": {"untrimmed_v": 1, "trip_highest_v": 1, "trip_lowest_v": 1, "start_a": 3, "code": 1, "trip_v": 1,
+                    "trip_error_v": 1, "leak_a": 1},
            "steps": {"step_max_v": 1, "step_min_v": 1}}
 
 # Figures that no testbench prints are compared with the hand equations instead, under the testbench name
@@ -60,12 +63,18 @@ BENCHES = {"pulse": {"peak_v": 2, "trip_up_v": 1}, "ramp": {"peak_a": 2},
 # Codes 0 and 15 swapped would be 0.9 V off, and a step twice too large 100%.
 HAND = "hand"
 
+# The trim bench's code and trimmed trip are compared with the steps bench's trip of every code, a second
+# simulation of the same ramp in another process, and the pulse bench's trip at the same code with the trim
+# bench's, read on a ramp ten times slower. One code off moves the trip by a step, about 60 mV.
+STEPS = "steps"
+SECOND_RUN_V = 1e-3
+
 PAIRS = (
     Pair("peak_v run A", "tb_pulse", "peak_v", "pulse", "peak_v", 0, 0.05),
     Pair("peak_v run B", "tb_pulse", "peak_v", "pulse", "peak_v", 1, 0.05),
     Pair("peak_a code 0", "tb_ramp", "peak_a", "ramp", "peak_a", 0, 0.2, relative=True, unit="A"),
-    Pair("peak_a code 8", "tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, relative=True, unit="A"),
-    Pair("trip_v", "tb_dc", "trip_v", "pulse", "trip_up_v", 0, 0.05),
+    Pair(f"peak_a code {TT_CODE}", "tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, relative=True, unit="A"),
+    Pair("trip_up_v", "trim", "trip_v", "pulse", "trip_up_v", 0, 0.05),
     Pair("untrimmed_v", "tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02),
     Pair("trip_highest_v", HAND, "trip_0", "trim", "trip_highest_v", 0, TOLERANCES["trip"]),
     Pair("trip_lowest_v", HAND, "trip_15", "trim", "trip_lowest_v", 0, TOLERANCES["trip"]),
@@ -73,6 +82,10 @@ PAIRS = (
     Pair("step_min_v", HAND, "step_min", "steps", "step_min_v", 0, TOLERANCES["step"], relative=True),
     *(Pair(f"start_a code {code}", HAND, "start_a", "trim", "start_a", k, TOLERANCES["standby"], relative=True, unit="A")
       for k, code in enumerate(bench.TRIM_CODES)),
+    Pair("code", STEPS, "nearest", "trim", "code", 0, 0, unit="code"),
+    Pair("trip_v", STEPS, "trip", "trim", "trip_v", 0, SECOND_RUN_V),
+    Pair("trip_error_v", STEPS, "error", "trim", "trip_error_v", 0, SECOND_RUN_V),
+    Pair("leak_a", HAND, "leak_a", "trim", "leak_a", 0, TOLERANCES["standby"], relative=True, unit="A"),
 )
 
 # Pairs that may disagree, by label, with the reason printed beside them. A listed pair that agrees fails,
@@ -192,9 +205,43 @@ def simulate(name, exports=EXPORTS, signoff=SIGNOFF):
     return text
 
 
-def hand_figures(sizes=sizing.SIZES, table=hand.TABLE, limits=hand.LIMITS):
-    """The hand trips at codes 0 and 15, the greatest and least hand step over the codes, and the standby
-    current of each trim bench code where its slow ramp starts, at tt."""
+def step_trips(text, source):
+    """The trip of every code from the steps bench's progress lines, exactly one each."""
+    found = {}
+    for line in text.splitlines():
+        if match := STEP_TRIP.match(line.strip()):
+            code = int(match[1])
+            if code in found or code not in bench.STEP_CODES:
+                raise TbError(f"{source} gives code {code} twice or out of range: {line.strip()}")
+            found[code] = _value(match[2], source, f"the trip of code {code}")
+    if missing := [code for code in bench.STEP_CODES if code not in found]:
+        raise TbError(f"{source} gives no trip for code(s) {', '.join(map(str, missing))}")
+    return found
+
+
+def second_run(trips, code):
+    """The code nearest 4.0 V among the steps bench's trips, and that bench's trip and distance at the trim code."""
+    if code not in trips:
+        raise TbError(f"the steps bench has no trip at the trim bench's code {code}")
+    nearest = min(trips, key=lambda each: abs(trips[each] - calibrate.TARGET_V))
+    return {"nearest": [nearest], "trip": [trips[code]], "error": [abs(trips[code] - calibrate.TARGET_V)]}
+
+
+def check_codes(bench_figures, drawn=TT_CODE):
+    """The pulse, ramp and trim benches must have applied one code at tt, the one the testbenches are drawn at."""
+    codes = {name: bench_figures[name]["code"][0] for name in ("trim", "pulse", "ramp")}
+    if len(set(codes.values())) != 1:
+        raise TbError(f"the benches chose different codes at {CORNER}: " + ", ".join(f"{name} {code:g}" for name, code in codes.items()))
+    if codes["trim"] != drawn:
+        raise TbError(f"the benches chose code {codes['trim']:g} at {CORNER}, but the testbenches are drawn at code {drawn} "
+                      "(liptrim.testbenches TT_CODE)")
+    return drawn
+
+
+def hand_figures(code, sizes=sizing.SIZES, table=hand.TABLE, limits=hand.LIMITS):
+    """The hand trips at codes 0 and 15, the greatest and least hand step over the codes, the standby
+    current of each trim bench code where its slow ramp starts, and the standby current at vdd at the trim
+    bench's code, at tt."""
     try:
         corner = next((each for each in hand.corners(limits) if each.name == CORNER), None)
         if corner is None:
@@ -203,7 +250,8 @@ def hand_figures(sizes=sizing.SIZES, table=hand.TABLE, limits=hand.LIMITS):
         steps = [clamp.step(code) for code in range(15)]
         return {"trip_0": [clamp.trip(0)[0]], "trip_15": [clamp.trip(15)[0]], "step_max": [max(steps)],
                 "step_min": [min(steps)],
-                "start_a": [clamp.standby(bench.TRIP_LEAD_V, code)[0] for code in bench.TRIM_CODES]}
+                "start_a": [clamp.standby(bench.TRIP_LEAD_V, each)[0] for each in bench.TRIM_CODES],
+                "leak_a": [clamp.standby(corner.vdd, code)[0]]}
     except (hand.HandError, sizing.SizesError) as error:
         raise TbError(f"hand figures: {error}") from None
 
@@ -231,7 +279,9 @@ def compare(tb_figures, bench_figures, pairs=PAIRS, known=None):
         ours = tb_figures[pair.testbench][pair.figure][pair.index]
         theirs = bench_figures[pair.bench][pair.bench_figure][pair.index]
         difference, agrees = judge(pair, ours, theirs)
-        if pair.relative:
+        if pair.unit == "code":
+            spread = f"difference {difference:+.0f}, limit {pair.limit:g}"
+        elif pair.relative:
             spread = f"difference {difference * 100:+.2f} %, limit {pair.limit * 100:g} %"
         else:
             spread = f"difference {difference * 1e3:+.2f} mV, limit {pair.limit * 1e3:g} mV"
@@ -279,8 +329,13 @@ def main(argv=None):
                 text = simulate(name, args.exports, args.signoff)
             check_log(text, testbench.analyses, header_temp(header_path(testbench.bench, args.signoff)), str(log))
             tb_figures[name] = figures(text, testbench.figures, str(log))
-        print(f"tb: hand figures at {CORNER} from {sizing.SIZES.name} and {hand.TABLE.name}")
-        tb_figures[HAND] = hand_figures()
+        code = check_codes(bench_figures)
+        print(f"tb: hand figures at {CORNER} and code {code} from {sizing.SIZES.name} and {hand.TABLE.name}")
+        tb_figures[HAND] = hand_figures(code)
+        path = Path(args.signoff) / "spec" / "steps" / CORNER / "command.log"
+        print(f"tb: trips of every code from {path}")
+        tb_figures[STEPS] = second_run(step_trips(read(path, "steps bench log"), str(path)), code)
+        tb_figures["trim"] = bench_figures["trim"]
 
         agreed, missed, failed = compare(tb_figures, bench_figures)
     except (TbError, spice.SpiceError) as error:

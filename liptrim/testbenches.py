@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from liptrim import bench
+from liptrim import calibrate
 from liptrim import sizes as sizing
 
 XSCHEM = sizing.ROOT / "xschem"
@@ -128,7 +129,7 @@ def _clamp(sheet, code):
         sheet.wire((x + dx, y + dy), (x + dx - 20, y + dy))
         sheet.label(x + dx - 20, y + dy, f"trim{bit}")
         left = CLAMP[0] - 3 * TRIM_PITCH + bit * TRIM_PITCH
-        sheet.put("devices/vcvs.sym", left, TRIM_Y, name=f"ETRIM{bit}", value=str(code >> bit & 1))
+        sheet.put("devices/vcvs.sym", left, TRIM_Y, name=f"ETRIM{bit}", value=str(calibrate.pins(code)[bit]))
         sheet.wire((left, TRIM_Y - 30), (left, TRIM_Y - 50))
         sheet.label(left, TRIM_Y - 50, f"trim{bit}", flip=1)
         sheet.ground(left, TRIM_Y + 30)
@@ -159,12 +160,17 @@ def _header():
     return lines
 
 
+# The code that the calibrator chose at tt in the sign-off, from the trips at codes 0, 8 and 15 at 25 C.
+# make tb fails when the pulse, ramp or trim bench chose another there.
+TT_CODE = 9
+
+
 def pulse_sheet():
     sheet = Sheet()
     _titles(sheet, "Pulse testbench of the overvoltage clamp",
            f"{_number(bench.SURGE_A)} A surge, {_number(bench.RISE_S * 1e9)} ns rise and "
-           f"{_number(bench.WIDTH_S * 1e6)} us width into {_number(bench.LOAD_F * 1e12)} pF, trim code {bench.RESET_CODE}")
-    right = _clamp(sheet, bench.RESET_CODE)
+           f"{_number(bench.WIDTH_S * 1e6)} us width into {_number(bench.LOAD_F * 1e12)} pF, trim code {TT_CODE}")
+    right = _clamp(sheet, TT_CODE)
 
     # surge, load and precharge from left to right
     precharged = bench.PRECHARGE_UP_S + bench.PRECHARGE_SETTLE_S
@@ -222,7 +228,7 @@ def pulse_sheet():
 
 def ramp_sheet():
     sheet = Sheet()
-    codes = bench.POWER_UP_CODES
+    codes = (bench.POWER_UP_CODE, TT_CODE)
     _titles(sheet, "Power-up testbench of the overvoltage clamp",
            f"Rail from 0 to vdd in {_number(bench.POWER_UP_S * 1e6)} us, held {_number(bench.POWER_HOLD_S * 1e6)} us, "
            f"at trim code {codes[0]} and then code {codes[1]}")
@@ -244,7 +250,7 @@ def ramp_sheet():
     for k, code in enumerate(codes):
         script += ["", f"* code {code}"]
         if k:
-            script += [f"alter etrim{bit} gain={code >> bit & 1}" for bit in range(4)]
+            script += [f"alter etrim{bit} gain={level}" for bit, level in enumerate(calibrate.pins(code))]
         script += [
             f"tran 20n {end} 0 50n",
             f"meas tran peak_code{code} max i(vsense)",

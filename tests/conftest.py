@@ -14,14 +14,23 @@ def signoff_environment(folder, netlist=CASES / "clamp_standin.spice", temp="25"
             "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": temp, "SIGNOFF_VDD": "3.3"}
 
 
+def _printer(case):
+    return f"cat {CASES / case}" if case else "exit 0"
+
+
 @pytest.fixture
 def bench_on_log(tmp_path, monkeypatch, capsys):
-    """Run a bench with an ngspice that only prints a stored log (or prints nothing), giving status, out and err."""
-    def run(name, case, temp="25"):
-        print(f"{name} bench on {case}")
+    """Run a bench with an ngspice that only prints stored logs (or nothing), giving status, out and err.
+
+    The bench's own deck gets the log case, and the trim analysis at 25 C (calibrate.sp) gets the log
+    calibrate, by default the trim log at tt.
+    """
+    def run(name, case, temp="25", calibrate="trim_good.txt"):
+        print(f"{name} bench on {case}, trim analysis on {calibrate}")
         folder = tmp_path / "bin"
         folder.mkdir(exist_ok=True)
-        (folder / "ngspice").write_text(f"#!/bin/sh\ncat {CASES / case}\n" if case else "#!/bin/sh\nexit 0\n")
+        (folder / "ngspice").write_text(f'#!/bin/sh\nif [ "$2" = calibrate.sp ]; then {_printer(calibrate)}; '
+                                        f'else {_printer(case)}; fi\n')
         (folder / "ngspice").chmod(0o755)
         monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
         for key, value in signoff_environment(tmp_path / "run", temp=temp).items():

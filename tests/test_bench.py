@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from liptrim import bench, sizes, spice
+from liptrim import bench, calibrate, sizes, spice
 
 from conftest import signoff_environment
 
@@ -164,7 +164,7 @@ def test_threshold_scales_with_big_width():
 def test_reset_code_sets_trim3_only():
     lines = bench.trim_lines(bench.RESET_CODE)
     assert lines == ["vtrim0 trim0 0 0", "vtrim1 trim1 0 0", "vtrim2 trim2 0 0", "vtrim3 trim3 vdd 0"]
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(calibrate.CalibrationError):
         bench.trim_lines(16)
 
 
@@ -202,6 +202,34 @@ def test_bad_log_exits_nonzero(bench_on_log, case, words):
     assert "peak_v" not in out
 
 
+def test_good_log_applies_the_calibrated_code(bench_on_log):
+    status, out, err = bench_on_log("pulse", "pulse_good.txt")
+    assert status == 0, err
+    assert figures(out.splitlines())[0] == ("code", "9")
+    assert "the calibrator chose code 9" in out
+
+
+def test_refused_trim_applies_the_reset_code(bench_on_log):
+    status, out, err = bench_on_log("pulse", "pulse_good.txt", calibrate="trim_no_crossing.txt")
+    assert status == 0, err
+    assert figures(out.splitlines())[0] == ("code", "8")
+    assert "the calibrator refused: there is no trip at code 15" in out
+
+
+def test_hot_corner_trims_at_25_c(bench_on_log):
+    status, out, err = bench_on_log("pulse", "pulse_hot.txt", temp="125", calibrate="trim_ss.txt")
+    assert status == 0, err
+    assert figures(out.splitlines())[0] == ("code", "12")
+    assert "corner tt at 25 C" in out and "corner tt at 125 C" in out
+
+
+def test_trim_analysis_away_from_25_c_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("pulse", "pulse_good.txt", calibrate="trim_hot.txt")
+    assert status == 1
+    assert "ran at 125 C, not 25 C" in err
+    assert "peak_v" not in out
+
+
 def test_missing_ngspice_exits_nonzero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     for name, value in signoff_environment(tmp_path / "run").items():
@@ -218,10 +246,13 @@ def test_bench_runs_on_standin_clamp(tmp_path):
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout.splitlines())
     names = [name for name, _ in found]
-    assert names == ["peak_v", "peak_v", "gate_min_v", "trip_up_v", "hold_v", "recovered_v"]
+    assert names == ["code", "peak_v", "peak_v", "gate_min_v", "trip_up_v", "hold_v", "recovered_v"]
+
+    # the stand-in's trip does not move with the code, so the calibrator refuses and code 8 is applied
+    assert found[0] == ("code", "8")
 
     # the stand-in switch closes at 3.95 V and opens at 3.65 V
-    values = dict(found[2:])
+    values = dict(found[3:])
     assert float(values["trip_up_v"]) == pytest.approx(3.95, abs=0.02)
     assert float(values["hold_v"]) == pytest.approx(3.65, abs=0.02)
     assert float(values["recovered_v"]) == pytest.approx(3.3, abs=0.02)

@@ -64,11 +64,26 @@ def test_deck_runs_code_zero_first_and_alters_to_the_reset_code():
 
 # read the ngspice log
 
-def test_good_log_prints_both_codes(bench_on_log):
-    status, out, err = bench_on_log("ramp", "ramp_good.txt")
+def test_good_log_prints_code_zero_and_the_calibrated_code(bench_on_log):
+    status, out, err = bench_on_log("ramp", "ramp_calibrated.txt")
     assert status == 0, err
-    assert figures(out) == [("peak_a", "1.16121e-06"), ("peak_a", "1.25425e-06"),
+    assert figures(out) == [("code", "9"), ("peak_a", "1.16121e-06"), ("peak_a", "1.27152e-06"),
+                            ("settled_a", "4.59139e-07"), ("settled_a", "5.73151e-07")]
+    assert "code(s) 0, 9" in out
+
+
+def test_refused_trim_runs_the_reset_code(bench_on_log):
+    status, out, err = bench_on_log("ramp", "ramp_good.txt", calibrate="trim_conducting.txt")
+    assert status == 0, err
+    assert figures(out) == [("code", "8"), ("peak_a", "1.16121e-06"), ("peak_a", "1.25425e-06"),
                             ("settled_a", "4.59139e-07"), ("settled_a", "5.54527e-07")]
+    assert "the calibrator refused" in out and "code 8 is applied" in out
+
+
+def test_calibrated_log_at_the_reset_code_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("ramp", "ramp_good.txt")
+    assert status == 1
+    assert "start_9 is missing" in err
 
 
 @pytest.mark.parametrize("case, words", [("ramp_failed_measure.txt", "out of interval"),
@@ -77,7 +92,7 @@ def test_good_log_prints_both_codes(bench_on_log):
                                          ("ramp_cold.txt", "ran at -40 C, not 25 C"),
                                          ("ramp_short_rail.txt", "3.298 V at the end of the ramp")])
 def test_bad_log_exits_nonzero(bench_on_log, case, words):
-    status, out, err = bench_on_log("ramp", case)
+    status, out, err = bench_on_log("ramp", case, calibrate="trim_conducting.txt")
     assert status == 1
     assert words in err
     assert "peak_a" not in out
@@ -107,7 +122,10 @@ def test_bench_runs_on_standin_clamp(tmp_path):
                           env=environment | signoff_environment(tmp_path), timeout=120)
     assert done.returncode == 0, done.stderr
 
-    # the stand-in switch stays open below 3.8 V, so only its 1 GOhm conducts
+    # the stand-in's trip does not move with the code, so the calibrator refuses and code 8 is applied
     found = figures(done.stdout)
-    assert [name for name, _ in found] == ["peak_a", "peak_a", "settled_a", "settled_a"]
-    assert all(float(value) == pytest.approx(3.3e-9, rel=0.01) for _, value in found)
+    assert found[0] == ("code", "8")
+
+    # the stand-in switch stays open below 3.8 V, so only its 1 GOhm conducts
+    assert [name for name, _ in found[1:]] == ["peak_a", "peak_a", "settled_a", "settled_a"]
+    assert all(float(value) == pytest.approx(3.3e-9, rel=0.01) for _, value in found[1:])

@@ -8,13 +8,16 @@ from pathlib import Path
 
 import pytest
 
-from liptrim import bench, spice, tb, testbenches
+from liptrim import bench, calibrate, spice, tb, testbenches
 from liptrim import sizes as sizing
 
 CASES = Path(__file__).parent / "cases"
 XSCHEM = sizing.ROOT / "xschem"
-PULSE_PEAKS = (5.65749, 5.00669)
-RAMP_PEAKS = (1.16121e-06, 1.25425e-06)
+PULSE_PEAKS = (5.65811, 5.00668)
+RAMP_PEAKS = (1.16121e-06, 1.27152e-06)
+TRIM = {"untrimmed_v": [4.03524], "trip_highest_v": [4.51206], "trip_lowest_v": [3.62431],
+        "start_a": [3.81491e-07, 4.45787e-07, 5.35732e-07], "code": [9], "trip_v": [3.97624], "trip_error_v": [0.023763],
+        "leak_a": [5.731e-07]}
 
 
 def case(name):
@@ -22,18 +25,18 @@ def case(name):
 
 
 HAND = {"trip_0": [4.5676], "trip_15": [3.6470], "step_max": [0.05625], "step_min": [0.05431],
-        "start_a": [3.823e-07, 4.472e-07, 5.409e-07]}
+        "start_a": [3.823e-07, 4.472e-07, 5.409e-07], "leak_a": [5.799e-07]}
+SECOND = {"nearest": [9], "trip": [3.9762], "error": [0.0238]}
 
 
-def figures_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0447, hand=None):
+def figures_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0341, hand=None, second=None, trim=None):
     return {"tb_pulse": {"peak_v": list(pulse)}, "tb_ramp": {"peak_a": list(ramp)}, "tb_dc": {"trip_v": [trip]},
-            "hand": HAND | (hand or {})}
+            "hand": HAND | (hand or {}), "steps": SECOND | (second or {}), "trim": TRIM | (trim or {})}
 
 
-def benches_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=4.0447, untrimmed=4.0352, steps=(0.059835, 0.058309)):
-    return {"pulse": {"peak_v": list(pulse), "trip_up_v": [trip]}, "ramp": {"peak_a": list(ramp)},
-            "trim": {"untrimmed_v": [untrimmed], "trip_highest_v": [4.51206], "trip_lowest_v": [3.62431],
-                     "start_a": [3.81491e-07, 4.45787e-07, 5.35732e-07]},
+def benches_of(pulse=PULSE_PEAKS, ramp=RAMP_PEAKS, trip=3.98453, untrimmed=4.03524, steps=(0.059835, 0.058309), trim=None):
+    return {"pulse": {"code": [9], "peak_v": list(pulse), "trip_up_v": [trip]}, "ramp": {"code": [9], "peak_a": list(ramp)},
+            "trim": TRIM | {"untrimmed_v": [untrimmed]} | (trim or {}),
             "steps": {"step_max_v": [steps[0]], "step_min_v": [steps[1]]}}
 
 
@@ -71,14 +74,14 @@ def exported(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("name, code", [("tb_pulse", bench.RESET_CODE), ("tb_ramp", 0), ("tb_dc", bench.RESET_CODE)])
+@pytest.mark.parametrize("name, code", [("tb_pulse", testbenches.TT_CODE), ("tb_ramp", 0), ("tb_dc", bench.RESET_CODE)])
 def test_exported_testbench_places_clamp_at_its_code(exported, name, code):
     text = exported[name]
     lines = text.splitlines()
     assert "xdut vdd GND trim0 trim1 trim2 trim3 clamp" in lines
     gains = {int(match[1]): int(match[2]) for line in lines if (match := re.match(r"ETRIM(\d) trim\1 GND vdd GND (\d)$", line))}
     print(f"{name}: trim gains {gains}")
-    assert gains == {bit: code >> bit & 1 for bit in range(4)}
+    assert gains == dict(enumerate(calibrate.pins(code)))
     assert re.search(r"^\.lib \S+/sky130\.lib\.spice tt$", text, re.MULTILINE)
     assert "IS MISSING" not in text
 
@@ -127,18 +130,15 @@ def test_dc_leaves_out_points_outside_the_rails(exported, tmp_path):
 
 def test_figures_read_in_order():
     found = tb.figures(case("tb_pulse_good.txt"), {"peak_v": 2}, "case")
-    assert found == {"peak_v": [5.65752, 5.00669]}
-    assert tb.figures(case("tb_ramp_good.txt"), {"peak_a": 2}, "case") == {"peak_a": [1.16121e-06, 1.25425e-06]}
+    assert found == {"peak_v": [5.65819, 5.00668]}
+    assert tb.figures(case("tb_ramp_good.txt"), {"peak_a": 2}, "case") == {"peak_a": [1.16121e-06, 1.27152e-06]}
 
 
 def test_bench_logs_read():
     assert tb.figures(case("pulse_command_good.txt"), tb.BENCHES["pulse"], "case") == {
-        "peak_v": [5.65749, 5.00669], "trip_up_v": [4.0447]}
-    assert tb.figures(case("ramp_command_good.txt"), tb.BENCHES["ramp"], "case") == {
-        "peak_a": [1.16121e-06, 1.25425e-06]}
-    assert tb.figures(case("trim_command_good.txt"), tb.BENCHES["trim"], "case") == {
-        "untrimmed_v": [4.03524], "trip_highest_v": [4.51206], "trip_lowest_v": [3.62431],
-        "start_a": [3.81491e-07, 4.45787e-07, 5.35732e-07]}
+        "code": [9], "peak_v": list(PULSE_PEAKS), "trip_up_v": [3.98453]}
+    assert tb.figures(case("ramp_command_good.txt"), tb.BENCHES["ramp"], "case") == {"code": [9], "peak_a": list(RAMP_PEAKS)}
+    assert tb.figures(case("trim_command_good.txt"), tb.BENCHES["trim"], "case") == TRIM
     assert tb.figures(case("steps_command_good.txt"), tb.BENCHES["steps"], "case") == {
         "step_max_v": [0.059835], "step_min_v": [0.058309]}
 
@@ -183,7 +183,7 @@ def test_good_log_passes():
 @pytest.mark.parametrize("change, message", [
     (lambda text: text + "Error: no such vector peak_b\n", "problem"),
     (lambda text: text.replace("Doing analysis at TEMP = 25.000000", "Doing analysis at TEMP = 125.000000", 1), "not 25 C"),
-    (lambda text: text.split("peak_v = 5.65752")[0], "1 analyses, not 2"),
+    (lambda text: text.split("peak_v = 5.65819")[0], "1 analyses, not 2"),
 ])
 def test_bad_log_fails(change, message):
     with pytest.raises(tb.TbError, match=message):
@@ -242,8 +242,21 @@ def test_missing_netlist_or_header_fails(tmp_path):
     ("peak_a code 0", 0.801e-6, 1e-6, True),
     ("peak_a code 0", 0.799e-6, 1e-6, False),
     ("peak_a code 0", 1e-9, 0.0, False),
-    ("trip_v", 4.0, 4.0499, True),
-    ("trip_v", 4.0, 4.0501, False),
+    ("trip_up_v", 4.0, 4.0499, True),
+    ("trip_up_v", 4.0, 4.0501, False),
+    ("trip_up_v", 4.0501, 4.0, False),
+    ("trip_v", 4.0, 4.00099, True),
+    ("trip_v", 4.0, 4.00101, False),
+    ("trip_v", 4.00101, 4.0, False),
+    ("trip_error_v", 0.024, 0.02499, True),
+    ("trip_error_v", 0.024, 0.02501, False),
+    ("trip_error_v", 0.024, 0.048, False),
+    ("code", 9, 9, True),
+    ("code", 9, 10, False),
+    ("code", 10, 9, False),
+    ("leak_a", 1.249e-6, 1e-6, True),
+    ("leak_a", 1.251e-6, 1e-6, False),
+    ("leak_a", 0.749e-6, 1e-6, False),
     ("untrimmed_v", 4.0, 4.0199, True),
     ("untrimmed_v", 4.0, 4.0201, False),
     ("untrimmed_v", 4.0201, 4.0, False),
@@ -276,8 +289,8 @@ def test_pairs_and_limits_as_specified():
         "peak_v run A": ("tb_pulse", "peak_v", "pulse", "peak_v", 0, 0.05, False),
         "peak_v run B": ("tb_pulse", "peak_v", "pulse", "peak_v", 1, 0.05, False),
         "peak_a code 0": ("tb_ramp", "peak_a", "ramp", "peak_a", 0, 0.2, True),
-        "peak_a code 8": ("tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, True),
-        "trip_v": ("tb_dc", "trip_v", "pulse", "trip_up_v", 0, 0.05, False),
+        "peak_a code 9": ("tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, True),
+        "trip_up_v": ("trim", "trip_v", "pulse", "trip_up_v", 0, 0.05, False),
         "untrimmed_v": ("tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02, False),
         "trip_highest_v": ("hand", "trip_0", "trim", "trip_highest_v", 0, 0.08, False),
         "trip_lowest_v": ("hand", "trip_15", "trim", "trip_lowest_v", 0, 0.08, False),
@@ -286,6 +299,10 @@ def test_pairs_and_limits_as_specified():
         "start_a code 0": ("hand", "start_a", "trim", "start_a", 0, 0.25, True),
         "start_a code 8": ("hand", "start_a", "trim", "start_a", 1, 0.25, True),
         "start_a code 15": ("hand", "start_a", "trim", "start_a", 2, 0.25, True),
+        "code": ("steps", "nearest", "trim", "code", 0, 0, False),
+        "trip_v": ("steps", "trip", "trim", "trip_v", 0, 0.001, False),
+        "trip_error_v": ("steps", "error", "trim", "trip_error_v", 0, 0.001, False),
+        "leak_a": ("hand", "leak_a", "trim", "leak_a", 0, 0.25, True),
     }
 
 
@@ -293,24 +310,24 @@ def test_pairs_and_limits_as_specified():
 
 @pytest.mark.parametrize("peaks", [PULSE_PEAKS, PULSE_PEAKS[::-1]])
 def test_peak_v_compared_run_by_run(peaks):
-    assert tb.compare(figures_of(pulse=peaks), benches_of(pulse=peaks), known={}) == (13, 0, 0)
-    assert tb.compare(figures_of(pulse=peaks[::-1]), benches_of(pulse=peaks), known={}) == (11, 0, 2)
+    assert tb.compare(figures_of(pulse=peaks), benches_of(pulse=peaks), known={}) == (17, 0, 0)
+    assert tb.compare(figures_of(pulse=peaks[::-1]), benches_of(pulse=peaks), known={}) == (15, 0, 2)
 
 
 @pytest.mark.parametrize("peaks", [RAMP_PEAKS, (2e-6, 1e-6)])
 def test_peak_a_compared_code_by_code(peaks):
     ramp = (peaks[0], 3 * peaks[1])
-    assert tb.compare(figures_of(ramp=ramp), benches_of(ramp=ramp), known={}) == (13, 0, 0)
-    assert tb.compare(figures_of(ramp=ramp[::-1]), benches_of(ramp=ramp), known={}) == (11, 0, 2)
+    assert tb.compare(figures_of(ramp=ramp), benches_of(ramp=ramp), known={}) == (17, 0, 0)
+    assert tb.compare(figures_of(ramp=ramp[::-1]), benches_of(ramp=ramp), known={}) == (15, 0, 2)
 
 
 def test_known_miss_does_not_fail(capsys):
-    assert tb.compare(figures_of(trip=3.99003), benches_of(untrimmed=3.99), known={"trip_v": "a reason"}) == (12, 1, 0)
+    assert tb.compare(figures_of(trip=4.06), benches_of(), known={"untrimmed_v": "a reason"}) == (16, 1, 0)
     assert "known miss, a reason" in capsys.readouterr().out
 
 
 def test_known_miss_that_agrees_fails(capsys):
-    assert tb.compare(figures_of(trip=4.0352), benches_of(), known={"trip_v": "a reason"}) == (12, 0, 1)
+    assert tb.compare(figures_of(trip=4.0352), benches_of(), known={"untrimmed_v": "a reason"}) == (16, 0, 1)
     assert "listed as a known miss" in capsys.readouterr().out
 
 
@@ -351,7 +368,7 @@ def test_comparison_of_case_logs_passes(tmp_path, capsys):
     assert tb.main(lay_out(tmp_path)) == 0
     out = capsys.readouterr().out
     print(out)
-    assert "tb: 13 of 13 pairs agree, 0 known miss(es), 0 failed" in out
+    assert "tb: 17 of 17 pairs agree, 0 known miss(es), 0 failed" in out
 
 
 @pytest.mark.parametrize("replace, message", [
@@ -376,15 +393,14 @@ def test_comparison_with_bad_input_fails(tmp_path, capsys, replace, message):
 def test_comparison_fails_on_a_disagreement(tmp_path, capsys):
     assert tb.main(lay_out(tmp_path, **{"exports/tb_dc/tb_dc.log": "tb_dc_far.txt"})) == 1
     out = capsys.readouterr().out
-    assert "difference -50.31 mV, limit 50 mV: FAIL" in out
     assert "trim bench 4.03524 V, difference -40.85 mV, limit 20 mV: FAIL" in out
+    assert "tb: 16 of 17 pairs agree, 0 known miss(es), 1 failed" in out
 
 
 def test_disagreement_listed_as_known_miss_passes(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(tb, "KNOWN_MISSES", {"trip_v": "a listed reason for the test",
-                                             "untrimmed_v": "another listed reason for the test"})
+    monkeypatch.setattr(tb, "KNOWN_MISSES", {"untrimmed_v": "a listed reason for the test"})
     assert tb.main(lay_out(tmp_path, **{"exports/tb_dc/tb_dc.log": "tb_dc_far.txt"})) == 0
-    assert "tb: 11 of 13 pairs agree, 2 known miss(es), 0 failed" in capsys.readouterr().out
+    assert "tb: 16 of 17 pairs agree, 1 known miss(es), 0 failed" in capsys.readouterr().out
 
 
 def test_comparison_without_signoff_run_fails(tmp_path, capsys):
@@ -398,18 +414,18 @@ def test_comparison_without_signoff_run_fails(tmp_path, capsys):
 def test_step_max_and_min_compared_in_their_own_pairs(steps):
     print(f"bench steps {steps}")
     hand = {"step_max": [steps[0]], "step_min": [steps[1]]}
-    assert tb.compare(figures_of(hand=hand), benches_of(steps=steps), known={}) == (13, 0, 0)
-    assert tb.compare(figures_of(hand=hand), benches_of(steps=steps[::-1]), known={}) == (11, 0, 2)
+    assert tb.compare(figures_of(hand=hand), benches_of(steps=steps), known={}) == (17, 0, 0)
+    assert tb.compare(figures_of(hand=hand), benches_of(steps=steps[::-1]), known={}) == (15, 0, 2)
 
 
 def test_start_currents_compared_code_by_code():
     print("start currents of codes 0 and 15 swapped")
     swapped = {"start_a": HAND["start_a"][::-1]}
-    assert tb.compare(figures_of(hand=swapped), benches_of(), known={}) == (11, 0, 2)
+    assert tb.compare(figures_of(hand=swapped), benches_of(), known={}) == (15, 0, 2)
 
 
 def test_hand_figures_at_tt():
-    found = tb.hand_figures()
+    found = tb.hand_figures(9)
     print(found)
     assert found["trip_0"][0] > found["trip_15"][0] + 0.5
     assert found["step_max"][0] >= found["step_min"][0] > 0.03
@@ -418,11 +434,72 @@ def test_hand_figures_at_tt():
 
 def test_hand_figures_without_sizes_fail(tmp_path):
     with pytest.raises(tb.TbError, match="no sizes file"):
-        tb.hand_figures(sizes=tmp_path / "none.toml")
+        tb.hand_figures(9, sizes=tmp_path / "none.toml")
 
 
 def test_hand_figures_without_tt_fail(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 3.3\ntemp = 25\n')
     with pytest.raises(tb.TbError, match="no corner tt"):
-        tb.hand_figures(limits=limits)
+        tb.hand_figures(9, limits=limits)
+
+
+def test_hand_standby_follows_the_code():
+    print("hand standby at 3.3 V at codes 0 and 15")
+    assert tb.hand_figures(0)["leak_a"][0] < tb.hand_figures(15)["leak_a"][0]
+
+
+# second run of the trims
+
+def steps_text(trips):
+    return "\n".join(f"steps: code {code} trips at {trip:.4f} V" for code, trip in trips.items()) + "\nstep_max_v = 0.06\n"
+
+
+def line_trips(untrimmed=4.0352, step=0.06):
+    return {code: untrimmed + (8 - code) * step for code in range(16)}
+
+
+def test_step_trips_read():
+    print("the 16 trips of the steps bench's log")
+    found = tb.step_trips(case("steps_command_good.txt"), "case")
+    assert sorted(found) == list(range(16)) and found[9] == 3.9762
+
+
+@pytest.mark.parametrize("change, message", [(lambda trips: trips.pop(15), r"no trip for code\(s\) 15"),
+                                             (lambda trips: trips.update({16: 3.5}), "out of range")])
+def test_bad_step_trips_fail(change, message):
+    trips = line_trips()
+    change(trips)
+    with pytest.raises(tb.TbError, match=message):
+        tb.step_trips(steps_text(trips), "case")
+
+
+def test_repeated_or_garbled_step_trip_fails():
+    text = steps_text(line_trips())
+    with pytest.raises(tb.TbError, match="twice"):
+        tb.step_trips(text + "steps: code 3 trips at 4.3 V\n", "case")
+    with pytest.raises(tb.TbError, match="not a number"):
+        tb.step_trips(text.replace("code 3 trips at 4.3352 V", "code 3 trips at 4.3x V"), "case")
+
+
+@pytest.mark.parametrize("trips, nearest", [({8: 4.03, 9: 3.975}, 9), ({8: 4.02, 9: 3.97}, 8),
+                                            ({9: 3.975, 8: 4.03}, 9), ({9: 3.97, 8: 4.02}, 8)])
+def test_nearest_code_of_the_steps_bench(trips, nearest):
+    print(f"trips {trips}")
+    assert tb.second_run(trips, 9)["nearest"] == [nearest]
+    assert tb.second_run(trips, 9)["error"][0] == pytest.approx(abs(trips[9] - 4.0))
+
+
+def test_second_run_without_the_code_fails():
+    with pytest.raises(tb.TbError, match="no trip at the trim bench's code 10"):
+        tb.second_run({8: 4.0, 9: 3.94}, 10)
+
+
+@pytest.mark.parametrize("codes, message", [((9, 9, 8), "different codes"), ((9, 10, 9), "different codes"),
+                                            ((10, 10, 10), "drawn at code 9")])
+def test_codes_of_the_benches_must_agree(codes, message):
+    print(f"trim, pulse and ramp codes {codes}")
+    found = {name: {"code": [code]} for name, code in zip(("trim", "pulse", "ramp"), codes)}
+    with pytest.raises(tb.TbError, match=message):
+        tb.check_codes(found, drawn=9)
+    assert tb.check_codes({name: {"code": [9]} for name in ("trim", "pulse", "ramp")}, drawn=9) == 9

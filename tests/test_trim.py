@@ -157,13 +157,107 @@ def test_code_without_trip_withholds_the_steps():
     assert "code(s) 1" in lines[0]
 
 
-# read the ngspice log
+# read the ngspice logs
+
+CALIBRATED = [("code", "9"), ("trip_v", "3.97624"), ("trip_error_v", "0.023763"), ("leak_a", "5.731e-07")]
+
 
 def test_good_trim_log(bench_on_log):
-    status, out, err = bench_on_log("trim", "trim_good.txt")
+    status, out, err = bench_on_log("trim", "trimmed_good.txt")
     assert status == 0, err
     assert figures(out) == [("untrimmed_v", "4.03524"), ("trip_highest_v", "4.51206"), ("trip_lowest_v", "3.62431"),
-                            ("start_a", "3.81491e-07"), ("start_a", "4.45787e-07"), ("start_a", "5.35732e-07")]
+                            ("start_a", "3.81491e-07"), ("start_a", "4.45787e-07"), ("start_a", "5.35732e-07"),
+                            *CALIBRATED]
+    assert "the calibrator chose code 9 (trim0=1 trim1=0 trim2=0 trim3=1)" in out
+
+
+def test_hot_trim_log_trims_at_25_c(bench_on_log):
+    status, out, err = bench_on_log("trim", "trimmed_hot.txt", temp="125")
+    assert status == 0, err
+    assert figures(out) == [("code", "9"), ("trip_v", "3.806"), ("trip_error_v", "0.194"), ("leak_a", "7.92791e-07")]
+    assert "at 25 C code 8 trips at 4.0352 V" in out
+
+
+def test_trim_analysis_at_the_hot_corner_temperature_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("trim", "trimmed_hot.txt", temp="125", calibrate="trim_hot.txt")
+    assert status == 1
+    assert "ran at 125 C, not 25 C" in err
+    assert figures(out) == []
+
+
+def test_trimmed_run_at_25_c_in_a_hot_corner_exits_nonzero(bench_on_log):
+    status, out, err = bench_on_log("trim", "trimmed_good.txt", temp="125")
+    assert status == 1
+    assert "ran at 25 C, not 125 C" in err
+
+
+@pytest.mark.parametrize("calibrate, words, untrimmed", [
+    ("trim_no_crossing.txt", "there is no trip at code 15", [("untrimmed_v", "4.03524")]),
+    ("trim_conducting.txt", "there is no trip at code 8", [])])
+def test_refused_trim_prints_untrimmed_and_standby_at_code_8(bench_on_log, calibrate, words, untrimmed):
+    status, out, err = bench_on_log("trim", "standby_only.txt", calibrate=calibrate)
+    assert status == 0, err
+    assert figures(out) == [*untrimmed, ("leak_a", "5.54476e-07")]
+    assert f"the calibrator refused: {words}" in out
+
+
+def trimmed_case(folder, old, new, source="trimmed_good.txt"):
+    text = (CASES / source).read_text()
+    assert old in text
+    path = folder / f"edited_{source}"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_trimmed_trip_without_crossing_is_withheld(bench_on_log, tmp_path):
+    case = trimmed_case(tmp_path, "trip_9              =  3.976237e+00",
+                        "meas tran trip_9 find v(vdd) when i(vsense)=0.00086 rise=1 failed!")
+    status, out, err = bench_on_log("trim", case)
+    assert status == 0, err
+    assert ("code", "9") in figures(out) and ("leak_a", "5.731e-07") in figures(out)
+    assert "trip_v" not in dict(figures(out)) and "trip_error_v" not in dict(figures(out))
+    assert "trip_v and trip_error_v are withheld" in out
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("early_standby       =  5.732334e-07", "early_standby       =  5.81e-07", "has not settled"),
+    ("early_standby       =  5.732334e-07", "early_standby       =  5.65e-07", "has not settled"),
+    ("rail_standby        =  3.300000e+00", "rail_standby        =  3.298900e+00", "3.299 V at its end"),
+    ("zero_standby        =  0.000000e+00", "zero_standby        =  1.100000e-03", "started at 0.0011 V"),
+    ("leak_standby        =  5.731000e-07", "leak_standby        =  garbled", "leak_standby has no numeric value"),
+    ("leak_standby        =  5.731000e-07\n", "", "leak_standby is missing"),
+    ("trip_9              =  3.976237e+00\n", "", "trip_9 is missing")])
+def test_bad_trimmed_log_exits_nonzero(bench_on_log, tmp_path, old, new, words):
+    status, out, err = bench_on_log("trim", trimmed_case(tmp_path, old, new))
+    assert status == 1
+    assert words in err
+    assert figures(out) == []
+
+
+def test_standby_just_inside_its_settling_limit_passes():
+    print("standby current moving just under 1% and 1 nA over the last 10 us")
+    values = {"zero_standby": 0.0, "rail_standby": 3.3, "leak_standby": 5e-7}
+    bench.check_standby(values | {"early_standby": 5e-7 * 1.0099 + 0.99e-9}, 3.3)
+    bench.check_standby(values | {"early_standby": 5e-7 * 0.9901 - 0.99e-9}, 3.3)
+    with pytest.raises(bench.BenchError, match="not settled"):
+        bench.check_standby(values | {"early_standby": 5e-7 * 1.0101 + 1.01e-9}, 3.3)
+
+
+def test_retrimmed_code_must_trip_where_the_trim_analysis_did(bench_on_log, tmp_path):
+    calibrate = trimmed_case(tmp_path, "trip_8              =  4.035242e+00", "trip_8              =  4.010000e+00",
+                             source="trim_good.txt")
+    case = trimmed_case(tmp_path, "_9 ", "_8 ")
+    status, out, err = bench_on_log("trim", case, calibrate=calibrate)
+    assert status == 1
+    assert "code 8 trips at 3.97624 V in the trimmed run and at 4.01000 V in the trim analysis" in err
+
+
+def test_retrip_just_inside_its_limit_passes():
+    print("the same code 0.09 mV apart in the two runs")
+    bench.check_retrip(8, {8: 4.01}, {8: 4.01009})
+    with pytest.raises(bench.BenchError, match="not the same clamp"):
+        bench.check_retrip(8, {8: 4.01}, {8: 4.01011})
+    bench.check_retrip(9, {8: 4.01}, {9: 3.9})
 
 
 def logged_trips(case):
@@ -193,19 +287,13 @@ def test_non_falling_steps_log(bench_on_log):
     assert "does not fall from code 8 to code 9" in out
 
 
-def test_no_crossing_log_withholds_the_lowest_trip(bench_on_log):
-    status, out, err = bench_on_log("trim", "trim_no_crossing.txt")
-    assert status == 0, err
-    assert [name for name, _ in figures(out)] == ["untrimmed_v", "trip_highest_v", "start_a", "start_a", "start_a"]
-    assert "trip_lowest_v is withheld" in out
-
-
-def test_conducting_log_withholds_the_untrimmed_trip(bench_on_log):
-    status, out, err = bench_on_log("trim", "trim_conducting.txt")
-    assert status == 0, err
-    assert ("start_a", "0.231506") in figures(out)
-    assert "untrimmed_v" not in dict(figures(out))
-    assert "code 8 already draws 0.232 A" in out
+def test_no_crossing_log_withholds_the_lowest_trip():
+    print("trim figures where code 15 never reaches the trip current")
+    values = measured(bench.TRIM_CODES, {0: 4.51, 8: 4.03})
+    found, _ = bench.trips(values, bench.TRIM_CODES, THRESHOLD)
+    lines = bench.trim_figure_lines(found, values)
+    assert [name for name, _ in figures("\n".join(lines))] == ["untrimmed_v", "trip_highest_v", "start_a", "start_a", "start_a"]
+    assert any("trip_lowest_v is withheld" in line for line in lines)
 
 
 @pytest.mark.parametrize("case, words", [("trim_missing_code.txt", "zero_15 is missing"),
@@ -213,17 +301,11 @@ def test_conducting_log_withholds_the_untrimmed_trip(bench_on_log):
                                          ("trim_failed_measure.txt", "out of interval"),
                                          ("trim_hot.txt", "ran at 125 C, not 25 C"),
                                          ("trim_short_lead.txt", "2.998 V at the start of the slow ramp")])
-def test_bad_trim_log_exits_nonzero(bench_on_log, case, words):
-    status, out, err = bench_on_log("trim", case)
+def test_bad_trim_analysis_log_exits_nonzero(bench_on_log, case, words):
+    status, out, err = bench_on_log("trim", "trimmed_good.txt", calibrate=case)
     assert status == 1
     assert words in err
     assert figures(out) == []
-
-
-def test_trim_log_at_another_corner_temperature_exits_nonzero(bench_on_log):
-    status, out, err = bench_on_log("trim", "trim_good.txt", temp="125")
-    assert status == 1
-    assert "ran at 25 C, not 125 C" in err
 
 
 def test_steps_log_lacking_codes_exits_nonzero(bench_on_log):
@@ -233,10 +315,12 @@ def test_steps_log_lacking_codes_exits_nonzero(bench_on_log):
     assert figures(out) == []
 
 
-def test_missing_trim_log_exits_nonzero(bench_on_log):
-    status, out, err = bench_on_log("trim", None)
+@pytest.mark.parametrize("case, calibrate", [(None, "trim_good.txt"), ("trimmed_good.txt", None)])
+def test_missing_trim_log_exits_nonzero(bench_on_log, case, calibrate):
+    status, out, err = bench_on_log("trim", case, calibrate=calibrate)
     assert status == 1
     assert "empty" in err
+    assert figures(out) == []
 
 
 # run ngspice on stand-in clamps
@@ -248,15 +332,33 @@ def run_bench(name, netlist, folder):
                           env=environment | signoff_environment(folder, netlist), timeout=300)
 
 
-def test_trim_bench_on_standin_latch(tmp_path):
-    print("trim bench on the stand-in latch")
+def test_trim_bench_on_standin_latch_refuses_a_flat_trim(tmp_path):
+    print("trim bench on the stand-in latch, whose trip does not move with the code")
     done = run_bench("trim", CASES / "clamp_standin.spice", tmp_path)
     assert done.returncode == 0, done.stderr
 
-    # the stand-in switch closes at 3.95 V whatever the code
+    # the stand-in switch closes at 3.95 V whatever the code, so only the untrimmed figures are printed
+    found = figures(done.stdout)
+    assert [name for name, _ in found] == ["untrimmed_v", "leak_a"]
+    assert float(found[0][1]) == pytest.approx(3.95, abs=0.02)
+    assert float(found[1][1]) == pytest.approx(3.3e-9, rel=0.05)
+    assert "the calibrator refused" in done.stdout
+
+
+def test_trim_bench_on_trimmable_standin(tmp_path):
+    print("trim bench on a stand-in whose trip falls 60 mV a code from 4.58 V")
+    done = run_bench("trim", CASES / "clamp_standin_trim.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
     found = dict(figures(done.stdout))
-    for name in ("untrimmed_v", "trip_highest_v", "trip_lowest_v"):
-        assert float(found[name]) == pytest.approx(3.95, abs=0.02)
+
+    # code 8 trips at 4.10 V, so the code nearest 4.0 V is 10, which trips at 3.98 V
+    assert float(found["untrimmed_v"]) == pytest.approx(4.10, abs=0.01)
+    assert float(found["trip_highest_v"]) == pytest.approx(4.58, abs=0.01)
+    assert float(found["trip_lowest_v"]) == pytest.approx(3.68, abs=0.01)
+    assert found["code"] == "10"
+    assert float(found["trip_v"]) == pytest.approx(3.98, abs=0.01)
+    assert float(found["trip_error_v"]) == pytest.approx(abs(float(found["trip_v"]) - 4.0), abs=1e-5)
+    assert float(found["leak_a"]) == pytest.approx(3.3 / 10e6 + 3.3e-9, rel=0.02)
 
 
 def test_trim_bench_on_clamp_that_conducts_from_the_start(tmp_path):
@@ -264,6 +366,7 @@ def test_trim_bench_on_clamp_that_conducts_from_the_start(tmp_path):
     done = run_bench("trim", CASES / "clamp_conducting.spice", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
-    assert [name for name, _ in found] == ["start_a"] * 3
-    assert all(float(value) == pytest.approx(3e-3, rel=0.01) for _, value in found)
+    assert [name for name, _ in found] == ["leak_a"]
+    assert float(found[0][1]) == pytest.approx(3.3e-3, rel=0.01)
     assert done.stdout.count("no rising crossing") == 3
+    assert "the calibrator refused: there is no trip at code 0" in done.stdout

@@ -95,49 +95,62 @@ When any of `tt`, `ff`, `ss`, `fs` and `sf` has an untrimmed trip at 25 C more t
 
 ## Benches
 
-The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once for each corner on the extracted netlist. It drives 0.5 A into the rail and 100 pF (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V, and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after the surge (`recovered_v`) only when the hold voltage is 3.45 V or more, because a clamp that holds below the operating rail stays latched on a real storage capacitor even though the 10 kOhm source lets it release in the bench.
+Every command bench that needs a trimmed clamp first trims it at 25 C, as a part is trimmed once in test (see Calibrator below), and then runs at the corner's own temperature with that code. The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once for each corner on the extracted netlist, at the calibrated code, which it prints as `code`. It drives 0.5 A into the rail and 100 pF (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V, and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after the surge (`recovered_v`) only when the hold voltage is 3.45 V or more, because a clamp that holds below the operating rail stays latched on a real storage capacitor even though the 10 kOhm source lets it release in the bench.
 
 Run A does not trust the operating point at the precharged rail. It starts from 0 V, ramps the precharge supply up to 3.3 V in 20 us, lets the rail settle for 10 us and only then applies the surge, and the bench refuses a run whose rail is more than 0.1 V from 0 V at the start. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of a 200-sample draw at `tt` settled on false solutions, with the rail near 1 V and two segments of one poly resistor carrying 158 V to 266 V across their bodies, where the kit's voltage coefficient makes the resistance negative. `make mc` runs the pulse bench on the same 200 samples outside CI (`signoff sim signoff/clamp.toml pulse --corner tt --samples 200`). The optimiser's pulse run starts the same way.
 
-The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 20 us, first with the trim pins at code 0 and then at code 8, in one ngspice process. It prints `peak_a`, the largest current into `vdd`, for each code in that order, and `settled_a`, the current at the end of the hold. Code 0 is the power-up code: the trim pins must be held there until the calibrated code is loaded, because code 8 gives a part trimmed to a low code a trip well below its own. The bench refuses a run whose rail is more than 1 mV from 0 V at the start or from 3.3 V at the end of the ramp and of the hold, or whose analysis ran at another temperature than the corner's.
+The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 20 us, first with the trim pins at code 0 and then at the calibrated code, in one ngspice process. It prints the calibrated `code`, then `peak_a`, the largest current into `vdd`, for each code in that order, and `settled_a`, the current at the end of the hold. Code 0 is the power-up code: the trim pins must be held there until the calibrated code is loaded, because code 8 gives a part trimmed to a low code a trip well below its own. The bench refuses a run whose rail is more than 1 mV from 0 V at the start or from 3.3 V at the end of the ramp and of the hold, or whose analysis ran at another temperature than the corner's.
 
 The `trim` and `steps` benches read the trip, the rail voltage at which the current into `vdd` reaches 1 uA per um of big-FET width, on a rising rail. Each code is one transient in the bench's single ngspice process. The rail rises from 0 V to 3.0 V in 20 us, settles for 5 us and then climbs at 5 mV/us towards 5.5 V, and the run stops once the current passes twice the trip current. No run starts from an operating point near 3.3 V, where the poly resistors give false solutions (design review findings F5 and F7). The trip is the first rising crossing of the whole run.
 
 | bench | codes | figures | rows |
 |---|---|---|---|
-| `trim` | 0, 8, 15 | `untrimmed_v` (code 8), `trip_highest_v` (code 0), `trip_lowest_v` (code 15), and `start_a` for each code, the current where the slow ramp starts | `reach_low`, `reach_high`, `reach_low_mc`, `reach_high_mc` |
+| `trim` | 0, 8, 15 at 25 C, then the calibrated code | at a 25 C corner, `untrimmed_v` (code 8), `trip_highest_v` (code 0), `trip_lowest_v` (code 15) and `start_a` for each code, the current where the slow ramp starts; at every corner, `code`, `trip_v` (the trip at that code), `trip_error_v` (its distance from 4.0 V) and `leak_a` (the current at 3.3 V at that code) | `trip`, `trip_mc`, `trip_centre`, `trip_centre_mc`, `leakage`, `reach_low`, `reach_high`, `reach_low_mc`, `reach_high_mc`, and the stretch rows `trip_temperature` and `leakage_hot` |
 | `steps` | 0 to 15 | `step_max_v` and `step_min_v`, the largest and smallest fall of the trip from one code to the next | `trim_step` |
 
-A code that already draws the trip current where the slow ramp starts has no rising crossing, and a code that never reaches it below 5.5 V has none either. The bench then withholds that code's trip with a message and exits normally, so the rows that need it fail on a missing figure. A trip that does not fall with the code is printed as it is, and the steps bench names the codes. Both benches refuse a log that lacks a code's run, shows an analysis at another temperature, holds a garbled or failed measure other than the trip, or whose rail is more than 1 mV from 0 V at the start or from 3.0 V where the slow ramp starts. Until the calibrator exists the trim bench prints no `trip_v`, `code` or `leak_a`, and the trimmed rows stay on the pending list.
+A code that already draws the trip current where the slow ramp starts has no rising crossing, and a code that never reaches it below 5.5 V has none either. The bench then withholds that code's trip with a message and exits normally, so the rows that need it fail on a missing figure. A trip that does not fall with the code is printed as it is, and the steps bench names the codes. Both benches refuse a log that lacks a code's run, shows an analysis at another temperature, holds a garbled or failed measure other than the trip, or whose rail is more than 1 mV from 0 V at the start or from 3.0 V where the slow ramp starts.
+
+The trim bench runs two ngspice processes. The first reads the trips at codes 0, 8 and 15 at 25 C, whatever the corner's temperature, with the corner's process, passives and mismatch sample (the deck's `.temp 25` overrides the header's), and the calibrator chooses the code from them. The second runs at the corner's temperature: the trip at that code on the same ramp, and then the standby current, with the rail powered from 0 V to 3.3 V in 20 us and held for 30 us. The bench refuses a standby current that moves by more than 1% and 1 nA over the last 10 us of the hold, and at a 25 C corner a code that the first process also ran must trip within 0.1 mV of it there, or the two processes did not simulate the same sample. Where the calibrator refuses, the second process runs the standby at code 8 alone, and the bench prints only `untrimmed_v` and `leak_a` and exits normally, so the trimmed rows fail on a missing figure. The `pulse` and `ramp` benches run the same first process, and apply code 8 where the calibrator refuses, with a message.
 
 The slow ramp is ten times slower than the pulse bench's, because at 50 mV/us the trip at `tt` and code 8 read 9 mV higher (4.0444 V) and single steps came out up to 3.5 mV short, on the schematic as well as on the extracted layout. At 5 mV/us the trip at `tt` and code 8 is 4.0352 V, 1.1 mV above the `dc` bench's up crossing in the table below (`signoff sim signoff/clamp.toml trim --corner tt`).
 
-`make mc` runs the trim bench on 500 mismatch samples at `tt` and the pulse bench on 200, and `liptrim.mc` writes `doc/mc.rst` from their run folders: the mean, sigma and extremes of each figure with the sample and seed where they lie, a histogram of `untrimmed_v`, and the reach margin of the worst sample. It lists every sample that printed no figure, with its seed and the bench's message, and then exits non-zero. CI runs the specification's 40 samples in `signoff run` instead.
+`make mc` runs the trim bench on 500 mismatch samples at `tt` and the pulse bench on 200, each sample trimmed at its own code, and `liptrim.mc` writes `doc/mc.rst` from their run folders: the mean, sigma and extremes of each figure with the sample and seed where they lie, a histogram of `untrimmed_v`, the reach margin of the worst sample, the number of samples at each code, a histogram of the trimmed trip and its distance from 4.0 V, and every sample that misses the `trip_mc` or `trip_centre_mc` limit. It lists every sample that printed no figure, with its seed and the bench's message, and exits non-zero when a sample gave no figure or missed a limit. CI runs the specification's 40 samples in `signoff run` instead.
 
-Until the calibrator exists, the pulse bench applies the reset code 8 (bit 3 set).
+## Calibrator
+
+`liptrim calibrate TRIP_0 TRIP_8 TRIP_15` (`liptrim/calibrate.py`) chooses the trim code from one part's trips at codes 0, 8 and 15, in volts, and prints it with the level of each trim pin:
+
+    $ liptrim calibrate 4.51206 4.03524 3.62431
+    code = 9
+    trim0=1 trim1=0 trim2=0 trim3=1
+
+The part's own step is the fall from code 0 to code 15 over 15 codes, and the code is `8 + round((trip_8 - 4.0) / step)`, clipped to 0 to 15, which puts the trimmed trip within half a step of 4.0 V. Pin `trimK` carries bit K, so a set pin shorts the segment of 2^K times `R_LSB` and lowers the trip. The calibrator refuses, with a message and exit status 1, a step of zero, trips that rise from code 0 to code 15, a step below half the design step (the hand step at `tt` and code 8 for the committed sizes, 55 mV, unless `--design-step` gives another), and an untrimmed trip outside the range from code 15 to code 0. The benches call the same functions. Hold the trim pins at code 0 from power-up until the calibrated code is loaded.
 
 ## Schematics and testbenches
 
 `xschem/clamp.sch` draws the detector, the inverter chain and the big FET from left to right, with the diode stack and the trim string below them. Repeated devices are xschem instance arrays (`MBIG[42:0]` for the 43 fingers of the big FET), which netlist as separate instances. `xschem/clamp.sym` is the clamp's symbol, with `vdd` at the top, `vss` at the bottom and `trim0` to `trim3` on the left, in the order of the LEF.
 
-The testbenches `tb_pulse`, `tb_ramp` and `tb_dc` place the symbol, load the kit's models through the PDK's corner symbol (set to `tt`; change it there for another corner), and carry their ngspice control scripts, which print `name = value` lines. They apply the same stimuli as the `pulse`, `ramp` and `dc` benches. Open one with the repository's `xschem` folder on xschem's library path, for example from that folder, or xschem reports the clamp as missing.
+The testbenches `tb_pulse`, `tb_ramp` and `tb_dc` place the symbol, load the kit's models through the PDK's corner symbol (set to `tt`; change it there for another corner), and carry their ngspice control scripts, which print `name = value` lines. They apply the same stimuli as the `pulse`, `ramp` and `dc` benches. `tb_pulse` and `tb_ramp` are drawn at code 9, the code that the calibrator chooses at `tt` in the sign-off (`TT_CODE` in `liptrim/testbenches.py`), and `tb_dc` at code 8. Open one with the repository's `xschem` folder on xschem's library path, for example from that folder, or xschem reports the clamp as missing.
 
 `make tb` is their second simulation of the command benches' figures and runs after the sign-off. It exports each testbench in batch to `build/tb/`, swaps in the extracted netlist of the sign-off run and its `tt` header, runs ngspice, and compares:
 
 | testbench figure | command bench figure | limit |
 |---|---|---|
 | `peak_v` of run A and of run B | `pulse` bench `peak_v`, in the same order | 50 mV |
-| `peak_a` at code 0 and at code 8 | `ramp` bench `peak_a`, in the same order | 20% |
-| `trip_v` | `pulse` bench `trip_up_v` | 50 mV |
-| `trip_v` | `trim` bench `untrimmed_v` | 20 mV |
+| `peak_a` at code 0 and at code 9 | `ramp` bench `peak_a`, in the same order | 20% |
+| `tb_dc` `trip_v` at code 8 | `trim` bench `untrimmed_v` | 20 mV |
 
-No testbench prints the other figures of the trim and steps benches, so `make tb` compares them with the hand equations at `tt` instead (`liptrim.hand`, from the committed sizes and device table), at the limits that `make compare` uses for the same quantities:
+It first checks that the `pulse`, `ramp` and `trim` benches all applied the testbenches' code at `tt`, and fails when they did not. No testbench prints the other figures of the trim and steps benches, so `make tb` compares them with the hand equations at `tt` instead (`liptrim.hand`, from the committed sizes and device table), at the limits that `make compare` uses for the same quantities, and with the other benches' runs of the same trips:
 
-| hand figure | command bench figure | limit |
+| figure | command bench figure | limit |
 |---|---|---|
-| trip at code 0 and at code 15 | `trim` bench `trip_highest_v` and `trip_lowest_v` | 80 mV |
-| greatest and least step over the codes | `steps` bench `step_max_v` and `step_min_v` | 10% |
-| standby current at 3.0 V at codes 0, 8 and 15 | `trim` bench `start_a`, in the same order | 25% |
+| hand trip at code 0 and at code 15 | `trim` bench `trip_highest_v` and `trip_lowest_v` | 80 mV |
+| hand greatest and least step over the codes | `steps` bench `step_max_v` and `step_min_v` | 10% |
+| hand standby current at 3.0 V at codes 0, 8 and 15 | `trim` bench `start_a`, in the same order | 25% |
+| hand standby current at 3.3 V at the calibrated code | `trim` bench `leak_a` | 25% |
+| the code whose `steps` bench trip lies nearest 4.0 V | `trim` bench `code` | equal |
+| `steps` bench trip at that code, and its distance from 4.0 V | `trim` bench `trip_v` and `trip_error_v` | 1 mV |
+| `trim` bench `trip_v` | `pulse` bench `trip_up_v`, on a ramp ten times faster | 50 mV |
 
 It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In the two-core run of `.ci/run` named under Setting up (`make tb`, 13 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V, 10.3 mV below the pulse bench's and 1.2 mV below the trim bench's. The hand trips at codes 0 and 15 lay 55.5 and 22.7 mV above the trim bench's, the hand steps 6.0% and 6.9% below the steps bench's largest and smallest, and the hand standby currents within 1% of `start_a`.
 
