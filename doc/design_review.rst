@@ -143,4 +143,4 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - With 200 pulse samples in CI, each trimmed first once the calibrator exists, the pulse runs alone take about 47 minutes on two cores, and CI about 80.
      - breaks the 60 minute CI limit on two cores
      - CI keeps to the specification's 40 samples in ``signoff run``. The 200 pulse samples moved into ``make mc`` with the 500 trim samples, outside CI. A trim run must stay under 10 s and a steps run under 40 s on one core. The benchmarks for two cores are ``signoff run`` under 25 minutes and CI under 45.
-     - ``signoff run signoff/clamp.toml`` under ``taskset -c 0,1``: 163 s in all, trim runs 1.1 to 2.2 s and steps runs 4.3 to 5.9 s. ``.ci/run`` on a fresh clone under ``taskset -c 0,1``: 12 minutes 48 seconds, with ``signoff run`` at 155 s. The calibrator will add a trim at 25 C to every pulse and ramp run.
+     - ``signoff run signoff/clamp.toml`` in ``.ci/run`` on a fresh clone of the calibrator's commit under ``taskset -c 0,1``: 269 s in all (237 s of benches, 31 s for the two calibrator faults), with a trim analysis at 25 C in each of the 13 pulse and 13 ramp runs and in each of the 57 trim runs, which then run the trimmed trip and the standby current in a second ngspice process. The whole job took 16 minutes 36 seconds, with the tests at 228 s. Before the calibrator, ``signoff run`` took 155 s in the same kind of run.
