@@ -1,12 +1,32 @@
 # liptrim build
-PYTHON ?= python3
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise mc test clean
+.PHONY: all venv lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise mc test clean
 
 all: netlist layout views
+
+# Every Python entry point runs from the project's root in its own virtual environment, which holds the
+# dependencies and the test extra of pyproject.toml. It is made with a Python 3.11 of the machine, because
+# the system's python3 can be a newer, externally managed one. The package itself is not installed, as that
+# would need a build backend from the registry.
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= $(shell command -v python3.11 || command -v python3)
+INSTALLED := $(VENV)/installed
+REQUIREMENTS := import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	print(" ".join(project["dependencies"] + project["optional-dependencies"]["test"]))
+
+venv: $(INSTALLED)
+
+$(INSTALLED): pyproject.toml
+	@$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || \
+		{ echo "venv: '$(BASE_PYTHON)' is not Python 3.11; give one as BASE_PYTHON=" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir -q $$($(PYTHON) -c '$(REQUIREMENTS)')
+	touch $@
 
 # copy the locked specification
 lock:
@@ -15,11 +35,11 @@ lock:
 # type out the schematic from the sizes
 schematic: xschem/clamp.sch
 
-xschem/clamp.sch: design/clamp.sizes.toml liptrim/schematic.py liptrim/sizes.py
+xschem/clamp.sch: design/clamp.sizes.toml liptrim/schematic.py liptrim/sizes.py | $(INSTALLED)
 	$(PYTHON) -m liptrim.schematic
 
 # type out the testbenches from the bench settings and the sizes
-testbenches:
+testbenches: | $(INSTALLED)
 	$(PYTHON) -m liptrim.testbenches
 
 # export the netlist in batch; an xschem user folder must exist first
@@ -32,24 +52,24 @@ build/cells/clamp.spice: xschem/clamp.sch
 	grep -q '^\.subckt clamp ' $@
 
 # measure the device table that the hand equations read
-devices:
+devices: | $(INSTALLED)
 	$(PYTHON) -m liptrim.devices
 
 # print the hand predictions, and compare them with ngspice
-hand:
+hand: | $(INSTALLED)
 	$(PYTHON) -m liptrim.hand
 
-compare:
+compare: | $(INSTALLED)
 	$(PYTHON) -m liptrim.compare
 
 # run the three-step optimiser, then type out the schematic and remeasure the device table for its sizes
-size:
+size: | $(INSTALLED)
 	$(PYTHON) -m liptrim.size
 	$(PYTHON) -m liptrim.schematic
 	$(PYTHON) -m liptrim.devices
 
 # the same with two trials a step, the present sizes and the hand seed, written under build/
-size-check:
+size-check: | $(INSTALLED)
 	$(PYTHON) -m liptrim.size --sizes design/clamp.sizes.toml --trials 2 --out build/size-check/clamp.sizes.toml \
 		--report build/size-check/sizing.rst --runs build/size-check/runs
 
@@ -70,18 +90,18 @@ build/lef/clamp.lef: build/gds/clamp.gds layout/lef.tcl
 update-views: build/lef/clamp.lef
 	cp $< views/clamp.lef
 
-signoff: netlist layout views
+signoff: netlist layout views | $(INSTALLED)
 	signoff run signoff/clamp.toml
 
 # sweep the rail at tt, ss and ff and three temperatures; the figures land in build/signoff/characterise.sim.dc/spec/values.csv
-characterise: netlist layout views
+characterise: netlist layout views | $(INSTALLED)
 	signoff sim signoff/characterise.toml dc --corner tt,ss,ff --at temp=-40,25,125
 
 # Run after the sign-off: each testbench is exported, run on the extracted clamp with the tt header of
 # the sign-off run, and compared with the sign-off's command benches.
 TESTBENCHES := tb_pulse tb_ramp tb_dc
 
-tb: $(TESTBENCHES:%=build/tb/%.spice)
+tb: $(TESTBENCHES:%=build/tb/%.spice) | $(INSTALLED)
 	$(PYTHON) -m liptrim.tb
 
 build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
@@ -90,19 +110,19 @@ build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 		--tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/tb -N $*.spice $<
 	grep -q '^xdut .* clamp$$' $@
 
-# Run the mismatch studies outside CI and write doc/mc.rst. signoff sim exits 1 while rows that read the trim
-# bench lack their figures (trip_v and leak_a wait for the calibrator), so its status is not used, and
-# liptrim.mc fails on any sample that printed no figure. The pulse samples include 138 and 167, whose
-# operating point at the precharged rail was false.
+# Run the mismatch studies outside CI and write doc/mc.rst. signoff sim exits 1 when a sample misses a row
+# or prints no figure, and its status is not used, so that liptrim.mc still writes the report, which names
+# every such sample and then fails. The pulse samples include 138 and 167, whose operating point at the
+# precharged rail was false.
 MC_TRIM_SAMPLES := 500
 MC_PULSE_SAMPLES := 200
 
-mc: netlist layout views
+mc: netlist layout views | $(INSTALLED)
 	-signoff sim signoff/clamp.toml trim --corner tt --samples $(MC_TRIM_SAMPLES)
 	-signoff sim signoff/clamp.toml pulse --corner tt --samples $(MC_PULSE_SAMPLES)
 	$(PYTHON) -m liptrim.mc --trim $(MC_TRIM_SAMPLES) --pulse $(MC_PULSE_SAMPLES)
 
-test:
+test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

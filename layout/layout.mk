@@ -5,7 +5,7 @@ LAYOUT_CELLS := build/layout/cells
 layout: build/gds/clamp.gds
 
 # list each distinct device geometry from the netlist
-build/layout/devices.txt: build/cells/clamp.spice layout/netlist.py
+build/layout/devices.txt: build/cells/clamp.spice layout/netlist.py | $(INSTALLED)
 	mkdir -p $(LAYOUT_CELLS)
 	$(PYTHON) layout/netlist.py $< $@
 
@@ -17,5 +17,5 @@ build/layout/cells.done: build/layout/devices.txt layout/devices.tcl
 	touch $@
 
 # place, strap and route the clamp
-build/gds/clamp.gds: build/layout/cells.done build/cells/clamp.spice layout/clamp.py layout/netlist.py
+build/gds/clamp.gds: build/layout/cells.done build/cells/clamp.spice layout/clamp.py layout/netlist.py | $(INSTALLED)
 	$(PYTHON) layout/clamp.py --netlist build/cells/clamp.spice --cells $(LAYOUT_CELLS) --out $@

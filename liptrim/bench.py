@@ -14,6 +14,7 @@ from liptrim import hand
 from liptrim import sizes as sizing
 from liptrim import spice
 from liptrim.calibrate import pins
+from liptrim.deck import DeckError, macro_lines, render
 
 # shape the surge
 DELAY_S = 100e-9
@@ -103,7 +104,7 @@ def threshold_amps(sizes):
 
 def trim_lines(code):
     """Ties each trim pin to the clamp's vdd when its bit is set, else to ground."""
-    return [f"vtrim{bit} trim{bit} {'vdd' if level else '0'} 0" for bit, level in enumerate(pins(code))]
+    return macro_lines("clamp.sp.j2", "tied", pins(code))
 
 
 def _number(value):
@@ -113,67 +114,12 @@ def _number(value):
 def deck(setting, threshold, code=RESET_CODE):
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
-    recovery = plateau + WIDTH_S + FALL_S + RECOVERY_S
-    discharged_end = DELAY_S + RISE_S + WIDTH_S + FALL_S + RECOVERY_S + 1e-6
-    slow_end = RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S
-    ramp = (f"0 0 {_number(RAMP_UP_S)} {_number(RAMP_TOP_V)} {_number(RAMP_UP_S + RAMP_DWELL_S)} {_number(RAMP_TOP_V)} "
-            f"{_number(slow_end)} {_number(RAMP_BOTTOM_V)}")
-    edges = f"{_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
-    lines = [
-        "* pulse bench of the rail clamp",
-        f'.include "{setting.header}"',
-        f'.include "{setting.netlist}"',
-        "* At the default trtol the firing edge is stepped over and the peak reads up to 0.7 V low.",
-        "* KLU runs the extracted netlist about 2.5 times faster than the default solver.",
-        "* Source stepping is kept: gmin stepping found a false operating point (s at -1.3 V) at ss_cold when it was solved at the precharged rail.",
-        ".option trtol=0.2 noinit klu gminsteps=0",
-        "",
-        "* clamp and its trim pins",
-        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
-        *trim_lines(code),
-        "vsense rail vdd 0",
-        "",
-        "* surge and load",
-        f"isurge 0 rail pulse(0 {_number(SURGE_A)} {_number(start + DELAY_S)} {edges})",
-        f"cload rail 0 {_number(LOAD_F)}",
-        "",
-        "* precharge source, from 0 V so that every operating point is the discharged clamp",
-        f"rprecharge rail supply {_number(PRECHARGE_OHM)}",
-        f"vsupply supply 0 pwl(0 0 {_number(PRECHARGE_UP_S)} {{vdd}})",
-        "",
-        "* The ramp source stays open until run C, where it is made stiff by altering rforce.",
-        "rforce rail force 1e12",
-        f"vforce force 0 pwl({ramp})",
-        "",
-        ".control",
-        "set num_threads=1",
-        "",
-        "* run A, surge on the rail once it is precharged",
-        f"tran 1n {_number(recovery + 1e-6)} 0 50n",
-        "meas tran zero_a find v(vdd) at=0",
-        f"meas tran start_a find v(vdd) at={_number(start + DELAY_S / 2)}",
-        f"meas tran peak_a max v(vdd) from={_number(start)}",
-        f"meas tran gate_min min v(xdut.g) from={_number(plateau + FIRING_S)} to={_number(plateau + WIDTH_S)}",
-        f"meas tran recovered find v(vdd) at={_number(recovery)}",
-        "",
-        "* run B from 0 V",
-        f"alter @vsupply[pwl] = [ 0 0 {_number(PRECHARGE_UP_S)} 0 ]",
-        f"alter @isurge[pulse] = [ 0 {_number(SURGE_A)} {_number(DELAY_S)} {edges} ]",
-        f"tran 1n {_number(discharged_end)} 0 50n",
-        f"meas tran start_b find v(vdd) at={_number(DELAY_S / 2)}",
-        "meas tran peak_b max v(vdd)",
-        "",
-        "* run C on the stiff ramp",
-        f"alter @isurge[pulse] = [ 0 0 {_number(DELAY_S)} {edges} ]",
-        "alter rforce 1m",
-        f"tran 100n {_number(slow_end)} 0 200n",
-        f"meas tran trip_up find v(vdd) when i(vsense)={_number(threshold)} rise=1",
-        f"meas tran hold find v(vdd) when i(vsense)={_number(threshold)} fall=last",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return render("pulse.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(code), threshold=threshold,
+                  surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
+                  precharge_ohm=PRECHARGE_OHM, precharge_up=PRECHARGE_UP_S, ramp_up=RAMP_UP_S, ramp_top=RAMP_TOP_V,
+                  ramp_dwell=RAMP_DWELL_S, ramp_bottom=RAMP_BOTTOM_V, ramp_end=RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S,
+                  start=start, plateau=plateau, firing=FIRING_S, recovery=plateau + WIDTH_S + FALL_S + RECOVERY_S,
+                  discharged_end=DELAY_S + RISE_S + WIDTH_S + FALL_S + RECOVERY_S + 1e-6)
 
 
 def check_analyses(text, temp, runs=RUNS):
@@ -258,56 +204,9 @@ RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po"
 SWEEP_RAMP_S = 1.0
 
 
-def trim_sources(code):
-    """Ties each trim pin to vdd through a source whose gain is its bit, so that a later run can alter the code."""
-    return [f"etrim{bit} trim{bit} 0 vdd 0 {level}" for bit, level in enumerate(pins(code))]
-
-
-def retrim_lines(code):
-    return [f"alter etrim{bit} gain={level}" for bit, level in enumerate(pins(code))]
-
-
-def clamp_lines(title, setting, trims):
-    """Title, corner, netlist and options of a deck, then the clamp with its trim pins and its sense source."""
-    return [
-        f"* {title}",
-        f'.include "{setting.header}"',
-        f'.include "{setting.netlist}"',
-        ".option noinit klu",
-        "",
-        "* clamp and its trim pins",
-        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
-        *trims,
-        "vsense rail vdd 0",
-    ]
-
-
 def ramp_deck(setting, codes=POWER_UP_CODES):
-    top = _number(setting.vdd)
-    end = POWER_UP_S + POWER_HOLD_S
-    lines = [
-        *clamp_lines("power-up ramp bench of the rail clamp", setting, trim_sources(codes[0])),
-        "",
-        "* rail from 0 V, so the operating point is the discharged clamp",
-        f"vramp rail 0 pwl(0 0 {_number(POWER_UP_S)} {top} {_number(end)} {top})",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
-    for k, code in enumerate(codes):
-        if k:
-            lines += ["", f"* run at code {code}", *retrim_lines(code)]
-        else:
-            lines += ["", f"* run at code {code}"]
-        lines += [
-            f"tran 20n {_number(end)} 0 50n",
-            f"meas tran start_{code} find v(vdd) at=0",
-            f"meas tran top_{code} find v(vdd) at={_number(POWER_UP_S)}",
-            f"meas tran end_{code} find v(vdd) at={_number(end)}",
-            f"meas tran peak_{code} max i(vsense)",
-            f"meas tran settled_{code} find i(vsense) at={_number(end)}",
-        ]
-    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+    return render("ramp.sp.j2", header=setting.header, netlist=setting.netlist, codes=codes,
+                  levels={code: pins(code) for code in codes}, vdd=setting.vdd, up=POWER_UP_S, end=POWER_UP_S + POWER_HOLD_S)
 
 
 def check_ramp(measured, vdd, codes=POWER_UP_CODES):
@@ -382,19 +281,6 @@ STANDBY_STEADY_A = 1e-9
 RETRIP_V = 1e-4
 
 
-def standby_ramp(vdd):
-    """Up to the rail in the power-up time, then held; four points, as the trip ramp that replaces it."""
-    held = STANDBY_UP_S + STANDBY_HOLD_S
-    return (f"0 0 {_number(STANDBY_UP_S)} {_number(vdd)} {_number(held - STANDBY_SETTLED_S)} {_number(vdd)} "
-            f"{_number(held)} {_number(vdd)}")
-
-
-def trip_ramp():
-    slow, end = trip_times()
-    return (f"0 0 {_number(TRIP_LEAD_S)} {_number(TRIP_LEAD_V)} {_number(slow)} {_number(TRIP_LEAD_V)} "
-            f"{_number(end)} {_number(TRIP_TOP_V)}")
-
-
 def trip_times():
     """Start of the slow part and end of the ramp."""
     slow = TRIP_LEAD_S + TRIP_SETTLE_S
@@ -404,54 +290,13 @@ def trip_times():
 def trip_deck(setting, threshold, codes, title, temp=None, standby=None):
     """The trip of each code in one process, optionally at another temperature and followed by a standby run."""
     slow, end = trip_times()
-    step = _number(TRIP_STEP_S)
-    first = codes[0] if codes else standby
-    lines = clamp_lines(title, setting, trim_sources(first))
-    if temp is not None:
-        lines += ["", "* The trim is set at 25 C at every corner, and this line overrides the header's temperature.",
-                  f".temp {temp:g}"]
-    lines += [
-        "",
-        "* rail from 0 V, never an operating point near 3.3 V, where the poly resistors give false solutions",
-        f"vramp rail 0 pwl({trip_ramp() if codes else standby_ramp(setting.vdd)})",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
-
-    # trip of each code
-    if codes:
-        lines += [
-            "",
-            "* stop each run once the clamp has fired on the slow part",
-            f"stop when time > {_number(slow + TRIP_STEP_S)} when i(vsense) > {_number(TRIP_STOP * threshold)}",
-        ]
-    for k, code in enumerate(codes):
-        lines += ["", f"* run at code {code}", *(retrim_lines(code) if k else [])]
-        lines += [
-            f"tran {step} {_number(end)} 0 {step}",
-            f"meas tran zero_{code} find v(vdd) at=0",
-            f"meas tran base_{code} find v(vdd) at={_number(slow)}",
-            f"meas tran start_{code} find i(vsense) at={_number(slow)}",
-            f"meas tran trip_{code} find v(vdd) when i(vsense)={_number(threshold)} rise=1",
-        ]
-
-    # standby current with the rail powered up and held, without the stop, which would cut a latched clamp short
-    if standby is None:
-        return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
     held = STANDBY_UP_S + STANDBY_HOLD_S
-    lines += ["", f"* standby run at code {standby}"]
-    if codes:
-        lines += ["delete all", f"alter @vramp[pwl] = [ {standby_ramp(setting.vdd)} ]"]
-        lines += retrim_lines(standby) if standby != codes[-1] else []
-    lines += [
-        f"tran {_number(STANDBY_STEP_S)} {_number(held)} 0 {_number(STANDBY_STEP_S)}",
-        "meas tran zero_standby find v(vdd) at=0",
-        f"meas tran rail_standby find v(vdd) at={_number(held)}",
-        f"meas tran early_standby find i(vsense) at={_number(held - STANDBY_SETTLED_S)}",
-        f"meas tran leak_standby find i(vsense) at={_number(held)}",
-    ]
-    return "\n".join(lines + ["quit", ".endc", ".end"]) + "\n"
+    first = codes[0] if codes else standby
+    levels = {code: pins(code) for code in (*codes, standby) if code is not None}
+    return render("trip.sp.j2", title=title, header=setting.header, netlist=setting.netlist, temp=temp, codes=codes,
+                  standby=standby, first=first, levels=levels, threshold=threshold, stop=TRIP_STOP, vdd=setting.vdd,
+                  lead_up=TRIP_LEAD_S, lead_v=TRIP_LEAD_V, top_v=TRIP_TOP_V, slow=slow, end=end, step=TRIP_STEP_S,
+                  standby_up=STANDBY_UP_S, standby_step=STANDBY_STEP_S, early=held - STANDBY_SETTLED_S, held=held)
 
 
 def trip_names(codes):
@@ -739,34 +584,9 @@ def sweep_columns(nets):
 
 
 def dc_deck(setting, fingers, nets, code=RESET_CODE):
-    probes = [f"@m.xdut.{name}.{MODEL_DEVICE}[isub]" for name in fingers]
-    columns = " ".join(sweep_columns(nets))
-    top, ramp = _number(SWEEP_TOP_V), _number(SWEEP_RAMP_S)
-    step = _number(SWEEP_RAMP_S * SWEEP_STEP_V / SWEEP_TOP_V)
-    lines = [
-        *clamp_lines("DC sweep bench of the rail clamp", setting, trim_lines(code)),
-        "",
-        "* The rail is ramped up and down as a slow transient instead of a DC sweep. A DC sweep restarts a",
-        "* failed point from scratch and lands on false solutions, in which a poly resistor body is driven",
-        "* past the zero of its voltage coefficient (near 100 V), or jumps between the latch's two states.",
-        f"vforce rail 0 pwl(0 0 {ramp} {top} {_number(2 * SWEEP_RAMP_S)} 0)",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save v(vdd) i(vsense) {' '.join(sweep_columns(nets)[2:-1])} {' '.join(probes)}",
-        "",
-        "* ramp at most one grid step a time step, then sample every grid step",
-        f"tran {step} {_number(2 * SWEEP_RAMP_S)} 0 {step}",
-        f"let body = {' + '.join(probes)}",
-        f"linearize {columns}",
-        f"wrdata {SWEEP_FILE} {columns}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return render("dc.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(code), nets=nets,
+                  probes=[f"@m.xdut.{name}.{MODEL_DEVICE}[isub]" for name in fingers], columns=sweep_columns(nets),
+                  file=SWEEP_FILE, ramp=SWEEP_RAMP_S, top=SWEEP_TOP_V, step=SWEEP_RAMP_S * SWEEP_STEP_V / SWEEP_TOP_V)
 
 
 def read_sweep(path, columns):
@@ -905,7 +725,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](read_setting())
-    except (BenchError, spice.SpiceError, sizing.SizesError, calibrate.CalibrationError, hand.HandError) as error:
+    except (BenchError, DeckError, spice.SpiceError, sizing.SizesError, calibrate.CalibrationError, hand.HandError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 import numpy
+from scipy import optimize
 
 from liptrim import sizes as sizing
 from liptrim import spice
@@ -28,6 +29,8 @@ SWEEP_TOP_V = 6.0
 SWEEP_STEP_V = 0.005
 FIT_LOW_A_PER_SQ = 1e-9
 FIT_HIGH_A_PER_SQ = 3e-4
+FIT_TOL = 1e-15
+FIT_MIN_SLOPE = 0.5
 ON_VOLTS = tuple(3.0 + 0.25 * k for k in range(13))
 OFF_V = 3.3
 ON_DROP_V = 0.05
@@ -194,40 +197,27 @@ def fit_ekv(volts, amps, squares, temp):
     vt = x[-1] - strong[-1] / gain
     start = numpy.array([vt, slope, math.log(4 * slope ** 2 * ut ** 2 * gain ** 2)])
 
-    # refine by damped Gauss-Newton, first without and then with the mobility term, kept positive as its square root
+    # refine in log current, first without and then with the mobility term, kept positive as its square root
     def residual(p):
         theta = p[3] ** 2 if len(p) > 3 else 0.0
         return numpy.log(ekv_current(x, p[0], p[1], math.exp(p[2]), theta, temp)) - y
 
-    params = _least_squares(residual, start)
-    params = _least_squares(residual, numpy.append(params, 0.3))
+    params = _refine(residual, start)
+    params = _refine(residual, numpy.append(params, 0.3))
     error = residual(params)
     params[3] = params[3] ** 2
     return float(params[0]), float(params[1]), float(math.exp(params[2])), float(params[3]), float(numpy.sqrt((error ** 2).mean()))
 
 
-def _least_squares(residual, params):
-    damping = 1e-3
-    error = residual(params)
-    for _ in range(400):
-        jacobian = numpy.empty((len(error), len(params)))
-        for k in range(len(params)):
-            shifted = params.copy()
-            shifted[k] += 1e-6
-            jacobian[:, k] = (residual(shifted) - error) / 1e-6
-        normal = jacobian.T @ jacobian
-        change = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal) + 1e-12), -jacobian.T @ error)
-        trial = params + change
-        trial_error = residual(trial) if trial[1] > 0.5 else error + numpy.inf
-        if (trial_error ** 2).sum() < (error ** 2).sum():
-            params, error, damping = trial, trial_error, damping / 3
-            if numpy.abs(change).max() < 1e-9:
-                break
-        else:
-            damping *= 5
-            if damping > 1e12:
-                break
-    return params
+def _refine(residual, start):
+    # Tolerances sit far below scipy's defaults because the table keeps seven digits and a
+    # regenerated table must match the committed one to one part in a million.
+    lower = numpy.full(len(start), -numpy.inf)
+    lower[1] = FIT_MIN_SLOPE
+    found = optimize.least_squares(residual, start, bounds=(lower, numpy.inf), method="trf", ftol=FIT_TOL, xtol=FIT_TOL, gtol=FIT_TOL)
+    if not found.success:
+        raise TableError(f"the EKV fit did not converge: {found.message}")
+    return found.x
 
 
 def crossing(volts, first, second):

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 from liptrim import calibrate
@@ -11,6 +12,7 @@ from liptrim import devices as table_maker
 from liptrim import schematic
 from liptrim import sizes as sizing
 from liptrim import spice
+from liptrim.deck import DeckError, macro_lines, render
 from liptrim.spice import measure_failure
 from liptrim.bench import AMPS_PER_UM, DELAY_S, FALL_S, FIRING_S, LOAD_F, PRECHARGE_OHM, RECOVERY_S, RISE_S, SURGE_A, WIDTH_S
 from liptrim.bench import POWER_HOLD_S, POWER_UP_S, PRECHARGE_SETTLE_S, PRECHARGE_UP_S
@@ -52,10 +54,6 @@ class SetupError(RuntimeError):
     """A fault of the machine or the inputs rather than of the sizes, which no trial can get past."""
 
 
-def _number(value):
-    return f"{value:.6g}"
-
-
 def threshold_amps(sizes):
     return sizes["big"]["w"] * AMPS_PER_UM
 
@@ -94,18 +92,25 @@ def export(sizes, folder, rcfile=None):
 
 # write one corner's deck
 
-def trim_alters(code):
+@contextmanager
+def _template_faults():
+    """A missing or broken deck template fails every trial alike, so it is a setup fault."""
+    try:
+        yield
+    except DeckError as error:
+        raise SetupError(str(error)) from None
+
+
+def trim_levels(code):
     if not 0 <= code < TRIM_CODES:
         raise EvaluateError(f"trim code {code} is outside 0 to {TRIM_CODES - 1}")
-    return [f"alter etrim{bit} gain={level}" for bit, level in enumerate(calibrate.pins(code))]
+    return calibrate.pins(code)
 
 
-def _pulse_spec(amps, delay=DELAY_S):
-    return f"0 {_number(amps)} {_number(delay)} {_number(RISE_S)} {_number(FALL_S)} {_number(WIDTH_S)} 1"
-
-
-def _pwl(points):
-    return " ".join(f"{_number(t)} {_number(v)}" for t, v in points)
+def trim_alters(code):
+    levels = trim_levels(code)
+    with _template_faults():
+        return macro_lines("clamp.sp.j2", "retrim", levels)
 
 
 # The slow ramp starts from 0 V, because an operating point solved at 3 V was found latched
@@ -121,78 +126,36 @@ PRECHARGE = ((0, 0.0), (PRECHARGE_UP_S, STANDBY_V))
 DISCHARGE = ((0, 0.0), (PRECHARGE_UP_S, 0.0))
 
 
-def _stiff(points):
-    """Drive the rail from the stiff source along points, with the surge and the precharge off."""
-    return ["alter rforce 1m", f"alter @vsupply[pwl] = [ {_pwl(DISCHARGE)} ]", f"alter @isurge[pulse] = [ {_pulse_spec(0.0)} ]",
-            f"alter @vforce[pwl] = [ {_pwl(points)} ]"]
+PULSE_MEASURES = ("start_a", "peak_a", "plateau_low", "plateau_high", "gate_min", "recovered", "start_b", "peak_b")
+
+
+def measured(kind, code):
+    """The figures that one run measures."""
+    if kind == "trip":
+        return [f"trip_{code}", f"hold_{code}"]
+    if kind == "ramp":
+        return [f"ramp_{code}", f"standby_{code}"]
+    if kind == "pulse":
+        return list(PULSE_MEASURES)
+    raise EvaluateError(f"unknown run {kind!r}")
 
 
 def deck(header, netlist, temp, threshold, runs, title="optimiser runs"):
     """One ngspice deck for a list of runs: ("trip", code), ("pulse", code) and ("ramp", code)."""
+    levels, names = {}, []
+    for kind, code in runs:
+        levels[code] = trim_levels(code)
+        names += measured(kind, code)
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
-    recovery = plateau + WIDTH_S + FALL_S + RECOVERY_S
-    discharged_end = DELAY_S + RISE_S + WIDTH_S + FALL_S + 1e-6
-    lines = [
-        f"* {title}",
-        header.rstrip(),
-        f".temp {_number(temp)}",
-        f'.include "{netlist}"',
-        "* At the default trtol the firing edge is stepped over and the peak reads low.",
-        "* Source stepping is kept: gmin stepping found a false operating point at ss_cold when it was solved at the precharged rail.",
-        ".option trtol=0.2 noinit klu gminsteps=0",
-        "",
-        "* clamp, with each trim pin following vdd when its bit is set",
-        "xdut vdd 0 trim0 trim1 trim2 trim3 clamp",
-        *[f"etrim{bit} trim{bit} 0 vdd 0 0" for bit in range(4)],
-        "vsense rail vdd 0",
-        "",
-        "* surge, load and precharge",
-        f"isurge 0 rail pulse({_pulse_spec(0.0)})",
-        f"cload rail 0 {_number(LOAD_F)}",
-        f"rprecharge rail supply {_number(PRECHARGE_OHM)}",
-        f"vsupply supply 0 pwl({_pwl(DISCHARGE)})",
-        "",
-        "* stiff rail source, open until a run closes rforce",
-        "rforce rail force 1e12",
-        f"vforce force 0 pwl({_pwl(SLOW)})",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
-    names = []
-    for kind, code in runs:
-        lines += ["", f"* {kind} at code {code}", *trim_alters(code)]
-        if kind == "trip":
-            lines += [*_stiff(SLOW), f"tran 50n {_number(SLOW[-1][0])} 0 50n",
-                      f"meas tran trip_{code} find v(vdd) when i(vsense)={_number(threshold)} td={_number(SLOW[2][0])} rise=1",
-                      f"meas tran hold_{code} find v(vdd) when i(vsense)={_number(threshold)} fall=last"]
-            names += [f"trip_{code}", f"hold_{code}"]
-        elif kind == "ramp":
-            lines += [*_stiff(POWER_UP), f"tran 20n {_number(POWER_UP[-1][0])} 0 50n",
-                      f"meas tran ramp_{code} max i(vsense)",
-                      f"meas tran standby_{code} find i(vsense) at={_number(POWER_UP[-1][0])}"]
-            names += [f"ramp_{code}", f"standby_{code}"]
-        elif kind == "pulse":
-            lines += ["alter rforce 1e12", f"alter @vsupply[pwl] = [ {_pwl(PRECHARGE)} ]",
-                      f"alter @isurge[pulse] = [ {_pulse_spec(SURGE_A, start + DELAY_S)} ]",
-                      f"tran 1n {_number(recovery + 1e-6)} 0 50n",
-                      f"meas tran start_a find v(vdd) at={_number(start + DELAY_S / 2)}",
-                      f"meas tran peak_a max v(vdd) from={_number(start)}",
-                      f"meas tran plateau_low min v(vdd) from={_number(plateau + SETTLED_S)} to={_number(plateau + WIDTH_S)}",
-                      f"meas tran plateau_high max v(vdd) from={_number(plateau + SETTLED_S)} to={_number(plateau + WIDTH_S)}",
-                      f"meas tran gate_min min v(xdut.g) from={_number(plateau + FIRING_S)} to={_number(plateau + WIDTH_S)}",
-                      f"meas tran recovered find v(vdd) at={_number(recovery)}",
-                      f"alter @vsupply[pwl] = [ {_pwl(DISCHARGE)} ]",
-                      f"alter @isurge[pulse] = [ {_pulse_spec(SURGE_A)} ]",
-                      f"tran 1n {_number(discharged_end)} 0 50n",
-                      f"meas tran start_b find v(vdd) at={_number(DELAY_S / 2)}",
-                      "meas tran peak_b max v(vdd)"]
-            names += ["start_a", "peak_a", "plateau_low", "plateau_high", "gate_min", "recovered", "start_b", "peak_b"]
-        else:
-            raise EvaluateError(f"unknown run {kind!r}")
-    lines += ["quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", names
+    values = dict(title=title, header=header.rstrip(), temp=temp, netlist=netlist, threshold=threshold, runs=runs,
+                  levels=levels, surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
+                  precharge_ohm=PRECHARGE_OHM, slow=SLOW, power_up=POWER_UP, precharge=PRECHARGE, discharge=DISCHARGE,
+                  lead_end=SLOW[2][0], slow_end=SLOW[-1][0], ramp_end=POWER_UP[-1][0], start=start, plateau=plateau,
+                  settled=SETTLED_S, firing=FIRING_S, recovery=plateau + WIDTH_S + FALL_S + RECOVERY_S,
+                  discharged_end=DELAY_S + RISE_S + WIDTH_S + FALL_S + 1e-6)
+    with _template_faults():
+        return render("optimiser.sp.j2", **values), names
 
 
 def read(text, names):

@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from scipy import optimize
+
 from liptrim import calibrate
 from liptrim import sizes as sizing
 
@@ -34,6 +36,9 @@ HOT_HOLD_MIN_V = 3.4
 HOT_C = 125.0
 STACK_MAX_A = 0.45e-6
 SWITCH_MAX_FRACTION = 0.02
+
+# root solves
+ROOT_SHARE = 1e-15
 
 MOS_KEYS = ("model", "w", "l", "process", "temp", "vt", "slope", "slope_strong", "beta", "theta", "r_on", "r_on_low", "v_ref", "i_off_per_um",
             "c_gate_off_per_um2", "c_gate_on_per_um2", "i_on_per_um")
@@ -269,23 +274,16 @@ def _along(xs, ys, x):
     raise HandError(f"{x} is outside {xs[0]} to {xs[-1]}")
 
 
-def bisect(function, low, high, count=80):
-    """The root of a function that changes sign between low and high."""
-    f_low, f_high = function(low), function(high)
-    if f_low == 0:
-        return low
-    if f_high == 0:
-        return high
-    if f_low * f_high > 0:
+def root(function, low, high, share=ROOT_SHARE):
+    """A root of a function that changes sign between low and high, to share of the bracket."""
+    # Check the signs here rather than catch brentq's ValueError, because a HandError raised
+    # inside the function is a ValueError too and must pass on unchanged.
+    if function(low) * function(high) > 0:
         raise HandError(f"no root between {low:.4g} and {high:.4g}")
-    for _ in range(count):
-        middle = (low + high) / 2
-        f_middle = function(middle)
-        if f_middle * f_low > 0:
-            low, f_low = middle, f_middle
-        else:
-            high = middle
-    return (low + high) / 2
+
+    # Scale the tolerance with the bracket, because the current solves are a fraction of a
+    # microamp wide and scipy's default xtol would stop them at 2 pA.
+    return optimize.brentq(function, low, high, xtol=share * abs(high - low))
 
 
 # passives
@@ -389,14 +387,14 @@ class Clamp:
 
         if balance(0.0) >= 0:
             raise HandError(f"the first stage's output can't reach half of a {vdd:.3g} V rail with its input at ground")
-        return bisect(balance, 0.0, vdd)
+        return root(balance, 0.0, vdd)
 
     def lowest_rail(self, top=RAMP_V):
         """Lowest rail at which the first stage's output can rise to half the rail, input at ground."""
         def balance(vdd):
             return self.current("stage1_p", vdd, vds=vdd / 2) - self.current("stage1_n", 0.0, vds=vdd / 2)
 
-        return bisect(balance, 1e-3, top) if balance(1e-3) < 0 else 0.0
+        return root(balance, 1e-3, top) if balance(1e-3) < 0 else 0.0
 
     def ramp_margin(self, slope=RAMP_V / RAMP_S, top=RAMP_V, points=200):
         """Least of V_M1(vdd) - x over a ramp of the rail from zero, with its rail level.
@@ -427,7 +425,7 @@ class Clamp:
         def excess(rise):
             return rise * share - self.first_threshold(rise)
 
-        return bottom if excess(bottom) >= 0 else bisect(excess, bottom, 20.0)
+        return bottom if excess(bottom) >= 0 else root(excess, bottom, 20.0)
 
     def hold_time(self, start, peak):
         """How long x stays above the first stage's threshold after the rail jumps from start to peak."""
@@ -442,7 +440,7 @@ class Clamp:
         mos, _ = self.device("big")
         width = self.sizes["big"]["w"]
         grid = [float(v) for v in self.table.on_volts]
-        return bisect(lambda volts: width * mos.on_current_per_um(volts, self.temp) - amps, grid[0], grid[-1])
+        return root(lambda volts: width * mos.on_current_per_um(volts, self.temp) - amps, grid[0], grid[-1])
 
     def width_per_amp(self, volts):
         """Big-FET width per amp that clamps at volts, W / I = 1 / J_on(volts)."""
@@ -538,7 +536,7 @@ class Clamp:
         def excess(amps):
             return self.stack_drop(amps, bottom + amps * above) + amps * above + bottom - rail
 
-        return bisect(excess, 1e-15, max(rail - bottom, 1e-3) / above)
+        return root(excess, 1e-15, max(rail - bottom, 1e-3) / above)
 
     def standby(self, rail, code=UNTRIMMED_CODE, shorted=False):
         """Rail current at rest: the string, the sense device at s, and the off devices, with the string's share."""
@@ -547,7 +545,7 @@ class Clamp:
         def excess(amps):
             return self.stack_drop(amps, amps * total) + amps * total - rail
 
-        string = bisect(excess, 1e-15, rail / total)
+        string = root(excess, 1e-15, rail / total)
         sense = self.current("sense", string * self.resistor("r_s"))
         leaks = sum(self.off_current(entry) for entry in ("big", "stage1_n", "stage2_p"))
         return string + sense + leaks, string

@@ -204,7 +204,7 @@ def _centred(sizes, table, typical, seed):
 
     if excess(knob.low) > 0 or excess(knob.high) < 0:
         return None
-    return {**seed, "lsb_ratio": hand.bisect(excess, knob.low, knob.high, count=30)}
+    return {**seed, "lsb_ratio": hand.root(excess, knob.low, knob.high, share=1e-9)}
 
 
 def seed_leakage(sizes, table, corners, report=print):

@@ -3,6 +3,7 @@
 import math
 import shutil
 import tomllib
+from pathlib import Path
 
 import numpy
 import pytest
@@ -11,6 +12,11 @@ from liptrim import devices, hand
 from liptrim import sizes as sizing
 
 SWEEP = numpy.arange(0.0, devices.SWEEP_TOP_V + 1e-9, devices.SWEEP_STEP_V)
+CASES = Path(__file__).parent / "cases"
+
+# The previous fit's result, from the damped Gauss-Newton loop that scipy replaced, for the stack
+# PMOS 0.42/20 at tt and 25 C on the stored ngspice sweep (vt, slope, specific current, theta, rms misfit).
+PREVIOUS_FIT = (0.9222935957929316, 1.7285270723864479, 2.7449238866715636e-09, 0.09071350602994221, 0.020137952317051202)
 
 
 def same(committed, regenerated, key=""):
@@ -147,6 +153,15 @@ def test_fit_ekv_recovers_synthetic_device(vt, slope, specific, theta, temp):
     found = devices.fit_ekv(SWEEP, amps, 2.0, temp)
     assert found[0] == pytest.approx(vt, abs=5e-3)
     assert found[1] == pytest.approx(slope, rel=0.02)
+
+
+def test_fit_ekv_matches_previous_fit():
+    volts, columns = devices.read_columns(CASES / "sweep_pfet_w0p42_l20_tt_25.txt", ["i(vd16)"])
+    found = devices.fit_ekv(volts, columns["i(vd16)"], 0.42 / 20.0, 25.0)
+    print("fit against the previous one: " + ", ".join(f"{new / old - 1:+.1e}" for new, old in zip(found, PREVIOUS_FIT)))
+
+    # hold the fit to the tolerance of a regenerated table
+    assert found == pytest.approx(PREVIOUS_FIT, rel=1e-6)
 
 
 def test_fit_ekv_needs_points_in_window():

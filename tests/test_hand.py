@@ -167,17 +167,93 @@ def test_interpolate_flat_outside():
         hand._interpolate({}, 25.0, "test")
 
 
-# solve by bisection
+# solve for roots
 
-def test_bisect_finds_root():
-    assert hand.bisect(lambda x: x - 1.0, 0.0, 3.0) == pytest.approx(1.0, abs=1e-12)
-    assert hand.bisect(lambda x: 1.0 - x, 0.0, 3.0) == pytest.approx(1.0, abs=1e-12)
-    assert hand.bisect(lambda x: x - 3.0, 0.0, 3.0) == 3.0
+def test_root_finds_root():
+    assert hand.root(lambda x: x - 1.0, 0.0, 3.0) == pytest.approx(1.0, abs=1e-12)
+    assert hand.root(lambda x: 1.0 - x, 0.0, 3.0) == pytest.approx(1.0, abs=1e-12)
+    assert hand.root(lambda x: x - 3.0, 0.0, 3.0) == 3.0
+    assert hand.root(lambda x: x, 0.0, 3.0) == 0.0
 
 
-def test_bisect_without_sign_change_fails():
+def test_root_resolves_small_currents():
+    assert hand.root(lambda amps: amps - 3.21e-7, 1e-15, 1e-6) == pytest.approx(3.21e-7, rel=1e-12)
+
+
+def test_root_without_sign_change_fails():
     with pytest.raises(hand.HandError, match="no root"):
-        hand.bisect(lambda x: x * x + 1.0, -1.0, 1.0)
+        hand.root(lambda x: x * x + 1.0, -1.0, 1.0)
+
+
+def test_root_passes_function_errors_on():
+    def outside(x):
+        raise hand.HandError("outside the on-state points")
+
+    with pytest.raises(hand.HandError, match="outside the on-state points"):
+        hand.root(outside, 0.0, 1.0)
+
+
+# solve the clamp at the edges of its brackets
+
+@pytest.fixture
+def fresh(table):
+    return hand.Clamp(sizing.load(), table, hand.corners()[0])
+
+
+def test_first_threshold_without_crossing_fails(fresh, monkeypatch):
+    monkeypatch.setattr(fresh, "current", lambda entry, vgs, body=0.0, vds=None: 0.0 if entry == "stage1_n" else 1e-6)
+    with pytest.raises(hand.HandError, match="no root between 0 and 3.3"):
+        fresh.first_threshold(3.3)
+
+
+def test_first_threshold_with_input_at_ground_fails(fresh):
+    with pytest.raises(hand.HandError, match="input at ground"):
+        fresh.first_threshold(0.2)
+
+
+def test_lowest_rail_is_zero_when_the_stage_rises_at_once(fresh, monkeypatch):
+    monkeypatch.setattr(fresh, "current", lambda entry, vgs, body=0.0, vds=None: 1e-6 if entry == "stage1_p" else 0.0)
+    assert fresh.lowest_rail() == 0.0
+
+
+def test_lowest_rail_above_top_fails(fresh):
+    assert 0.05 < fresh.lowest_rail() < hand.RAMP_V
+    with pytest.raises(hand.HandError, match="no root between 0.001 and 0.05"):
+        fresh.lowest_rail(top=0.05)
+
+
+def test_cold_firing_rise_at_lowest_rail(fresh, monkeypatch):
+    bottom = fresh.lowest_rail() * 1.01
+    assert fresh.firing_rise(0.0) == bottom
+    monkeypatch.setattr(fresh, "share", lambda: 0.5)
+    monkeypatch.setattr(fresh, "first_threshold", lambda vdd: 0.6)
+    assert fresh.firing_rise(0.0) == pytest.approx(1.2, abs=1e-12)
+
+
+def test_cold_firing_rise_out_of_reach_fails(fresh, monkeypatch):
+    monkeypatch.setattr(fresh, "share", lambda: 1e-3)
+    with pytest.raises(hand.HandError, match="no root"):
+        fresh.firing_rise(0.0)
+
+
+def test_clamp_voltage_outside_on_state_points_fails(fresh):
+    assert 3.0 < fresh.clamp_voltage() < 6.0
+    for amps in (1e-9, 1e3):
+        with pytest.raises(hand.HandError, match="no root between 3 and 6"):
+            fresh.clamp_voltage(amps)
+
+
+def test_feed_with_node_above_rail_fails(fresh):
+    assert fresh.feed(4.5, 1.0) > 0
+    with pytest.raises(hand.HandError, match="no root"):
+        fresh.feed(1.0, 3.0)
+
+
+def test_standby_below_stack_drop_fails(fresh):
+    total, string = fresh.standby(3.3)
+    assert total > string > 0
+    with pytest.raises(hand.HandError, match="no root"):
+        fresh.standby(1e-3)
 
 
 # device model

@@ -202,6 +202,31 @@ def test_big_seed_meets_clamp_voltage_at_weakest_corner():
     assert worst <= hand.CLAMP_MAX_V
 
 
+def centring(sizes, table, typical, seed, value):
+    trial = size.apply(sizes, size.STEPS["leakage"], {**seed, "lsb_ratio": value})
+    return hand.Clamp(trial, table, typical).trip()[0] - size.evaluate.TARGET_V
+
+
+def test_centred_trim_unit_takes_nearer_grid_point():
+    sizes, table = size.normalise(sizing.load()), hand.Table()
+    typical = next(corner for corner in hand.corners() if corner.name == "tt")
+    seed = size.current(sizes, size.STEPS["leakage"])
+    knob = size.KNOBS["lsb_ratio"]
+    value = knob.snap(size._centred(sizes, table, typical, seed)["lsb_ratio"])
+    misses = {point: abs(centring(sizes, table, typical, seed, point)) for point in (value - knob.step, value, value + knob.step)}
+    print("centred trim unit: " + ", ".join(f"{point:.4f} misses by {miss * 1e3:.1f} mV" for point, miss in misses.items()))
+    assert misses[value] == min(misses.values())
+
+
+@pytest.mark.parametrize("target", [0.0, 100.0])
+def test_centred_trim_unit_without_crossing_gives_none(monkeypatch, target):
+    sizes, table = size.normalise(sizing.load()), hand.Table()
+    typical = next(corner for corner in hand.corners() if corner.name == "tt")
+    monkeypatch.setattr(size.evaluate, "TARGET_V", target)
+    print(f"centred trim unit for a {target:g} V trip")
+    assert size._centred(sizes, table, typical, size.current(sizes, size.STEPS["leakage"])) is None
+
+
 # search
 
 def bowl(params, number):

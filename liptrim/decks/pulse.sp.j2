@@ -1,0 +1,54 @@
+* pulse bench of the rail clamp
+{% import "clamp.sp.j2" as clamp %}
+{% set edges %}{{ rise | number }} {{ fall | number }} {{ width | number }} 1{% endset %}
+.include "{{ header }}"
+.include "{{ netlist }}"
+* At the default trtol the firing edge is stepped over and the peak reads up to 0.7 V low.
+* KLU runs the extracted netlist about 2.5 times faster than the default solver.
+* Source stepping is kept: gmin stepping found a false operating point (s at -1.3 V) at ss_cold when it was solved at the precharged rail.
+.option trtol=0.2 noinit klu gminsteps=0
+
+* clamp and its trim pins
+xdut vdd 0 trim0 trim1 trim2 trim3 clamp
+{{ clamp.tied(levels) }}
+vsense rail vdd 0
+
+* surge and load
+isurge 0 rail pulse(0 {{ surge | number }} {{ (start + delay) | number }} {{ edges }})
+cload rail 0 {{ load | number }}
+
+* precharge source, from 0 V so that every operating point is the discharged clamp
+rprecharge rail supply {{ precharge_ohm | number }}
+vsupply supply 0 pwl(0 0 {{ precharge_up | number }} {vdd})
+
+* The ramp source stays open until run C, where it is made stiff by altering rforce.
+rforce rail force 1e12
+vforce force 0 pwl(0 0 {{ ramp_up | number }} {{ ramp_top | number }} {{ (ramp_up + ramp_dwell) | number }} {{ ramp_top | number }} {{ ramp_end | number }} {{ ramp_bottom | number }})
+
+.control
+set num_threads=1
+
+* run A, surge on the rail once it is precharged
+tran 1n {{ (recovery + 1e-6) | number }} 0 50n
+meas tran zero_a find v(vdd) at=0
+meas tran start_a find v(vdd) at={{ (start + delay / 2) | number }}
+meas tran peak_a max v(vdd) from={{ start | number }}
+meas tran gate_min min v(xdut.g) from={{ (plateau + firing) | number }} to={{ (plateau + width) | number }}
+meas tran recovered find v(vdd) at={{ recovery | number }}
+
+* run B from 0 V
+alter @vsupply[pwl] = [ 0 0 {{ precharge_up | number }} 0 ]
+alter @isurge[pulse] = [ 0 {{ surge | number }} {{ delay | number }} {{ edges }} ]
+tran 1n {{ discharged_end | number }} 0 50n
+meas tran start_b find v(vdd) at={{ (delay / 2) | number }}
+meas tran peak_b max v(vdd)
+
+* run C on the stiff ramp
+alter @isurge[pulse] = [ 0 0 {{ delay | number }} {{ edges }} ]
+alter rforce 1m
+tran 100n {{ ramp_end | number }} 0 200n
+meas tran trip_up find v(vdd) when i(vsense)={{ threshold | number }} rise=1
+meas tran hold find v(vdd) when i(vsense)={{ threshold | number }} fall=last
+quit
+.endc
+.end

@@ -8,13 +8,15 @@ The schematic, its netlist and the layout are all generated from `design/clamp.s
 
 The machine must have Python 3.11, xschem, Magic, ngspice and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the machine's sign-off command, which judges the extracted layout against the specification in `signoff/clamp.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the design is not signed off.
 
+Every Python step of the project runs from the project's root in its own virtual environment, `.venv/`, which the Makefile makes from the dependencies and the test extra in `pyproject.toml`, with the machine's Python 3.11 (`python3.11` on your PATH, or give `BASE_PYTHON=`). The system's `python3` may be a newer, externally managed interpreter, and it is not used. `rm -rf build` leaves `.venv/` in place, and a change of `pyproject.toml` makes it anew. The package itself is not installed, so the `liptrim` commands named below run as `.venv/bin/python -m liptrim.cli COMMAND`, as the Makefile's targets do.
+
 On a fresh machine, from the project's root, this command builds the netlist and the layout from source and runs the sign-off:
 
     make signoff
 
-This command installs the test runner, NumPy, which the hand equations use, and optuna, which the optimiser uses, and passes the tests:
+This command passes the tests:
 
-    python3 -m pip install --no-cache-dir pytest numpy optuna==5.1.0 && make test
+    make test
 
 `.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 12 minutes 48 seconds, of which `signoff run` took 155 s and the tests 179 s.
 
@@ -120,7 +122,7 @@ The slow ramp is ten times slower than the pulse bench's, because at 50 mV/us th
 
 `liptrim calibrate TRIP_0 TRIP_8 TRIP_15` (`liptrim/calibrate.py`) chooses the trim code from one part's trips at codes 0, 8 and 15, in volts, and prints it with the level of each trim pin:
 
-    $ liptrim calibrate 4.51206 4.03524 3.62431
+    $ .venv/bin/python -m liptrim.cli calibrate 4.51206 4.03524 3.62431
     code = 9
     trim0=1 trim1=0 trim2=0 trim3=1
 
