@@ -81,7 +81,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
 Found while building the first cut
 ----------------------------------
 
-Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open. F7 turned up with the benches on the extracted layout and is fixed in the benches.
+Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open. F7 turned up with the benches on the extracted layout and is fixed in the benches. F8 turned up in a render of the layout and is fixed in the layout generator.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +119,10 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
      - The kit models the body of ``res_xhigh_po`` with a voltage coefficient whose factor falls to zero near 100 V across a segment (96 V for ``R_G``, 226 V for the longest ``R_S`` segment) and turns negative beyond it. Newton iterations that wander there settle on false solutions. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of 200 at ``tt`` started run A of the pulse bench at about 1 V, with two segments of ``R_H`` or ``R_B3`` carrying 158 V to 266 V. A DC sweep of the rail from 0 to 10 V restarted failed points from scratch and landed on such solutions or on the latch's other state, from 3.94 V on at ``tt``, and stopped with errors at most of the nine characterisation points.
      - Every bench starts from the discharged clamp at 0 V. Run A of the pulse bench and of the optimiser's pulse run ramp the precharge up inside the transient and settle before the surge. The ``dc`` bench and ``tb_dc`` ramp the rail slowly (1 s each way) instead of sweeping it, and the ``dc`` bench uses no sample at which an inner net or a resistor terminal lies more than 0.5 V outside the rails.
      - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran in the run of ``doc/mc.rst``), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
+   * - F8
+     - The NMOS row, the PMOS well and the big FET each sat in a single tap ring, and the poly resistor array had none. The big FET injects substrate current in every surge, and dense, close substrate and well contacts are the best measure against latch-up (*ESD Protection Notes*, section 2.3), while the circuits near a clamp want guard rings against substrate coupling (*ESD Protection Network Design*, section 4.3).
+     - The big FET keeps its p+ ring tied to ``vss`` and gains an outer n+ ring in its own band of n-well, tied to ``vdd`` through the drain plate. The resistor array gets a p+ ring tied to ``vss``. Every ring is closed, contacted along its whole length and strapped to its rail in metal.
+     - ``make guard-check`` (``layout/guard.py``) in CI on the layout that the job builds, and the faults ``guard_ring_missing`` and ``guard_ring_missing_resistor`` in every ``signoff run``, each of which must make it report "guard ring missing". ``tests/test_guard.py`` types out rings with a one-grid gap, the wrong implant, a contact pitch just either side of 2.0 um, the wrong net, no ring, and a big FET with its inner ring only.
 
 Third review
 ------------

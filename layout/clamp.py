@@ -36,6 +36,8 @@ DROP_WIDTH = 0.2
 STRAP_WIDTH = 0.29
 TAP_WIDTH = 0.5
 RING_GAP = 1.0
+WELL_RING_GAP = 2.0
+WELL_MARGIN = 0.6
 DEVICE_GAP = 1.2
 GROUP_GAP = 3.0
 RESISTOR_PITCH = 1.27
@@ -250,8 +252,8 @@ class Clamp:
             return well
         return outer
 
-    def resistors(self, chain_devices, x, y):
-        """Place resistor bars side by side and join neighbours in series."""
+    def resistors(self, chain_devices, x, y, ground):
+        """Place resistor bars side by side in a substrate ring tied to ground, and join neighbours in series."""
         canvas = self.canvas
         bars = []
         for k, device in enumerate(chain_devices):
@@ -287,7 +289,7 @@ class Clamp:
                 side = bar["start"][1]
                 self.jumper(bars[k - 1]["pads"][side], bar["pads"][side], side)
 
-        # send every net that leaves the array down to the channel
+        # send every net that leaves the array down to the channel, across its substrate ring in met2
         outside = self.outside_nets(junctions)
         for k, bar in enumerate(bars):
             ends = [bar["end"]] if bar["joined"] else [bar["start"], bar["end"]]
@@ -305,7 +307,14 @@ class Clamp:
                     gap = cx + RESISTOR_PITCH / 2
                     canvas.box("met2", cx - 0.13, cy - 0.16, gap + DROP_WIDTH / 2, cy + 0.16)
                     self.drops.append(Drop(net, gap, cy))
-        return x + (len(bars) - 1) * RESISTOR_PITCH + chain_devices[-1].bbox.width() / 2
+
+        # surround the array with a substrate ring
+        inner = db.DBox()
+        for device in chain_devices:
+            inner += device.extent
+        outer = canvas.ring(inner.enlarged(RING_GAP, RING_GAP), "psdm")
+        self.ring_drops.append((ground, outer))
+        return outer
 
     def jumper(self, a, b, side):
         """Join two resistor pads in met1, through the gap between the bars when they differ in height."""
@@ -345,11 +354,14 @@ class Clamp:
             self.canvas.box("via2", cx - size / 2, y, cx + size / 2, y + size)
 
     def big_fet(self, device, x, top, vdd_track, vss_track):
-        """Place the shunt FET with its gate up, strap it and return its ring box."""
+        """Place the shunt FET with its gate up in a substrate ring and an outer well ring, strap it, and return
+        the outer well's box."""
         canvas = self.canvas
         nets = device.spec.nets
         mirrored = db.DTrans(db.DTrans.M0)
         box = mirrored * device.bbox
+        x += WELL_MARGIN + TAP_WIDTH + WELL_RING_GAP + STRAP_SPACE + STRAP_WIDTH_SOURCE
+        top -= WELL_MARGIN + TAP_WIDTH + WELL_RING_GAP
         inset = RING_GAP + TAP_WIDTH
         device.place(db.DTrans(db.DTrans.M0, db.DVector(snap(x + inset - box.left), snap(top - inset - box.top))))
         self.instance(device)
@@ -398,7 +410,28 @@ class Clamp:
         canvas.cuts("via3", strap_left, vss_track - TRACK_WIDTH / 2, strap_right, vss_track + TRACK_WIDTH / 2)
         self.plates = {drain_net: drain_plate, source_net: source_plate}
         self.track_reach = {drain_net: [drain_plate.left, drain_plate.right], source_net: [strap_left, strap_right]}
-        return outer
+        return self.well_ring(db.DBox(strap_left, outer.bottom, outer.right, outer.top), drain_plate)
+
+    def well_ring(self, inside, drain_plate):
+        """Draw an n+ ring in its own n-well around the substrate ring and the source strap, and tie its top
+        side up into the drain plate beside the gate's rise."""
+        canvas = self.canvas
+        ring = canvas.ring(inside.enlarged(WELL_RING_GAP, WELL_RING_GAP), "nsdm")
+        hole = ring.enlarged(-TAP_WIDTH - WELL_MARGIN, -TAP_WIDTH - WELL_MARGIN)
+        well = ring.enlarged(WELL_MARGIN, WELL_MARGIN)
+        region = db.Region(well.to_itype(self.layout.dbu)) - db.Region(hole.to_itype(self.layout.dbu))
+        self.top.shapes(canvas.index["nwell"]).insert(region)
+
+        # tie the top side to the drain plate in met2, clear of the gate's met2 rise
+        gate_x = self.gate_rise[1]
+        y0, y1 = ring.top - TAP_WIDTH, ring.top
+        for x0, x1 in ((drain_plate.left + 0.1, gate_x - 0.6), (gate_x + 0.6, drain_plate.right - 0.1)):
+            if x1 - x0 < 1.0:
+                continue
+            canvas.box("met2", x0, y0, x1, y1)
+            canvas.cuts("via1", x0, y0 + 0.075, x1, y1 - 0.075)
+            canvas.cuts("via2", x0, y0, x1, y1)
+        return well
 
     def mim(self, device, x, top, tracks):
         """Place the MIM and raise both plates to their tracks in met4."""
@@ -460,7 +493,7 @@ class Clamp:
             mos_area += box
         hvi = mos_area.enlarged(HVI_MARGIN, HVI_MARGIN)
         self.canvas.box("hvi", hvi.left, hvi.bottom, hvi.right, hvi.top)
-        self.resistors(resistors, x + 1.0, 1.0)
+        self.resistors(resistors, x + RING_GAP + TAP_WIDTH, baseline, ground)
 
         # tie each ring to its track
         taken = [drop.x for drop in self.drops]

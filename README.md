@@ -18,7 +18,7 @@ This command passes the tests:
 
     make test
 
-`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone, held to two cores with `taskset -c 0,1` and with an empty HOME, took 12 minutes 48 seconds, of which `signoff run` took 155 s and the tests 179 s.
+`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone of the repairs' commit, held to two cores with `taskset -c 0,1` and with an empty HOME, took 841 s: the tests 118 s (with the virtual environment), `make size-check` 365 s, `signoff run` 305 s, `make tb` 15 s and `make characterise` 36 s. On the whole machine (8 cores) the same job took 385 s.
 
 ## Flow
 
@@ -33,6 +33,7 @@ This command passes the tests:
 | testbenches | `make testbenches` | `xschem/tb_pulse.sch`, `tb_ramp.sch` and `tb_dc.sch`, typed out by `liptrim.testbenches` from the bench settings and the sizes |
 | netlist | `make netlist` | `build/cells/clamp.spice`, exported by xschem in batch |
 | layout | `make layout` | `build/gds/clamp.gds`, from Magic's device generators and `layout/clamp.py` |
+| guard rings | `make guard-check` | `layout/guard.py` on the built GDS: every device in a closed, contacted ring of its body's type, tied to its net |
 | sign-off | `make signoff` | `build/signoff/clamp/report.json`, and the table of every row in `build/signoff/clamp/spec/table.md` |
 | second simulation | `make tb` | the three testbenches exported to `build/tb/`, run at `tt` on the sign-off's extracted netlist and compared with the command benches |
 | DC characterisation | `make characterise` | the `dc` bench at `tt`, `ss` and `ff` and -40, 25 and 125 C, in `build/signoff/characterise.sim.dc/spec/values.csv` |
@@ -154,7 +155,13 @@ It first checks that the `pulse`, `ramp` and `trim` benches all applied the test
 | `steps` bench trip at that code, and its distance from 4.0 V | `trim` bench `trip_v` and `trip_error_v` | 1 mV |
 | `trim` bench `trip_v` | `pulse` bench `trip_up_v`, on a ramp ten times faster | 50 mV |
 
-It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In the two-core run of `.ci/run` named under Setting up (`make tb`, 13 s), the peaks agreed to 0.03 mV and 0.00%, and `tb_dc` read the trip at 4.034 V, 10.3 mV below the pulse bench's and 1.2 mV below the trim bench's. The hand trips at codes 0 and 15 lay 55.5 and 22.7 mV above the trim bench's, the hand steps 6.0% and 6.9% below the steps bench's largest and smallest, and the hand standby currents within 1% of `start_a`.
+It exits non-zero on a disagreement, a missing log or figure, or a garbled line. In the two-core run of `.ci/run` named under Setting up (`make tb`, 15 s), the peaks agreed to 0.08 mV and 0.00%, `tb_dc` read the untrimmed trip 1.2 mV below the trim bench, and the pulse bench read the trimmed trip 8.3 mV above the trim bench, on its faster ramp. The hand trips at codes 0 and 15 lay 55.5 and 22.7 mV above the trim bench's, the hand steps 6.0% and 6.9% below the steps bench's largest and smallest, and the hand standby currents within 1% of `start_a` and 1.2% of `leak_a`. The steps bench's nearest code was the trim bench's code 9, and its trip at that code lay 0.04 mV from `trip_v`.
+
+## Layout and guard rings
+
+`layout/clamp.py` places the device cells that Magic's generators draw, straps them and routes them on klayout.db. The NMOS of the chain and the trim switches sit in one p+ ring tied to `vss`, the PMOS in their n-well with an n+ ring tied to `vdd` (every PMOS body is `vdd`), and the poly resistor array in a p+ ring tied to `vss`. The big FET, which injects substrate current in every surge, has its own p+ ring tied to `vss` and, 2 um outside it, an n+ ring in a band of n-well tied to `vdd` through the drain plate, to collect the carriers before they reach the rest of the clamp. Every ring is a 0.5 um tap with contacts about 0.5 um apart along its whole length and a met1 strap, and each is tied to its rail in metal.
+
+`make guard-check` reads `build/gds/clamp.gds` and finds, for every MOS gate (poly over diffusion) and every `res_xhigh_po` body, the closed tap ring that encloses it. It fails unless that ring is closed, of p+ outside any n-well for an NMOS or a resistor and of n+ in the device's own n-well for a PMOS, contacted no more than 2.0 um apart anywhere along its centre line, and connected through its contacts and metal to the port label `vss` (p+) or `vdd` (n+). It takes the NMOS group with the greatest gate area as the big FET and asks for both of its rings. The 2.0 um limit is the top of the well-contact spacing that *ESD Protection Notes*, section 5.3, gives as setting the latch-up trigger current. The check prints a line for each device group and ring and a summary line, and exits non-zero on any failure, and on a file that it cannot read or that holds no device. CI runs it on the layout that it has just built, and the faults `guard_ring_missing` (no p+ ring around the big FET) and `guard_ring_missing_resistor` (no ring around the resistor array) must make it fail with "guard ring missing".
 
 ## DC characterisation
 
