@@ -46,12 +46,12 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - With ``C_T`` below ``x``, an open ``C_T`` left about 60 fF on ``x``, so the detector still fired and the fault could never fail.
      - breaks the fault gate
      - Fixed by the topology of R2, in which an open ``C_T`` disables the detector. If the static path alone keeps the peak below 6.0 V, the fault stays as a listed miss.
-     - Faults ``c_open_pulse`` and ``r_short_pulse``, not planted yet (``fault:c_open``, ``fault:r_short``).
+     - Faults ``c_open_pulse`` and ``r_short_pulse`` in every ``signoff run`` (see Planted faults below): without the detector, run A from 3.3 V passed 6.3 V at every corner and stopped there.
    * - R8
      - An extra inverter makes every code trip near 0.84 V, so the calibrator divided by a zero step and the bench crashed.
      - breaks the fault gate and CI
      - The calibrator refuses a degenerate or reversed trim, and the trim bench then prints only ``untrimmed_v`` and ``leak_a`` at code 8.
-     - ``tests/test_calibrate.py`` (each refusal just past its limit) and ``tests/test_trim.py``, where the stand-in latch, whose trip does not move with the code, and a 1 kOhm stand-in that conducts from the start both make the calibrator refuse and the bench print ``leak_a`` and exit 0. The fault ``extra_inverter`` comes later (``fault:extra_inverter``).
+     - ``tests/test_calibrate.py`` (each refusal just past its limit) and ``tests/test_trim.py``, where the stand-in latch, whose trip does not move with the code, and a 1 kOhm stand-in that conducts from the start both make the calibrator refuse and the bench print ``leak_a`` and exit 0. The fault ``extra_inverter`` in every ``signoff run``, where the bench printed ``leak_a`` of 0.260 to 0.290 A at the seven 25 C corners (see Planted faults below).
    * - R9
      - A one-code error moves the trip by at most 0.1 V and never leaves the 0.2 V window, so ``calibrator_off_by_one`` could never fail ``trip``.
      - breaks the fault gate and the release
@@ -127,7 +127,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
 Third review
 ------------
 
-A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches and are below. T1 comes with the planted faults (``fault:r_short``, ``fault:c_open``), T4 with the characterisation of the highest operating rail and T5 with the datasheet (``views:datasheet``).
+A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches and T1 with the planted faults, and all three are below. T4 comes with the characterisation of the highest operating rail and T5 with the datasheet (``views:datasheet``).
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,52 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - severity
      - fix
      - covered by
+   * - T1
+     - A layout fault that breaks LVS leaves the extracted netlist with only the top cell's labelled nets, and the layout labels only the six ports. The pulse bench's probe of ``v(xdut.g)`` for ``gate_min_v`` is then an ngspice error that voids the run, and signoff counts a crash as no catch.
+     - loses ``r_short_pulse`` and ``c_open_pulse``
+     - The pulse bench probes ``g`` only where the netlist names it, and otherwise withholds ``gate_min_v`` with a message and prints both peaks. A surge run also stops once the rail passes 6.3 V, because with the big FET at a quarter of its width ngspice crawled for minutes near 6.5 V, where the kit's models have no breakdown.
+     - Faults ``r_short_pulse``, ``c_open_pulse`` and ``big_fet_quarter`` in every ``signoff run`` (see Planted faults below), and ``tests/test_bench.py``, which runs the bench on a stand-in clamp without a net ``g`` and reads a stored log of surge runs that stopped.
    * - T2
      - The trim bench was to ramp across the window from an operating point. Near 3.3 V such a start gave false solutions before (F5 with ``s`` at 16 V, F7 with 158 V to 266 V across poly segments). With the extra inverter the clamp conducts from the start, so there is no rising crossing, and a bench that treats the missing crossing as a failed simulation exits non-zero before the calibrator's refusal path can print ``leak_a``.
      - spoils the 500-sample proof, loses ``extra_inverter``
      - Every trim and steps run starts from 0 V inside its transient: 0 to 3.0 V in 20 us, 5 us of settling, then 5 mV/us towards 5.5 V. A code that already draws the trip current where the slow ramp starts, or never reaches it, has its trip withheld with a message, and the bench exits normally; a failed simulation still exits non-zero.
-     - ``tests/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples and all 200 pulse samples printed every figure (``doc/mc.rst``). The fault ``extra_inverter`` itself comes later (``fault:extra_inverter``).
+     - ``tests/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples and all 200 pulse samples printed every figure (``doc/mc.rst``). The fault ``extra_inverter`` in every ``signoff run``: no code had a trip, the calibrator refused, and the bench printed ``leak_a`` at code 8 and exited 0.
    * - T3
      - With 200 pulse samples in CI, each trimmed first once the calibrator exists, the pulse runs alone take about 47 minutes on two cores, and CI about 80.
      - breaks the 60 minute CI limit on two cores
      - CI keeps to the specification's 40 samples in ``signoff run``. The 200 pulse samples moved into ``make mc`` with the 500 trim samples, outside CI. A trim run must stay under 10 s and a steps run under 40 s on one core. The benchmarks for two cores are ``signoff run`` under 25 minutes and CI under 45.
      - ``signoff run signoff/clamp.toml`` in ``.ci/run`` on a fresh clone of the calibrator's commit under ``taskset -c 0,1``: 269 s in all (237 s of benches, 31 s for the two calibrator faults), with a trim analysis at 25 C in each of the 13 pulse and 13 ramp runs and in each of the 57 trim runs, which then run the trimmed trip and the standby current in a second ngspice process. The whole job took 16 minutes 36 seconds, with the tests at 228 s. Before the calibrator, ``signoff run`` took 155 s in the same kind of run.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a copy of the project before it rebuilds what the patch touches. The argument was worked out before the runs, and the figure is the one that failed in the fault run of ``signoff run signoff/clamp.toml --only faults`` on the commit that planted them (the CI run of that commit gave the same figures).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - entry and patch
+     - why the named check fails
+     - what failed
+   * - ``big_fet_quarter``: the big FET at 215 um in ``design/clamp.sizes.toml``
+     - At 0.5 A a quarter of the width needs about 2.3 mA per um, three times what the hand table gives at a 6 V gate and drain (0.79 mA per um at ``tt``), so the plateau alone lies well above 6.0 V.
+     - ``pulse_peak``: 6.498 V at ``ss_rc_low``, every run of both starts passing 6.3 V and stopping there (26 of 26 over 6.0 V).
+   * - ``r_short_lvs``: a met1 strap along each segment of ``R_T``, layout only
+     - ``x`` and the middle of ``R_T`` join ``vss`` in the layout but not in the schematic.
+     - ``lvs``: 7 resistors in the layout against 8, and the schematic's net ``x`` unmatched.
+   * - ``r_short_pulse``: the same strap
+     - With ``x`` on ``vss`` the detector never fires, and the rail rises at 0.5 A into 100 pF, 5 V per ns, while the static path takes several ns (``t_s`` is 6.7 ns at ``tt``), so from 3.3 V the rail passes 6.0 V within a nanosecond.
+     - ``pulse_peak``: 6.636 V at ``ff_cold``; run A passed 6.3 V at all 13 corners (20 of 26 runs over 6.0 V). From 0 V the chain still lags the rail and fires the big FET, so run B stayed below 6.0 V at most corners.
+   * - ``c_open_lvs``: the top plate of ``C_T`` not tied to its ``vdd`` track, layout only
+     - The plate becomes a net of its own.
+     - ``lvs``: 16 nets in the layout against 15, port ``vdd`` lacking the capacitor's top plate.
+   * - ``c_open_pulse``: the same opening
+     - ``R_T`` holds ``x`` at ``vss`` and nothing couples the edge in, so the case is that of ``r_short_pulse``.
+     - ``pulse_peak``: 6.500 V at ``tt``; run A passed 6.3 V at all 13 corners (13 of 26 runs over 6.0 V).
+   * - ``extra_inverter``: a third inverter at the sizes of stage 2, in the device list
+     - With an odd chain ``g`` rests at the rail, so the big FET conducts at 3.3 V, about 0.3 mA per um over 860 um.
+     - ``leakage``: 0.290 A at ``sf`` (0.260 to 0.290 A at the seven 25 C corners); no code had a trip and the calibrator refused, so the bench printed ``leak_a`` at code 8.
+
+The calibrator's two faults and the two guard-ring faults are described under R9 and F8.
+

@@ -51,6 +51,12 @@ RESET_CODE = calibrate.UNTRIMMED_CODE
 DISCHARGED_V = 0.1
 PRECHARGED_V = 0.1
 MEASURES = ("zero_a", "start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b", "trip_up", "hold")
+GATE_NET = "g"
+
+# A surge run stops once the rail passes this level, and its peak then reads as at least this, which the
+# 6.0 V row still fails. The plateau figures of a stopped run A are withheld, as the run ends before them.
+STOP_V = 6.3
+AFTER_PEAK = ("gate_min", "recovered")
 RUNS = 3
 
 
@@ -111,10 +117,30 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def deck(setting, threshold, code=RESET_CODE):
+def clamp_nets(netlist):
+    """Every word after the name of an element inside .subckt clamp, in lower case: its nets among them."""
+    found, inside = set(), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if inside:
+                found.update(word for word in [words[0][1:], *words[1:]] if word and "=" not in word)
+        elif words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "clamp"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            found.update(word for word in words[1:] if "=" not in word)
+    return found
+
+
+def deck(setting, threshold, code=RESET_CODE, gate=True):
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
     return render("pulse.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(code), threshold=threshold,
+                  gate=gate, stop_v=STOP_V,
                   surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
                   precharge_ohm=PRECHARGE_OHM, precharge_up=PRECHARGE_UP_S, ramp_up=RAMP_UP_S, ramp_top=RAMP_TOP_V,
                   ramp_dwell=RAMP_DWELL_S, ramp_bottom=RAMP_BOTTOM_V, ramp_end=RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S,
@@ -144,18 +170,36 @@ def check_runs(measured, vdd):
         raise BenchError(f"run B started at {measured['start_b']:.3g} V, not from a discharged rail")
 
 
+def stopped(measured, run):
+    """Whether a surge run ended at the stop, the rail having passed STOP_V."""
+    return measured[f"peak_{run}"] >= STOP_V
+
+
+def check_plateau(measured):
+    """A run A that did not stop must have measured its plateau; one that stopped has no plateau to measure."""
+    if stopped(measured, "a"):
+        return
+    if missing := [name for name in AFTER_PEAK if name in measured and measured[name] is None]:
+        raise BenchError(f"measure {missing[0]} failed, though run A did not stop")
+
+
 def figure_lines(measured):
-    """The lines for signoff, peak_v from run A and then run B."""
-    lines = [
-        f"peak_v = {_number(measured['peak_a'])}",
-        f"peak_v = {_number(measured['peak_b'])}",
-        f"gate_min_v = {_number(measured['gate_min'])}",
-        f"trip_up_v = {_number(measured['trip_up'])}",
-        f"hold_v = {_number(measured['hold'])}",
-    ]
-    if measured["hold"] >= HOLD_MIN_V:
-        lines.append(f"recovered_v = {_number(measured['recovered'])}")
+    """The lines for signoff, peak_v from run A and then run B; gate_min_v only where the gate was probed and
+    run A reached the plateau."""
+    lines = [f"peak_v = {_number(measured['peak_a'])}", f"peak_v = {_number(measured['peak_b'])}"]
+    for run, name in (("a", "A"), ("b", "B")):
+        if stopped(measured, run):
+            lines.append(f"pulse: run {name} stopped once the rail passed {STOP_V:g} V, so its peak_v is where it stopped")
+    if stopped(measured, "a"):
+        lines.append("pulse: gate_min_v and recovered_v are withheld, as run A stopped before the plateau")
+    elif "gate_min" not in measured:
+        lines.append(f"gate_min_v is withheld, as the netlist has no net {GATE_NET} to probe")
     else:
+        lines.append(f"gate_min_v = {_number(measured['gate_min'])}")
+    lines += [f"trip_up_v = {_number(measured['trip_up'])}", f"hold_v = {_number(measured['hold'])}"]
+    if not stopped(measured, "a") and measured["hold"] >= HOLD_MIN_V:
+        lines.append(f"recovered_v = {_number(measured['recovered'])}")
+    elif not stopped(measured, "a"):
         lines.append(f"recovered_v is withheld because the clamp holds down to {measured['hold']:.3f} V, "
                      f"below {HOLD_MIN_V} V, and would stay latched on a real supply")
     return lines
@@ -168,9 +212,16 @@ def pulse(setting):
     print(f"pulse: code {code}, corner {setting.corner} at {setting.temp:g} C, hold and trip at {threshold * 1e3:.3g} mA, "
           f"log in {setting.folder / 'pulse.log'}")
 
+    # A layout that does not match the schematic is extracted with only the ports named, so probe the
+    # gate only where the netlist has it.
+    gate = GATE_NET in clamp_nets(setting.netlist)
+    if not gate:
+        print(f"pulse: the netlist has no net {GATE_NET}, so its lowest voltage on the plateau is not measured")
+
     # simulate the three runs in one ngspice process
-    text = spice.run(deck(setting, threshold, code), setting.folder, "pulse")
-    measured = spice.measures(text, MEASURES)
+    text = spice.run(deck(setting, threshold, code, gate), setting.folder, "pulse")
+    measured = spice.measures(text, [name for name in MEASURES if gate or name != "gate_min"], may_fail=AFTER_PEAK)
+    check_plateau(measured)
     check_analyses(text, setting.temp)
     check_runs(measured, setting.vdd)
 

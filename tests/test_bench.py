@@ -267,3 +267,79 @@ def test_sizes_without_big_fail():
 
 def test_design_sizes_give_threshold():
     assert bench.threshold_amps(sizes.load()) > 0
+
+
+# probe the gate only where the netlist has it
+
+def test_clamp_nets_read_every_element(tmp_path):
+    print("nets of a clamp with parasitic resistors and a continued line")
+    netlist = tmp_path / "clamp.spice"
+    netlist.write_text(".subckt clamp vdd vss trim0 trim1 trim2 trim3\nR1 g g__1 12.5\nX1 vdd g__1 vss vss\n"
+                       "+ sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5\n.ends\n.subckt other a b\nR2 n1 b 1\n.ends\n")
+    found = bench.clamp_nets(netlist)
+    assert {"g", "g__1", "vdd", "vss", "sky130_fd_pr__nfet_g5v0d10v5"} <= found
+    assert "n1" not in found and "w=20" not in found
+
+
+def test_pulse_deck_without_gate_probes_no_inner_net():
+    setting = bench.Setting(CASES / "header_standin.spice", CASES / "clamp_standin.spice", Path("/tmp"), "tt", 25.0, 3.3)
+    assert "v(xdut.g)" in bench.deck(setting, 0.86e-3, 9)
+    assert "xdut." not in bench.deck(setting, 0.86e-3, 9, gate=False)
+
+
+def test_figure_lines_without_gate_withhold_gate_min():
+    measured = {"peak_a": 5.6, "peak_b": 5.0, "trip_up": 4.0, "hold": 3.8, "recovered": 3.29}
+    lines = bench.figure_lines(measured)
+    assert [line.split(" =")[0] for line in lines if " = " in line] == ["peak_v", "peak_v", "trip_up_v", "hold_v", "recovered_v"]
+    assert any("gate_min_v is withheld" in line for line in lines)
+
+
+def test_bench_runs_on_standin_without_gate(tmp_path):
+    print("pulse bench on a stand-in clamp without a net g")
+    environment = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
+    done = subprocess.run([sys.executable, "-m", "liptrim.bench", "pulse"], cwd=ROOT, capture_output=True, text=True,
+                          env=environment | signoff_environment(tmp_path, CASES / "clamp_standin_nogate.spice"),
+                          timeout=120)
+    assert done.returncode == 0, done.stderr
+    names = [name for name, _ in figures(done.stdout.splitlines())]
+    assert names == ["code", "peak_v", "peak_v", "trip_up_v", "hold_v", "recovered_v"]
+    assert "gate_min_v is withheld, as the netlist has no net g" in done.stdout
+
+
+# stop a surge run above the row
+
+def plateau(**changes):
+    return {"peak_a": 5.6, "peak_b": 5.0, "gate_min": 5.5, "trip_up": 4.0, "hold": 3.8, "recovered": 3.29} | changes
+
+
+@pytest.mark.parametrize("peak, stops", [(6.2999, False), (6.3, True), (6.3001, True)])
+def test_run_a_stops_at_the_stop_level(peak, stops):
+    print(f"run A peaking at {peak} V")
+    lines = bench.figure_lines(plateau(peak_a=peak))
+    names = [line.split(" =")[0] for line in lines if " = " in line]
+    assert ("recovered_v" in names) != stops and ("gate_min_v" in names) != stops
+    assert any("run A stopped" in line for line in lines) == stops
+
+
+def test_stopped_run_b_keeps_the_plateau_figures():
+    lines = bench.figure_lines(plateau(peak_b=6.31))
+    assert any("run B stopped" in line for line in lines)
+    assert [line.split(" =")[0] for line in lines if " = " in line] == \
+        ["peak_v", "peak_v", "gate_min_v", "trip_up_v", "hold_v", "recovered_v"]
+
+
+@pytest.mark.parametrize("name", ["gate_min", "recovered"])
+def test_failed_plateau_measure_of_a_run_that_did_not_stop_fails(name):
+    with pytest.raises(bench.BenchError, match=f"{name} failed"):
+        bench.check_plateau(plateau(**{name: None}))
+    bench.check_plateau(plateau(peak_a=6.31, **{name: None}))
+
+
+def test_stopped_log_prints_both_peaks(bench_on_log):
+    print("a big FET at a quarter of its width, whose surge runs pass 6.3 V")
+    status, out, err = bench_on_log("pulse", "pulse_stopped.txt")
+    assert status == 0, err
+    found = figures(out.splitlines())
+    assert found[:3] == [("code", "9"), ("peak_v", "6.30634"), ("peak_v", "6.36691")]
+    assert [name for name, _ in found[3:]] == ["trip_up_v", "hold_v"]
+    assert "run A stopped" in out and "run B stopped" in out

@@ -28,12 +28,18 @@ vforce force 0 pwl(0 0 {{ ramp_up | number }} {{ ramp_top | number }} {{ (ramp_u
 .control
 set num_threads=1
 
+* Stop a surge run once the rail passes stop_v, above the 6.0 V row. The kit's models have no junction
+* breakdown, and with the big FET at a quarter of its width ngspice crawled for minutes near 6.5 V.
+stop when v(vdd) > {{ stop_v | number }}
+
 * run A, surge on the rail once it is precharged
 tran 1n {{ (recovery + 1e-6) | number }} 0 50n
 meas tran zero_a find v(vdd) at=0
 meas tran start_a find v(vdd) at={{ (start + delay / 2) | number }}
 meas tran peak_a max v(vdd) from={{ start | number }}
+{% if gate %}
 meas tran gate_min min v(xdut.g) from={{ (plateau + firing) | number }} to={{ (plateau + width) | number }}
+{% endif %}
 meas tran recovered find v(vdd) at={{ recovery | number }}
 
 * run B from 0 V
@@ -44,6 +50,7 @@ meas tran start_b find v(vdd) at={{ (delay / 2) | number }}
 meas tran peak_b max v(vdd)
 
 * run C on the stiff ramp
+delete all
 alter @isurge[pulse] = [ 0 0 {{ delay | number }} {{ edges }} ]
 alter rforce 1m
 tran 100n {{ ramp_end | number }} 0 200n

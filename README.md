@@ -100,6 +100,8 @@ When any of `tt`, `ff`, `ss`, `fs` and `sf` has an untrimmed trip at 25 C more t
 
 Every command bench that needs a trimmed clamp first trims it at 25 C, as a part is trimmed once in test (see Calibrator below), and then runs at the corner's own temperature with that code. The `pulse` bench (`liptrim/bench.py`) is a command bench. signoff runs it once for each corner on the extracted netlist, at the calibrated code, which it prints as `code`. It drives 0.5 A into the rail and 100 pF (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V, and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after the surge (`recovered_v`) only when the hold voltage is 3.45 V or more, because a clamp that holds below the operating rail stays latched on a real storage capacitor even though the 10 kOhm source lets it release in the bench.
 
+The bench prints `gate_min_v`, the lowest gate voltage over the plateau, only where the extracted netlist names the net `g`. A layout that does not match the schematic is extracted with only its ports named, and the bench then withholds `gate_min_v` with a message and still prints both peaks, so that a layout fault fails `pulse_peak` instead of crashing the run. A surge run stops once the rail passes 6.3 V, above the 6.0 V row, and its `peak_v` is then where it stopped, with a message, and the plateau figures of a stopped run A are withheld. The kit's models have no junction breakdown, and with the big FET at a quarter of its width ngspice crawled for minutes with the rail near 6.5 V, at `tt` with no end in 10 minutes. No run of the real clamp reaches the stop, so its figures are the same as without it.
+
 Run A does not trust the operating point at the precharged rail. It starts from 0 V, ramps the precharge supply up to 3.3 V in 20 us, lets the rail settle for 10 us and only then applies the surge, and the bench refuses a run whose rail is more than 0.1 V from 0 V at the start. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of a 200-sample draw at `tt` settled on false solutions, with the rail near 1 V and two segments of one poly resistor carrying 158 V to 266 V across their bodies, where the kit's voltage coefficient makes the resistance negative. `make mc` runs the pulse bench on the same 200 samples outside CI (`signoff sim signoff/clamp.toml pulse --corner tt --samples 200`). The optimiser's pulse run starts the same way.
 
 The `ramp` bench powers the rail up from 0 V to 3.3 V in 20 us and holds it for 20 us, first with the trim pins at code 0 and then at the calibrated code, in one ngspice process. It prints the calibrated `code`, then `peak_a`, the largest current into `vdd`, for each code in that order, and `settled_a`, the current at the end of the hold. Code 0 is the power-up code: the trim pins must be held there until the calibrated code is loaded, because code 8 gives a part trimmed to a low code a trip well below its own. The bench refuses a run whose rail is more than 1 mV from 0 V at the start or from 3.3 V at the end of the ramp and of the hold, or whose analysis ran at another temperature than the corner's.
@@ -194,6 +196,10 @@ The pulse bench reads its trip and hold on a ramp 5,000 times faster (5 V in 100
 ## Reading the sign-off
 
 `signoff run` writes the table of the specification to `build/signoff/clamp/spec/table.md`. Each row gives its limit, its worst figure and the corner or sample where it lies, the least and greatest figure over all corners, and whether the row is met. Every printed figure, with its row and corner, is in `build/signoff/clamp/spec/values.csv`.
+
+## Planted faults
+
+Every `signoff run` also plants the faults of `signoff/clamp.toml`, each a patch in `tests/faults/` applied to a copy of the project, and fails when a fault is not caught by its check: the big FET at a quarter of its width (`pulse_peak`), `R_T` shorted and `C_T` opened in the layout (`lvs` and `pulse_peak` for each), an extra inverter in the chain (`leakage`), the two calibrator errors (`trip`, `trip_centre`) and the two missing guard rings (`make guard-check`). `doc/design_review.rst` gives, for each, why its check fails and the figure that failed.
 
 ## Open items
 
