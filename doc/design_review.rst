@@ -118,7 +118,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F7
      - The kit models the body of ``res_xhigh_po`` with a voltage coefficient whose factor falls to zero near 100 V across a segment (96 V for ``R_G``, 226 V for the longest ``R_S`` segment) and turns negative beyond it. Newton iterations that wander there settle on false solutions. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of 200 at ``tt`` started run A of the pulse bench at about 1 V, with two segments of ``R_H`` or ``R_B3`` carrying 158 V to 266 V. A DC sweep of the rail from 0 to 10 V restarted failed points from scratch and landed on such solutions or on the latch's other state, from 3.94 V on at ``tt``, and stopped with errors at most of the nine characterisation points.
      - Every bench starts from the discharged clamp at 0 V. Run A of the pulse bench and of the optimiser's pulse run ramp the precharge up inside the transient and settle before the surge. The ``dc`` bench and ``tb_dc`` ramp the rail slowly (1 s each way) instead of sweeping it, and the ``dc`` bench uses no sample at which an inner net or a resistor terminal lies more than 0.5 V outside the rails.
-     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran in the run of ``doc/mc.rst``), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
+     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran on the layout before the guard rings; on the layout with them, samples 64 and 94 gave no figure, as ``doc/mc.rst`` lists, and ``liptrim:mc500`` stays open), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
    * - F8
      - The NMOS row, the PMOS well and the big FET each sat in a single tap ring, and the poly resistor array had none. The big FET injects substrate current in every surge, and dense, close substrate and well contacts are the best measure against latch-up (*ESD Protection Notes*, section 2.3), while the circuits near a clamp want guard rings against substrate coupling (*ESD Protection Network Design*, section 4.3).
      - The big FET keeps its p+ ring tied to ``vss`` and gains an outer n+ ring in its own band of n-well, tied to ``vdd`` through the drain plate. The resistor array gets a p+ ring tied to ``vss``. Every ring is closed, contacted along its whole length and strapped to its rail in metal.
@@ -147,12 +147,12 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - The trim bench was to ramp across the window from an operating point. Near 3.3 V such a start gave false solutions before (F5 with ``s`` at 16 V, F7 with 158 V to 266 V across poly segments). With the extra inverter the clamp conducts from the start, so there is no rising crossing, and a bench that treats the missing crossing as a failed simulation exits non-zero before the calibrator's refusal path can print ``leak_a``.
      - spoils the 500-sample proof, loses ``extra_inverter``
      - Every trim and steps run starts from 0 V inside its transient: 0 to 3.0 V in 20 us, 5 us of settling, then 5 mV/us towards 5.5 V. A code that already draws the trip current where the slow ramp starts, or never reaches it, has its trip withheld with a message, and the bench exits normally; a failed simulation still exits non-zero.
-     - ``tests/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples and all 200 pulse samples printed every figure (``doc/mc.rst``). The fault ``extra_inverter`` in every ``signoff run``: no code had a trip, the calibrator refused, and the bench printed ``leak_a`` at code 8 and exited 0.
+     - ``tests/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples printed every figure on both layouts, and all 200 pulse samples did before the guard rings (``doc/mc.rst`` now lists the two that did not after them). The fault ``extra_inverter`` in every ``signoff run``: no code had a trip, the calibrator refused, and the bench printed ``leak_a`` at code 8 and exited 0.
    * - T3
      - With 200 pulse samples in CI, each trimmed first once the calibrator exists, the pulse runs alone take about 47 minutes on two cores, and CI about 80.
      - breaks the 60 minute CI limit on two cores
      - CI keeps to the specification's 40 samples in ``signoff run``. The 200 pulse samples moved into ``make mc`` with the 500 trim samples, outside CI. A trim run must stay under 10 s and a steps run under 40 s on one core. The benchmarks for two cores are ``signoff run`` under 25 minutes and CI under 45.
-     - ``signoff run signoff/clamp.toml`` in ``.ci/run`` on a fresh clone of the calibrator's commit under ``taskset -c 0,1``: 269 s in all (237 s of benches, 31 s for the two calibrator faults), with a trim analysis at 25 C in each of the 13 pulse and 13 ramp runs and in each of the 57 trim runs, which then run the trimmed trip and the standby current in a second ngspice process. The whole job took 16 minutes 36 seconds, with the tests at 228 s. Before the calibrator, ``signoff run`` took 155 s in the same kind of run.
+     - ``signoff run signoff/clamp.toml`` in ``.ci/run`` on a fresh clone of the calibrator's commit under ``taskset -c 0,1``: 269 s in all (237 s of benches, 31 s for the two calibrator faults), with a trim analysis at 25 C in each of the 13 pulse and 13 ramp runs and in each of the 57 trim runs, which then run the trimmed trip and the standby current in a second ngspice process. The whole job took 16 minutes 36 seconds, with the tests at 228 s. Before the calibrator, ``signoff run`` took 155 s in the same kind of run. With the ten planted faults, ``signoff run`` in ``.ci/run`` on a fresh clone of the commit that planted them took 733 s on two cores (330 s of benches, 402 s of faults) and the whole job 1,391 s, while ``signoff run`` without the faults took 358 s on two other cores at the same time. On the whole machine (8 cores) and a fresh clone of the same commit, ``signoff run`` took 342 s with the faults (115 s of benches, 226 s of faults) and 98 s without them.
 
 Planted faults
 --------------

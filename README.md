@@ -18,7 +18,7 @@ This command passes the tests:
 
     make test
 
-`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone of the repairs' commit, held to two cores with `taskset -c 0,1` and with an empty HOME, took 841 s: the tests 118 s (with the virtual environment), `make size-check` 365 s, `signoff run` 305 s, `make tb` 15 s and `make characterise` 36 s. On the whole machine (8 cores) the same job took 385 s.
+`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone of the commit that planted the faults, held to two cores with `taskset -c 0,1` and with an empty HOME, took 1,391 s: the tests 146 s (with the virtual environment), `make size-check` 433 s, the build and `make guard-check` a few seconds, `signoff run` 733 s (330 s of benches and 402 s for the ten faults), `make tb` 22 s and `make characterise` 54 s. `make mc` was running on the other six cores at the time.
 
 ## Flow
 
