@@ -76,7 +76,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - The trim register holds the reset code 8 until the calibrated code is loaded. A part trimmed to a low code (higher trip) then powers up with a trip several tenths of a volt below its trimmed one, and at 125 C the ramp to 3.3 V can fire the clamp.
      - breaks ``ramp_peak`` on power-up
      - Hold the trim pins at code 0, the highest trip, until the calibrated code is loaded, and keep code 8 for calibration only. The ramp bench must run at code 0 as well.
-     - The ``ramp`` bench powers the rail up at code 0 and then at code 8, in one ngspice process, and ``ramp_peak`` judges both at all 13 corners. In the same sign-off run the worst peak was 3.34 uA at code 0 and 3.32 uA at code 8, both at ``sf_hot``. The datasheet's rule (hold the pins at code 0 until the calibrated code is loaded) stands on ``views:datasheet``. The case held for the first sizes of the static path in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C was 3.70 V, is trimmed to a code below 8, so it powered up with code 8 in exactly this state. The resized static path draws 1.2 uA at ``ff``, 125 C and code 8 in the same kind of run, so the process corners no longer show it, but a part whose untrimmed trip lies 0.4 V low still would.
+     - The ``ramp`` bench powers the rail up at code 0 and then at the calibrated code (code 8 before the calibrator existed), in one ngspice process, and ``ramp_peak`` judges both at all 13 corners. In the sign-off run at code 8 the worst peak was 3.34 uA at code 0 and 3.32 uA at code 8, both at ``sf_hot``. The datasheet's rule (hold the pins at code 0 until the calibrated code is loaded) stands on ``views:datasheet``. The case held for the first sizes of the static path in a short schematic run at ``ff`` and 125 C with the rail ramped slowly up to 5 V: at code 8 the trip was 3.41 V and the clamp drew 336 uA at 3.3 V, while at code 0 the trip was 4.06 V and the current 1.2 uA. A part at ``ff``, whose untrimmed trip at 25 C was 3.70 V, is trimmed to a code below 8, so it powered up with code 8 in exactly this state. The resized static path draws 1.2 uA at ``ff``, 125 C and code 8 in the same kind of run, so the process corners no longer show it, but a part whose untrimmed trip lies 0.4 V low still would.
 
 Found while building the first cut
 ----------------------------------

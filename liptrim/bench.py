@@ -119,21 +119,7 @@ def _number(value):
 
 def clamp_nets(netlist):
     """Every word after the name of an element inside .subckt clamp, in lower case: its nets among them."""
-    found, inside = set(), False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].startswith("+"):
-            if inside:
-                found.update(word for word in [words[0][1:], *words[1:]] if word and "=" not in word)
-        elif words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == "clamp"
-        elif words[0] == ".ends":
-            inside = False
-        elif inside:
-            found.update(word for word in words[1:] if "=" not in word)
-    return found
+    return {word.lower() for words in clamp_elements(netlist) for word in words[1:] if "=" not in word}
 
 
 def deck(setting, threshold, code=RESET_CODE, gate=True):
@@ -571,19 +557,33 @@ def _base(net):
     return net.split("__")[0].lower()
 
 
-def clamp_instances(netlist):
-    """The words of every subcircuit instance inside .subckt clamp."""
-    inside = False
+def clamp_elements(netlist):
+    """The words of every element inside .subckt clamp, with its continuation lines joined on."""
+    inside, element = False, None
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*"):
             continue
+        if words[0].startswith("+"):
+            if element is not None:
+                element += [word for word in [words[0][1:], *words[1:]] if word]
+            continue
+        if element is not None:
+            yield element
+        element = None
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "clamp"
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "xX":
-            yield words
+        elif inside:
+            element = words
+    if element is not None:
+        yield element
+
+
+def clamp_instances(netlist):
+    """The words of every subcircuit instance inside .subckt clamp."""
+    return (words for words in clamp_elements(netlist) if words[0][0] in "xX")
 
 
 def big_fets(netlist, count):
