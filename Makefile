@@ -3,7 +3,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv guard-check lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise mc test clean
+.PHONY: all venv guard-check lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise mc veriloga veriloga-fit veriloga-check test clean
 
 all: netlist layout views
 
@@ -125,6 +125,33 @@ mc: netlist layout views | $(INSTALLED)
 	-signoff sim signoff/clamp.toml trim --corner tt --samples $(MC_TRIM_SAMPLES)
 	-signoff sim signoff/clamp.toml pulse --corner tt --samples $(MC_PULSE_SAMPLES)
 	$(PYTHON) -m liptrim.mc --trim $(MC_TRIM_SAMPLES) --pulse $(MC_PULSE_SAMPLES)
+
+# Verilog-A model: compile it, fit it to the extracted clamp (outside CI), and check it against the clamp.
+# The fit writes views/clamp_va.csv from the model_fit runs and the model from that table; the check first
+# regenerates the model from the committed table, so a model edited by hand or a stale table fails it.
+MODEL_CORNERS := tt,ss,ff,tt_cold,tt_hot
+MODEL_RUNS := build/signoff/veriloga.sim
+
+veriloga: build/views/clamp.osdi
+
+build/views/clamp.osdi: views/clamp.va
+	mkdir -p build/views
+	openvaf $< -o $@
+
+veriloga-fit: netlist layout views | $(INSTALLED)
+	rm -rf $(MODEL_RUNS).model_fit
+	signoff sim signoff/veriloga.toml model_fit --corner $(MODEL_CORNERS)
+	$(PYTHON) -m liptrim.veriloga table
+	$(PYTHON) -m liptrim.veriloga write
+
+# signoff sim's status is not used, so that a run that printed nothing is reported by the check, which fails on it
+veriloga-check: netlist layout views | $(INSTALLED)
+	$(PYTHON) -m liptrim.veriloga write --out build/views/clamp.va
+	cmp views/clamp.va build/views/clamp.va || { echo "veriloga-check: views/clamp.va differs from the model that views/clamp_va.csv gives" >&2; exit 1; }
+	$(MAKE) veriloga
+	rm -rf $(MODEL_RUNS).model
+	-signoff sim signoff/veriloga.toml model --corner $(MODEL_CORNERS)
+	$(PYTHON) -m liptrim.veriloga check
 
 test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

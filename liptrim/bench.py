@@ -1,6 +1,7 @@
 """Clamp command benches"""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -122,11 +123,12 @@ def clamp_nets(netlist):
     return {word.lower() for words in clamp_elements(netlist) for word in words[1:] if "=" not in word}
 
 
-def deck(setting, threshold, code=RESET_CODE, gate=True):
+def deck(setting, threshold, code=RESET_CODE, gate=True, osdi=None, stiff=True):
+    """The pulse bench's deck; osdi loads a compiled model first, and stiff=False leaves out run C."""
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
     return render("pulse.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(code), threshold=threshold,
-                  gate=gate, stop_v=STOP_V,
+                  gate=gate, stop_v=STOP_V, osdi=osdi, stiff=stiff,
                   surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
                   precharge_ohm=PRECHARGE_OHM, precharge_up=PRECHARGE_UP_S, ramp_up=RAMP_UP_S, ramp_top=RAMP_TOP_V,
                   ramp_dwell=RAMP_DWELL_S, ramp_bottom=RAMP_BOTTOM_V, ramp_end=RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S,
@@ -767,15 +769,125 @@ def dc(setting):
     print(f"dc: done in {time.monotonic() - started:.1f} s")
 
 
-BENCHES = {"pulse": pulse, "ramp": ramp, "trim": trim, "steps": steps, "dc": dc}
+# compare the Verilog-A model with the extracted clamp on the same decks
+MODEL_CODES = (0, RESET_CODE, 15)
+MODEL_SIDES = ("clamp", "model")
+MODEL_LEAK_V = 3.3
+MODEL_ON_V = 5.0
+MODEL_POINTS_V = (2.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 10.0)
+MODEL_FILE = "figures.json"
+MODEL_PROCESSES = {"ss": -1, "tt": 0, "ff": 1}
+MODEL_SUBCKT = """* clamp subcircuit around the compiled Verilog-A model, written by liptrim.bench
+.model clamp_model clamp_va process={process}
+.subckt clamp vdd vss trim0 trim1 trim2 trim3
+nmodel vdd vss trim0 trim1 trim2 trim3 clamp_model
+.ends clamp
+"""
+
+
+def point_tag(volts):
+    return f"{volts:g}".replace(".", "v") + ("" if "." in f"{volts:g}" else "v")
+
+
+def sweep_deck(setting, codes, files, osdi=None):
+    return render("sweep.sp.j2", header=setting.header, netlist=setting.netlist, codes=codes,
+                  levels={code: pins(code) for code in codes}, files=files, osdi=osdi, ramp=SWEEP_RAMP_S,
+                  top=SWEEP_TOP_V, step=SWEEP_RAMP_S * SWEEP_STEP_V / SWEEP_TOP_V)
+
+
+def sweep_figures(side, code, up, down, threshold, points=()):
+    """Crossings of the threshold, the current at 3.3 V and 5 V, and at the fit points, of one code's sweep."""
+    check_sweeps(up, down)
+    found = {}
+    rising, falling = crossings(up, threshold), crossings(down, threshold)
+    if rising:
+        found[f"{side}_trip_{code}_v"] = rising[0]
+    if falling:
+        found[f"{side}_hold_{code}_v"] = falling[-1]
+    found[f"{side}_leak_{code}_a"] = point(up, MODEL_LEAK_V)[2]
+    found[f"{side}_i5v_{code}_a"] = point(up, MODEL_ON_V)[2]
+    for volts in points:
+        found[f"{side}_i_{point_tag(volts)}_a"] = point(up, volts)[2]
+    return found
+
+
+def model_side(setting, side, threshold, osdi=None):
+    """Every compared figure of one side: the sweeps of the three codes in one process, then a pulse run per code."""
+    found = {}
+    files = {code: f"sweep_{side}_{code}.dat" for code in MODEL_CODES}
+    for name in files.values():
+        (setting.folder / name).unlink(missing_ok=True)
+    text = spice.run(sweep_deck(setting, MODEL_CODES, files, osdi), setting.folder, f"sweep_{side}")
+    if wrong := spice.problems(text):
+        raise BenchError(f"the {side} sweep: ngspice reported {len(wrong)} problem(s), first: {wrong[0]}")
+    check_analyses(text, setting.temp, len(MODEL_CODES))
+    for code in MODEL_CODES:
+        up, down = split_sweep(read_sweep(setting.folder / files[code], ("v(vdd)", "i(vsense)")))
+        found.update(sweep_figures(side, code, up, down, threshold, MODEL_POINTS_V if code == RESET_CODE else ()))
+
+    # the surge from 3.3 V and from 0 V at each code, timed for the model's speed-up
+    started = time.monotonic()
+    for code in MODEL_CODES:
+        text = spice.run(deck(setting, threshold, code, gate=False, osdi=osdi, stiff=False), setting.folder,
+                         f"pulse_{side}_{code}")
+        measured = spice.measures(text, ("zero_a", "start_a", "peak_a", "recovered", "start_b", "peak_b"),
+                                  may_fail=("recovered",))
+        check_analyses(text, setting.temp, 2)
+        check_runs(measured, setting.vdd)
+        found[f"{side}_peak_a_{code}_v"] = measured["peak_a"]
+        found[f"{side}_peak_b_{code}_v"] = measured["peak_b"]
+        if measured["recovered"] is not None and not stopped(measured, "a"):
+            found[f"{side}_recovered_{code}_v"] = measured["recovered"]
+    found[f"{side}_pulse_s"] = time.monotonic() - started
+    return found
+
+
+def model(setting, osdi=None, process=None):
+    started = time.monotonic()
+    threshold = threshold_amps(sizing.load())
+    sides = ["clamp"]
+    if osdi is not None:
+        osdi = Path(osdi).resolve()
+        if not osdi.is_file():
+            raise BenchError(f"no compiled model at {osdi}; make veriloga writes it")
+        if process not in MODEL_PROCESSES:
+            raise BenchError(f"the model is fitted at processes {', '.join(MODEL_PROCESSES)}, not {process!r}")
+        sides.append("model")
+        (setting.folder / "model.spice").write_text(MODEL_SUBCKT.format(process=MODEL_PROCESSES[process]))
+    print(f"model: {' and '.join(sides)} at codes {', '.join(map(str, MODEL_CODES))}, corner {setting.corner} at "
+          f"{setting.temp:g} C, crossings at {threshold * 1e3:.3g} mA, logs in {setting.folder}")
+
+    # run each side on the same decks
+    found = {}
+    for side in sides:
+        netlist = setting.netlist if side == "clamp" else setting.folder / "model.spice"
+        found.update(model_side(replace(setting, netlist=netlist), side, threshold, osdi if side == "model" else None))
+        print(f"model: {side} done, its three pulse runs in {found[f'{side}_pulse_s']:.1f} s")
+
+    # print the figures and keep them for liptrim.veriloga
+    for name, value in found.items():
+        print(f"{name} = {_number(value)}")
+    (setting.folder / MODEL_FILE).write_text(json.dumps({"corner": setting.corner, "temp": setting.temp,
+                                                          "figures": found}, indent=1) + "\n")
+    print(f"model: done in {time.monotonic() - started:.1f} s")
+
+
+BENCHES = {"pulse": pulse, "ramp": ramp, "trim": trim, "steps": steps, "dc": dc, "model": model}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m liptrim.bench", description="run a clamp bench for signoff")
     parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--osdi", help="compiled Verilog-A model that the model bench runs beside the clamp")
     args = parser.parse_args(argv)
+    if args.osdi is not None and args.bench != "model":
+        parser.error("--osdi is only for the model bench")
     try:
-        BENCHES[args.bench](read_setting())
+        setting = read_setting()
+        if args.bench == "model":
+            model(setting, args.osdi, os.environ.get("SIGNOFF_PROCESS"))
+        else:
+            BENCHES[args.bench](setting)
     except (BenchError, DeckError, spice.SpiceError, sizing.SizesError, calibrate.CalibrationError, hand.HandError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -26,6 +26,9 @@ rforce rail force 1e12
 vforce force 0 pwl(0 0 {{ ramp_up | number }} {{ ramp_top | number }} {{ (ramp_up + ramp_dwell) | number }} {{ ramp_top | number }} {{ ramp_end | number }} {{ ramp_bottom | number }})
 
 .control
+{% if osdi %}
+pre_osdi {{ osdi }}
+{% endif %}
 set num_threads=1
 
 * Stop a surge run once the rail passes stop_v, above the 6.0 V row. The kit's models have no junction
@@ -49,6 +52,7 @@ tran 1n {{ discharged_end | number }} 0 50n
 meas tran start_b find v(vdd) at={{ (delay / 2) | number }}
 meas tran peak_b max v(vdd)
 
+{% if stiff %}
 * run C on the stiff ramp
 delete all
 alter @isurge[pulse] = [ 0 0 {{ delay | number }} {{ edges }} ]
@@ -56,6 +60,7 @@ alter rforce 1m
 tran 100n {{ ramp_end | number }} 0 200n
 meas tran trip_up find v(vdd) when i(vsense)={{ threshold | number }} rise=1
 meas tran hold find v(vdd) when i(vsense)={{ threshold | number }} fall=last
+{% endif %}
 quit
 .endc
 .end

@@ -6,7 +6,7 @@ The schematic, its netlist and the layout are all generated from `design/clamp.s
 
 ## Setting up
 
-The machine must have Python 3.11, xschem, Magic, ngspice and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the machine's sign-off command, which judges the extracted layout against the specification in `signoff/clamp.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the design is not signed off.
+The machine must have Python 3.11, xschem, Magic, ngspice, OpenVAF and the SKY130 PDK under `$PDK_ROOT`. The project also needs `signoff`, the machine's sign-off command, which judges the extracted layout against the specification in `signoff/clamp.limits.toml`. Only a run whose last line reads `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, and the design is not signed off.
 
 Every Python step of the project runs from the project's root in its own virtual environment, `.venv/`, which the Makefile makes from the dependencies and the test extra in `pyproject.toml`, with the machine's Python 3.11 (`python3.11` on your PATH, or give `BASE_PYTHON=`). The system's `python3` may be a newer, externally managed interpreter, and it is not used. `rm -rf build` leaves `.venv/` in place, and a change of `pyproject.toml` makes it anew. The package itself is not installed, so the `liptrim` commands named below run as `.venv/bin/python -m liptrim.cli COMMAND`, as the Makefile's targets do.
 
@@ -18,7 +18,7 @@ This command passes the tests:
 
     make test
 
-`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb` and `make characterise`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone of the commit that planted the faults, held to two cores with `taskset -c 0,1` and with an empty HOME, took 1,391 s: the tests 146 s (with the virtual environment), `make size-check` 433 s, the build and `make guard-check` a few seconds, `signoff run` 733 s (330 s of benches and 402 s for the ten faults), `make tb` 22 s and `make characterise` 54 s. `make mc` was running on the other six cores at the time.
+`.ci/run` does both, runs the optimiser's short check (`make size-check`), and after the sign-off runs `make tb`, `make characterise`, `make veriloga` and `make veriloga-check`. It prints `signoff/pending` and each step's wall time, and fails when the sign-off or any of those steps fails. One run of the whole job on a fresh clone of the commit that planted the faults, held to two cores with `taskset -c 0,1` and with an empty HOME, took 1,391 s: the tests 146 s (with the virtual environment), `make size-check` 433 s, the build and `make guard-check` a few seconds, `signoff run` 733 s (330 s of benches and 402 s for the ten faults), `make tb` 22 s and `make characterise` 54 s. `make mc` was running on the other six cores at the time.
 
 ## Flow
 
@@ -37,6 +37,9 @@ This command passes the tests:
 | sign-off | `make signoff` | `build/signoff/clamp/report.json`, and the table of every row in `build/signoff/clamp/spec/table.md` |
 | second simulation | `make tb` | the three testbenches exported to `build/tb/`, run at `tt` on the sign-off's extracted netlist and compared with the command benches |
 | DC characterisation | `make characterise` | the `dc` bench at `tt`, `ss` and `ff` and -40, 25 and 125 C, in `build/signoff/characterise.sim.dc/spec/values.csv` |
+| Verilog-A model | `make veriloga` | `build/views/clamp.osdi`, compiled by OpenVAF from `views/clamp.va` |
+| model fit | `make veriloga-fit` | `views/clamp_va.csv` from the extracted clamp at five cases, and `views/clamp.va` fitted to it, outside CI |
+| model check | `make veriloga-check` | the model regenerated from the table and compared with the extracted clamp on the same decks (`doc/veriloga.rst`) |
 | mismatch | `make mc` | the trim bench on 500 and the pulse bench on 200 `tt` samples, outside CI, and `doc/mc.rst` from `liptrim.mc` |
 
 Nothing under `build/` is committed. The specification is locked in `../shared/lock`, and `make lock` copies it into the project.
