@@ -97,9 +97,19 @@ update-views: build/lef/clamp.lef
 signoff: netlist layout views | $(INSTALLED)
 	signoff run signoff/clamp.toml
 
-# sweep the rail at tt, ss and ff and three temperatures; the figures land in build/signoff/characterise.sim.dc/spec/values.csv
+# Characterise the extracted clamp for the datasheet: the DC sweep and the trip at every code at tt, ss and ff
+# and three temperatures, the pulsed I-V at tt, ss and ff at 25 and 125 C, and the operating rail and the
+# power-up ramp at every corner. Each bench's figures land in build/signoff/characterise.sim.BENCH/spec/values.csv,
+# and liptrim.characterise then compares them with each other and prints each figure's worst corner.
+CHARACTERISE_JOBS ?=
+
 characterise: netlist layout views | $(INSTALLED)
-	signoff sim signoff/characterise.toml dc --corner tt,ss,ff --at temp=-40,25,125
+	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml dc --corner tt,ss,ff --at temp=-40,25,125
+	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml steps --corner tt,ss,ff --at temp=-40,25,125
+	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml pulsed_iv --corner tt,ss,ff --at temp=25,125
+	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml operating_rail
+	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml power_up
+	$(PYTHON) -m liptrim.characterise
 
 # Run after the sign-off: each testbench is exported, run on the extracted clamp with the tt header of
 # the sign-off run, and compared with the sign-off's command benches.

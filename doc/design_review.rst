@@ -127,7 +127,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
 Third review
 ------------
 
-A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches and T1 with the planted faults, and all three are below. T4 comes with the characterisation of the highest operating rail and T5 with the datasheet (``views:datasheet``).
+A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches, T1 with the planted faults and T4 with the characterisation of the highest operating rail, and all four are below. T5 comes with the datasheet (``views:datasheet``).
 
 .. list-table::
    :header-rows: 1
@@ -153,6 +153,11 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - breaks the 60 minute CI limit on two cores
      - CI keeps to the specification's 40 samples in ``signoff run``. The 200 pulse samples moved into ``make mc`` with the 500 trim samples, outside CI. A trim run must stay under 10 s and a steps run under 40 s on one core. The benchmarks for two cores are ``signoff run`` under 25 minutes and CI under 45.
      - ``signoff run signoff/clamp.toml`` in ``.ci/run`` on a fresh clone of the calibrator's commit under ``taskset -c 0,1``: 269 s in all (237 s of benches, 31 s for the two calibrator faults), with a trim analysis at 25 C in each of the 13 pulse and 13 ramp runs and in each of the 57 trim runs, which then run the trimmed trip and the standby current in a second ngspice process. The whole job took 16 minutes 36 seconds, with the tests at 228 s. Before the calibrator, ``signoff run`` took 155 s in the same kind of run. With the ten planted faults, ``signoff run`` in ``.ci/run`` on a fresh clone of the commit that planted them took 733 s on two cores (330 s of benches, 402 s of faults) and the whole job 1,391 s, while ``signoff run`` without the faults took 358 s on two other cores at the same time. On the whole machine (8 cores) and a fresh clone of the same commit, ``signoff run`` took 342 s with the faults (115 s of benches, 226 s of faults) and 98 s without them.
+   * - T4
+     - The highest operating rail was to be read as the rail at which a fired clamp lets go through a weak source. A weak source cannot hold a latched clamp (10 kOhm at 4 V gives under 0.1 mA against the 0.86 mA of the trip definition), so such a test finds the trip, not the latch, and would report a rail at which a real storage capacitor keeps the clamp latched.
+     - a datasheet figure that would let the clamp latch on the storage rail
+     - The ``operating_rail`` bench fires the clamp with the specified surge and then switches the rail onto a stiff source at the trial's voltage, and bisects to 10 mV for the highest rail at which the clamp's current falls to 10 uA or less within 20 us, at the calibrated code and codes 0 and 15 at every corner. At ``tt`` it also runs the pulse bench's deck, whose ``hold_v`` reads the same branch at the trip current on a stiff falling rail, and fails when the two differ by more than 30 mV.
+     - ``make characterise`` in CI (``doc/characterisation.rst``): at ``tt`` and code 9, ``release_top_v`` 3.868 V against ``hold_v`` 3.8495 V, 18.5 mV apart. The lowest figure at a calibrated code is 3.615 V at ``ff_hot``. ``tests/test_release.py`` reads stored trials that released and stayed latched, and the comparison just inside and past 30 mV.
 
 Planted faults
 --------------

@@ -14,6 +14,7 @@ from liptrim import calibrate
 from liptrim import hand
 from liptrim import sizes as sizing
 from liptrim import spice
+from liptrim.bisect import BisectError
 from liptrim.calibrate import pins
 from liptrim.deck import DeckError, macro_lines, render
 
@@ -546,10 +547,13 @@ def steps(setting):
     started = time.monotonic()
     found, _ = simulate_trips(setting, "steps", STEP_CODES, "trim step bench of the rail clamp")
 
-    # print each code's trip, then the figures
+    # print each code's trip, then the figures; trip_v only where every code has one, so that its order is the codes'
     for code in STEP_CODES:
         if found[code] is not None:
             print(f"steps: code {code} trips at {found[code]:.4f} V")
+    if all(found[code] is not None for code in STEP_CODES):
+        for code in STEP_CODES:
+            print(f"trip_v = {_number(found[code])}")
     for line in steps_lines(found):
         print(line)
     print(f"steps: done in {time.monotonic() - started:.1f} s")
@@ -872,7 +876,24 @@ def model(setting, osdi=None, process=None):
     print(f"model: done in {time.monotonic() - started:.1f} s")
 
 
-BENCHES = {"pulse": pulse, "ramp": ramp, "trim": trim, "steps": steps, "dc": dc, "model": model}
+# characterisation benches, in modules of their own that import this one
+def pulsed_iv(setting):
+    from liptrim import tlp
+    tlp.pulsed_iv(setting)
+
+
+def operating_rail(setting):
+    from liptrim import release
+    release.operating_rail(setting)
+
+
+def power_up(setting):
+    from liptrim import powerup
+    powerup.power_up(setting)
+
+
+BENCHES = {"pulse": pulse, "ramp": ramp, "trim": trim, "steps": steps, "dc": dc, "model": model, "pulsed_iv": pulsed_iv,
+           "operating_rail": operating_rail, "power_up": power_up}
 
 
 def main(argv=None):
@@ -888,11 +909,15 @@ def main(argv=None):
             model(setting, args.osdi, os.environ.get("SIGNOFF_PROCESS"))
         else:
             BENCHES[args.bench](setting)
-    except (BenchError, DeckError, spice.SpiceError, sizing.SizesError, calibrate.CalibrationError, hand.HandError) as error:
+    except (BenchError, BisectError, DeckError, spice.SpiceError, sizing.SizesError, calibrate.CalibrationError,
+            hand.HandError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1
     return 0
 
 
+# Run the package's copy of this module, because the characterisation benches import it by name and a
+# BenchError of __main__ would be another class, which main would not catch.
 if __name__ == "__main__":
-    sys.exit(main())
+    from liptrim import bench as package
+    sys.exit(package.main())

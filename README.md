@@ -36,7 +36,7 @@ This command passes the tests:
 | guard rings | `make guard-check` | `layout/guard.py` on the built GDS: every device in a closed, contacted ring of its body's type, tied to its net |
 | sign-off | `make signoff` | `build/signoff/clamp/report.json`, and the table of every row in `build/signoff/clamp/spec/table.md` |
 | second simulation | `make tb` | the three testbenches exported to `build/tb/`, run at `tt` on the sign-off's extracted netlist and compared with the command benches |
-| DC characterisation | `make characterise` | the `dc` bench at `tt`, `ss` and `ff` and -40, 25 and 125 C, in `build/signoff/characterise.sim.dc/spec/values.csv` |
+| characterisation | `make characterise` | the DC sweep and the trip at every code at `tt`, `ss` and `ff` and three temperatures, the pulsed I-V, the highest operating rail and the shortest safe power-up, each under `build/signoff/characterise.sim.BENCH/spec/`, with the worst corners and two cross-checks from `liptrim.characterise` (`doc/characterisation.rst`) |
 | Verilog-A model | `make veriloga` | `build/views/clamp.osdi`, compiled by OpenVAF from `views/clamp.va` |
 | model fit | `make veriloga-fit` | `views/clamp_va.csv` from the extracted clamp at five cases, and `views/clamp.va` fitted to it, outside CI |
 | model check | `make veriloga-check` | the model regenerated from the table and compared with the extracted clamp on the same decks (`doc/veriloga.rst`) |
