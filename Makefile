@@ -3,7 +3,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv guard-check lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise mc veriloga veriloga-fit veriloga-check test clean
+.PHONY: all venv guard-check lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise datasheet datasheet-check mc veriloga veriloga-fit veriloga-check test clean
 
 all: netlist layout views
 
@@ -111,6 +111,16 @@ characterise: netlist layout views | $(INSTALLED)
 	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml power_up
 	$(PYTHON) -m liptrim.characterise
 
+# Write the datasheet and its plots from the last sign-off and characterisation runs and the histogram of make mc.
+# The check regenerates them under build/ and fails where a committed file differs, so that a stale datasheet
+# cannot land; CI runs it after the sign-off and the characterisation.
+datasheet: | $(INSTALLED)
+	$(PYTHON) -m liptrim.datasheet
+
+datasheet-check: | $(INSTALLED)
+	rm -rf build/datasheet
+	$(PYTHON) -m liptrim.datasheet --check build/datasheet
+
 # Run after the sign-off: each testbench is exported, run on the extracted clamp with the tt header of
 # the sign-off run, and compared with the sign-off's command benches.
 TESTBENCHES := tb_pulse tb_ramp tb_dc
@@ -124,7 +134,8 @@ build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 		--tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem" -o build/tb -N $*.spice $<
 	grep -q '^xdut .* clamp$$' $@
 
-# Run the mismatch studies outside CI and write doc/mc.rst. signoff sim exits 1 when a sample misses a row
+# Run the mismatch studies outside CI and write doc/mc.rst and the datasheet's histogram of the untrimmed trip
+# (doc/datasheet/untrimmed.csv). signoff sim exits 1 when a sample misses a row
 # or prints no figure, and its status is not used, so that liptrim.mc still writes the report, which names
 # every such sample and then fails. The pulse samples include 138 and 167, whose operating point at the
 # precharged rail was false.

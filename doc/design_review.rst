@@ -127,7 +127,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
 Third review
 ------------
 
-A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches, T1 with the planted faults and T4 with the characterisation of the highest operating rail, and all four are below. T5 comes with the datasheet (``views:datasheet``).
+A third reading of the work items raised T1 to T5. T2 and T3 came with the trim and steps benches, T1 with the planted faults, T4 with the characterisation of the highest operating rail and T5 with the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -158,6 +158,11 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - a datasheet figure that would let the clamp latch on the storage rail
      - The ``operating_rail`` bench fires the clamp with the specified surge and then switches the rail onto a stiff source at the trial's voltage, and bisects to 10 mV for the highest rail at which the clamp's current falls to 10 uA or less within 20 us, at the calibrated code and codes 0 and 15 at every corner. At ``tt`` it also runs the pulse bench's deck, whose ``hold_v`` reads the same branch at the trip current on a stiff falling rail, and fails when the two differ by more than 30 mV.
      - ``make characterise`` in CI (``doc/characterisation.rst``): at ``tt`` and code 9, ``release_top_v`` 3.868 V against ``hold_v`` 3.8495 V, 18.5 mV apart. The lowest figure at a calibrated code is 3.615 V at ``ff_hot``. ``tests/test_release.py`` reads stored trials that released and stayed latched, and the comparison just inside and past 30 mV.
+   * - T5
+     - A datasheet that names the commit that made it can never equal its regenerated copy, because the regeneration runs at the commit that contains it, so a freshness check would fail on every landing and would depend on a hash.
+     - breaks CI
+     - The datasheet names the commands and the input files that made it (``make datasheet``, the sign-off's and the characterisation's ``values.csv``, the pulse bench's waveforms, the LEF, the symbol, the limits and the histogram of ``make mc``), never a commit.
+     - ``make datasheet-check`` in ``.ci/run``, which regenerates ``doc/datasheet.rst`` and its plots from the job's own sign-off and characterisation and fails where a committed file differs, and ``tests/test_datasheet.py``, which checks that the rendered datasheet names no commit and names a stale file.
 
 Planted faults
 --------------

@@ -124,12 +124,13 @@ def clamp_nets(netlist):
     return {word.lower() for words in clamp_elements(netlist) for word in words[1:] if "=" not in word}
 
 
-def deck(setting, threshold, code=RESET_CODE, gate=True, osdi=None, stiff=True):
-    """The pulse bench's deck; osdi loads a compiled model first, and stiff=False leaves out run C."""
+def deck(setting, threshold, code=RESET_CODE, gate=True, osdi=None, stiff=True, waveforms=False):
+    """The pulse bench's deck; osdi loads a compiled model first, stiff=False leaves out run C, and waveforms
+    writes the rail of runs A and B for the datasheet."""
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
     return render("pulse.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(code), threshold=threshold,
-                  gate=gate, stop_v=STOP_V, osdi=osdi, stiff=stiff,
+                  gate=gate, stop_v=STOP_V, osdi=osdi, stiff=stiff, waveforms=waveforms,
                   surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
                   precharge_ohm=PRECHARGE_OHM, precharge_up=PRECHARGE_UP_S, ramp_up=RAMP_UP_S, ramp_top=RAMP_TOP_V,
                   ramp_dwell=RAMP_DWELL_S, ramp_bottom=RAMP_BOTTOM_V, ramp_end=RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S,
@@ -208,7 +209,7 @@ def pulse(setting):
         print(f"pulse: the netlist has no net {GATE_NET}, so its lowest voltage on the plateau is not measured")
 
     # simulate the three runs in one ngspice process
-    text = spice.run(deck(setting, threshold, code, gate), setting.folder, "pulse")
+    text = spice.run(deck(setting, threshold, code, gate, waveforms=True), setting.folder, "pulse")
     measured = spice.measures(text, [name for name in MEASURES if gate or name != "gate_min"], may_fail=AFTER_PEAK)
     check_plateau(measured)
     check_analyses(text, setting.temp)

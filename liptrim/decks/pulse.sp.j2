@@ -37,6 +37,9 @@ stop when v(vdd) > {{ stop_v | number }}
 
 * run A, surge on the rail once it is precharged
 tran 1n {{ (recovery + 1e-6) | number }} 0 50n
+{% if waveforms %}
+wrdata surge_a.dat v(vdd)
+{% endif %}
 meas tran zero_a find v(vdd) at=0
 meas tran start_a find v(vdd) at={{ (start + delay / 2) | number }}
 meas tran peak_a max v(vdd) from={{ start | number }}
@@ -49,6 +52,9 @@ meas tran recovered find v(vdd) at={{ recovery | number }}
 alter @vsupply[pwl] = [ 0 0 {{ precharge_up | number }} 0 ]
 alter @isurge[pulse] = [ 0 {{ surge | number }} {{ delay | number }} {{ edges }} ]
 tran 1n {{ discharged_end | number }} 0 50n
+{% if waveforms %}
+wrdata surge_b.dat v(vdd)
+{% endif %}
 meas tran start_b find v(vdd) at={{ (delay / 2) | number }}
 meas tran peak_b max v(vdd)
 
