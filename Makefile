@@ -3,7 +3,7 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-.PHONY: all venv guard-check lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise datasheet datasheet-check mc veriloga veriloga-fit veriloga-check test clean
+.PHONY: all venv guard-check lock schematic testbenches netlist layout views update-views devices hand compare size size-check signoff tb characterise datasheet datasheet-check mc crossings veriloga veriloga-fit veriloga-check test clean
 
 all: netlist layout views
 
@@ -146,6 +146,21 @@ mc: netlist layout views | $(INSTALLED)
 	-signoff sim signoff/clamp.toml trim --corner tt --samples $(MC_TRIM_SAMPLES)
 	-signoff sim signoff/clamp.toml pulse --corner tt --samples $(MC_PULSE_SAMPLES)
 	$(PYTHON) -m liptrim.mc --trim $(MC_TRIM_SAMPLES) --pulse $(MC_PULSE_SAMPLES)
+
+# Run the crossings that the specification's ranges allow, the standby current of the fast, hot crossing at a
+# 2.0 V rail, and the poly resistors' temperature study at the hot and cold corners, outside CI, and write
+# doc/crossings.rst. Their rows only print, so signoff sim's status is not used, and liptrim.crossings fails
+# on a missing figure or a missed row.
+CROSSING_CASES := ss_rc_high_cold,ff_rc_low_hot,ss_rc_high,ff_rc_low,sf_rc_high,sf_rc_low,fs_rc_high,fs_rc_low
+CROSSING_LOW_RAIL := ff_rc_low_hot_2v0
+POLY_CORNERS := ss_cold,ff_cold,ss_hot,ff_hot,sf_hot,fs_hot
+POLY_BENCHES := pulse ramp trim pulse_older pulse_combined ramp_older ramp_combined trim_older trim_combined
+
+crossings: netlist layout views | $(INSTALLED)
+	-signoff sim --samples 0 --out build/signoff/crossings.cases signoff/crossings.toml pulse ramp trim --corner $(CROSSING_CASES)
+	-signoff sim --samples 0 --out build/signoff/crossings.low_rail signoff/crossings.toml trim --corner $(CROSSING_LOW_RAIL)
+	-signoff sim --samples 0 --out build/signoff/crossings.poly signoff/crossings.toml $(POLY_BENCHES) --corner $(POLY_CORNERS)
+	$(PYTHON) -m liptrim.crossings
 
 # Verilog-A model: compile it, fit it to the extracted clamp (outside CI), and check it against the clamp.
 # The fit writes views/clamp_va.csv from the model_fit runs and the model from that table; the check first

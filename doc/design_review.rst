@@ -81,7 +81,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
 Found while building the first cut
 ----------------------------------
 
-Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations and are open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open. F7 turned up with the benches on the extracted layout and is fixed in the benches. F8 turned up in a render of the layout and is fixed in the layout generator.
+Two more faults turned up when the first cut was simulated, and both are fixed. F3 and F4 turned up with the hand equations. F3 is measured by the poly study of ``make crossings`` and F4 is open. F5 and F6 turned up with the optimiser; F5 is fixed and F6 is open. F7 turned up with the benches on the extracted layout and is fixed in the benches. F8 turned up in a render of the layout and is fixed in the layout generator.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +101,8 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
      - Every ``pulse`` run, whose time is printed in its log.
    * - F3
      - ngspice ignores the temperature coefficients of ``res_xhigh_po``. The kit writes its body resistance as a function of its own voltage, which ngspice turns into a behavioural source that drops the model's ``tc1`` and ``tc2`` (about -0.25% per K). The device table measured the same resistance at -40, 25 and 125 C, and a plain resistor with the same coefficients does change. Every simulation here, the sign-off's included, therefore misses the poly's drift, which on silicon lowers ``R_S``, ``R_T`` and the trim string by about a quarter at 125 C.
-     - None yet. The hand equations could apply the model card's coefficients to show the effect, and the optimiser must size against both.
-     - ``tests/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there.
+     - The sign-off still runs without the drift. ``make crossings`` runs the ``pulse``, ``ramp`` and ``trim`` benches at the six hot and cold corners on copies of the extracted netlist whose ``res_xhigh_po`` bodies are scaled by each of the kit's two cards (``liptrim.polytc``), and no row that the sign-off gates misses there. The drift reverses the trip's and the hold's fall with temperature instead of widening it.
+     - ``tests/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there. The poly study of ``make crossings`` (``doc/crossings.rst``), with its check of one scaled resistor against the kit's older models at -40 and 125 C, and ``tests/test_polytc.py``.
    * - F4
      - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.002 V at ``ff_hot``, -0.008 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
      - Not restored. The optimiser's first step judges the ramp by the current the clamp draws on it, not by the margin of ``x``, and it kept ``tau`` at about 500 ns (``R_T`` of 21 um, ``C_T`` of 40 by 40 um). With its sizes ``liptrim compare`` gives the margin at ``ff_hot`` as 0.003 V by hand and -0.029 V in ngspice, least at a 0.76 V rail, while in the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the clamp draws at most 1.99 uA on the 20 us ramp, at ``sf_hot``, against 10 uA. So ``x`` does cross the threshold, but the chain does not turn the big FET on in the schematic.

@@ -74,6 +74,8 @@ class Setting:
     corner: str
     temp: float
     vdd: float
+    # the netlist as extracted, where the netlist above is a copy scaled for the corner's temperature
+    unscaled: Path | None = None
 
 
 def read_setting(environ=os.environ):
@@ -447,7 +449,8 @@ def calibrated(setting, name):
     temperature, with the same process corner, passives and mismatch sample.
     """
     step = calibrate.design_step()
-    found, measured = simulate_trips(setting, name, TRIM_CODES, "trim analysis of the rail clamp at 25 C",
+    at_trim = replace(setting, netlist=setting.unscaled) if setting.unscaled else setting
+    found, measured = simulate_trips(at_trim, name, TRIM_CODES, "trim analysis of the rail clamp at 25 C",
                                      log="calibrate", temp=TRIM_TEMP)
     try:
         code = calibrate.calibrate(found, step)
@@ -893,6 +896,10 @@ def power_up(setting):
     powerup.power_up(setting)
 
 
+# benches that run on a netlist scaled for the poly resistors' temperature coefficient; the trim analysis at
+# 25 C keeps the netlist as extracted
+POLY_BENCHES = ("pulse", "ramp", "trim")
+
 BENCHES = {"pulse": pulse, "ramp": ramp, "trim": trim, "steps": steps, "dc": dc, "model": model, "pulsed_iv": pulsed_iv,
            "operating_rail": operating_rail, "power_up": power_up}
 
@@ -901,11 +908,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m liptrim.bench", description="run a clamp bench for signoff")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--osdi", help="compiled Verilog-A model that the model bench runs beside the clamp")
+    parser.add_argument("--poly", choices=("older", "combined"),
+                        help="scale every res_xhigh_po body for the corner's temperature by this card's coefficients")
     args = parser.parse_args(argv)
     if args.osdi is not None and args.bench != "model":
         parser.error("--osdi is only for the model bench")
+    if args.poly is not None and args.bench not in POLY_BENCHES:
+        parser.error(f"--poly is only for the {', '.join(POLY_BENCHES)} benches")
     try:
         setting = read_setting()
+        if args.poly is not None:
+            from liptrim import polytc
+            setting = replace(polytc.scaled_setting(setting, args.poly), unscaled=setting.netlist)
         if args.bench == "model":
             model(setting, args.osdi, os.environ.get("SIGNOFF_PROCESS"))
         else:
