@@ -10,7 +10,9 @@ on the extracted layout by command benches that ``make characterise`` runs throu
 Every figure below is from one run of ``make characterise CHARACTERISE_JOBS="-j 6"`` on six cores, on the
 layout of the present sizes. The figures of each bench land in
 ``build/signoff/characterise.sim.BENCH/spec/values.csv``, and ``liptrim.characterise`` prints each figure's
-worst corner and the two cross-checks named below.
+worst corner and the two cross-checks named below. CI's runs of the same command gave the same figures. The whole
+command took 864 s on two cores in ``.ci/run`` and 525 s on four cores, most of it in the ``operating_rail``
+bench (about 75 s a corner on one core).
 
 Pulsed I-V
 ----------

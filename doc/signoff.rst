@@ -48,18 +48,23 @@ set-up commands ``make test`` and ``make signoff`` do. It also runs the optimise
 ``make veriloga`` and ``make veriloga-check``. It prints ``signoff/pending`` and each step's wall time, and fails when the sign-off or
 any of those steps fails.
 
-One run of the whole job on a fresh clone of the commit that planted the faults, held to two cores with
-``taskset -c 0,1`` and with an empty HOME, took 1,391 s. ``make mc`` was running on the other six cores at the
-time.
+One run of the whole job on a fresh clone of the commit that added the datasheet, held to two cores with
+``taskset -c 0,1`` and with an empty HOME, took 2,075 s. Another run of the job and ``make characterise`` on
+four cores were running on the other six cores at the time.
 
 ==================================== ==========================================================
 step                                 wall time
 ==================================== ==========================================================
-tests (with the virtual environment) 146 s
-``make size-check``                  433 s
+tests (with the virtual environment) 127 s
+``make size-check``                  340 s
 build and ``make guard-check``       a few seconds
-``signoff run``                      733 s (330 s of benches and 402 s for the ten faults)
-``make tb``                          22 s
-``make characterise``                54 s
-whole job                            1,391 s
+``signoff run``                      576 s (263 s of benches and 312 s for the ten faults)
+``make tb``                          16 s
+``make characterise``                864 s
+``make datasheet-check``             a few seconds
+``make veriloga-check``              145 s
+whole job                            2,075 s
 ==================================== ==========================================================
+
+The characterisation is the longest step after the sign-off. On two cores it keeps the job within 45 minutes,
+so CI runs it.

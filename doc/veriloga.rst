@@ -101,9 +101,10 @@ surge peak from 0 V             100 mV  3.6 mV, ``ss`` code 0
 rail 20 us after the surge      50 mV   2.9 mV, ``tt`` at 125 C, code 15
 =============================== ======= ==================================================
 
-The figures are from a run of ``make veriloga-check`` on the layout of the present sizes, with the model fitted
-from the table committed with it. In that run the three pulse runs of a case took 15 to 18 s on the extracted
-clamp and 0.65 to 1.05 s on the model. CI runs ``make veriloga`` and ``make veriloga-check`` after the
+The figures are from the run of ``make veriloga-check`` in ``.ci/run`` on a fresh clone of the commit that added
+the datasheet, on two cores, with the model fitted from the table committed with it. The differences were the
+same in every CI run of this model. In that run the three pulse runs of a case took 15.9 to 19.7 s on the
+extracted clamp and 0.65 to 1.05 s on the model, 19 to 27 times faster. CI runs ``make veriloga`` and ``make veriloga-check`` after the
 sign-off, and a missing OSDI file, a failed compile or a figure missing on either side fails the check.
 
 Known limits

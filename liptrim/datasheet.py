@@ -1,8 +1,6 @@
 """Clamp datasheet"""
 
 import argparse
-import csv
-import math
 import re
 import statistics
 import sys
@@ -51,21 +49,26 @@ def values(path):
         raise DatasheetError(str(error)) from None
 
 
-def spec_rows(path=LIMITS):
-    """The specification's rows, in its order."""
+def entries(path, key):
+    """The [[key]] tables of a TOML file, at least one."""
     try:
-        found = tomllib.loads(Path(path).read_text()).get("spec", [])
+        found = tomllib.loads(Path(path).read_text()).get(key, [])
     except OSError as error:
         raise DatasheetError(f"can't read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise DatasheetError(f"{path}: {error}") from None
     if not found:
-        raise DatasheetError(f"{path} has no [[spec]] row")
+        raise DatasheetError(f"{path} has no [[{key}]]")
     return found
 
 
+def spec_rows(path=LIMITS):
+    """The specification's rows, in its order."""
+    return entries(path, "spec")
+
+
 def corner_names(path=LIMITS):
-    found = tomllib.loads(Path(path).read_text()).get("corner", [])
+    found = entries(path, "corner")
     return [corner["name"] for corner in found], [float(corner["temp"]) for corner in found]
 
 

@@ -118,3 +118,13 @@ def test_check_names_a_stale_file(tmp_path):
     assert datasheet.check("new\n", out, plots, built) == [str(out)]
     (plots / "surge.svg").write_text("<svg>old</svg>")
     assert datasheet.check("old\n", out, plots, built) == [str(plots / "surge.svg")]
+
+
+def test_garbled_limits_file_fails_with_its_path(tmp_path):
+    print("a limits file that is not TOML")
+    limits = tmp_path / "clamp.limits.toml"
+    limits.write_text("[[corner]\nname = tt\n")
+    folder = tmp_path / "cases"
+    shutil.copytree(CASES, folder)
+    with pytest.raises(DatasheetError, match="clamp.limits.toml"):
+        datasheet.gather(folder / "signoff", folder / "runs", limits=limits, histogram=folder / "untrimmed.csv")
