@@ -35,12 +35,12 @@ lock:
 # type out the schematic from the sizes
 schematic: xschem/clamp.sch
 
-xschem/clamp.sch: design/clamp.sizes.toml liptrim/schematic.py liptrim/sizes.py | $(INSTALLED)
-	$(PYTHON) -m liptrim.schematic
+xschem/clamp.sch: design/clamp.sizes.toml liptrim/clamp/schematic.py liptrim/clamp/sizes.py | $(INSTALLED)
+	$(PYTHON) -m liptrim.clamp.schematic
 
 # type out the testbenches from the bench settings and the sizes
 testbenches: | $(INSTALLED)
-	$(PYTHON) -m liptrim.testbenches
+	$(PYTHON) -m liptrim.clamp.testbenches
 
 # export the netlist in batch; an xschem user folder must exist first
 netlist: build/cells/clamp.spice
@@ -53,24 +53,24 @@ build/cells/clamp.spice: xschem/clamp.sch
 
 # measure the device table that the hand equations read
 devices: | $(INSTALLED)
-	$(PYTHON) -m liptrim.devices
+	$(PYTHON) -m liptrim.clamp.devices
 
 # print the hand predictions, and compare them with ngspice
 hand: | $(INSTALLED)
-	$(PYTHON) -m liptrim.hand
+	$(PYTHON) -m liptrim.clamp.hand
 
 compare: | $(INSTALLED)
-	$(PYTHON) -m liptrim.compare
+	$(PYTHON) -m liptrim.clamp.reports.compare
 
 # run the three-step optimiser, then type out the schematic and remeasure the device table for its sizes
 size: | $(INSTALLED)
-	$(PYTHON) -m liptrim.size
-	$(PYTHON) -m liptrim.schematic
-	$(PYTHON) -m liptrim.devices
+	$(PYTHON) -m liptrim.clamp.size
+	$(PYTHON) -m liptrim.clamp.schematic
+	$(PYTHON) -m liptrim.clamp.devices
 
 # the same with two trials a step, the present sizes and the hand seed, written under build/
 size-check: | $(INSTALLED)
-	$(PYTHON) -m liptrim.size --sizes design/clamp.sizes.toml --trials 2 --out build/size-check/clamp.sizes.toml \
+	$(PYTHON) -m liptrim.clamp.size --sizes design/clamp.sizes.toml --trials 2 --out build/size-check/clamp.sizes.toml \
 		--report build/size-check/sizing.rst --runs build/size-check/runs
 
 include layout/layout.mk
@@ -100,7 +100,7 @@ signoff: netlist layout views | $(INSTALLED)
 # Characterise the extracted clamp for the datasheet: the DC sweep and the trip at every code at tt, ss and ff
 # and three temperatures, the pulsed I-V at tt, ss and ff at 25 and 125 C, and the operating rail and the
 # power-up ramp at every corner. Each bench's figures land in build/signoff/characterise.sim.BENCH/spec/values.csv,
-# and liptrim.characterise then compares them with each other and prints each figure's worst corner.
+# and liptrim.clamp.reports.characterise then compares them with each other and prints each figure's worst corner.
 CHARACTERISE_JOBS ?=
 
 characterise: netlist layout views | $(INSTALLED)
@@ -109,24 +109,24 @@ characterise: netlist layout views | $(INSTALLED)
 	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml pulsed_iv --corner tt,ss,ff --at temp=25,125
 	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml operating_rail
 	signoff sim $(CHARACTERISE_JOBS) signoff/characterise.toml power_up
-	$(PYTHON) -m liptrim.characterise
+	$(PYTHON) -m liptrim.clamp.reports.characterise
 
 # Write the datasheet and its plots from the last sign-off and characterisation runs and the histogram of make mc.
 # The check regenerates them under build/ and fails where a committed file differs, so that a stale datasheet
 # cannot land; CI runs it after the sign-off and the characterisation.
 datasheet: | $(INSTALLED)
-	$(PYTHON) -m liptrim.datasheet
+	$(PYTHON) -m liptrim.clamp.reports.datasheet
 
 datasheet-check: | $(INSTALLED)
 	rm -rf build/datasheet
-	$(PYTHON) -m liptrim.datasheet --check build/datasheet
+	$(PYTHON) -m liptrim.clamp.reports.datasheet --check build/datasheet
 
 # Run after the sign-off: each testbench is exported, run on the extracted clamp with the tt header of
 # the sign-off run, and compared with the sign-off's command benches.
 TESTBENCHES := tb_pulse tb_ramp tb_dc
 
 tb: $(TESTBENCHES:%=build/tb/%.spice) | $(INSTALLED)
-	$(PYTHON) -m liptrim.tb
+	$(PYTHON) -m liptrim.clamp.reports.tb
 
 build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 	mkdir -p build/tb $(XSCHEM_HOME)/.xschem
@@ -136,7 +136,7 @@ build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 
 # Run the mismatch studies outside CI and write doc/mc.rst and the datasheet's histogram of the untrimmed trip
 # (doc/datasheet/untrimmed.csv). signoff sim exits 1 when a sample misses a row
-# or prints no figure, and its status is not used, so that liptrim.mc still writes the report, which names
+# or prints no figure, and its status is not used, so that liptrim.clamp.reports.mc still writes the report, which names
 # every such sample and then fails. The pulse samples include 138 and 167, whose operating point at the
 # precharged rail was false.
 MC_TRIM_SAMPLES := 500
@@ -145,11 +145,11 @@ MC_PULSE_SAMPLES := 200
 mc: netlist layout views | $(INSTALLED)
 	-signoff sim signoff/clamp.toml trim --corner tt --samples $(MC_TRIM_SAMPLES)
 	-signoff sim signoff/clamp.toml pulse --corner tt --samples $(MC_PULSE_SAMPLES)
-	$(PYTHON) -m liptrim.mc --trim $(MC_TRIM_SAMPLES) --pulse $(MC_PULSE_SAMPLES)
+	$(PYTHON) -m liptrim.clamp.reports.mc --trim $(MC_TRIM_SAMPLES) --pulse $(MC_PULSE_SAMPLES)
 
 # Run the crossings that the specification's ranges allow, the standby current of the fast, hot crossing at a
 # 2.0 V rail, and the poly resistors' temperature study at the hot and cold corners, outside CI, and write
-# doc/crossings.rst. Their rows only print, so signoff sim's status is not used, and liptrim.crossings fails
+# doc/crossings.rst. Their rows only print, so signoff sim's status is not used, and liptrim.clamp.reports.crossings fails
 # on a missing figure or a missed row.
 CROSSING_CASES := ss_rc_high_cold,ff_rc_low_hot,ss_rc_high,ff_rc_low,sf_rc_high,sf_rc_low,fs_rc_high,fs_rc_low
 CROSSING_LOW_RAIL := ff_rc_low_hot_2v0
@@ -160,7 +160,7 @@ crossings: netlist layout views | $(INSTALLED)
 	-signoff sim --samples 0 --out build/signoff/crossings.cases signoff/crossings.toml pulse ramp trim --corner $(CROSSING_CASES)
 	-signoff sim --samples 0 --out build/signoff/crossings.low_rail signoff/crossings.toml trim --corner $(CROSSING_LOW_RAIL)
 	-signoff sim --samples 0 --out build/signoff/crossings.poly signoff/crossings.toml $(POLY_BENCHES) --corner $(POLY_CORNERS)
-	$(PYTHON) -m liptrim.crossings
+	$(PYTHON) -m liptrim.clamp.reports.crossings
 
 # Verilog-A model: compile it, fit it to the extracted clamp (outside CI), and check it against the clamp.
 # The fit writes views/clamp_va.csv from the model_fit runs and the model from that table; the check first
@@ -177,17 +177,17 @@ build/views/clamp.osdi: views/clamp.va
 veriloga-fit: netlist layout views | $(INSTALLED)
 	rm -rf $(MODEL_RUNS).model_fit
 	signoff sim signoff/veriloga.toml model_fit --corner $(MODEL_CORNERS)
-	$(PYTHON) -m liptrim.veriloga table
-	$(PYTHON) -m liptrim.veriloga write
+	$(PYTHON) -m liptrim.clamp.veriloga table
+	$(PYTHON) -m liptrim.clamp.veriloga write
 
 # signoff sim's status is not used, so that a run that printed nothing is reported by the check, which fails on it
 veriloga-check: netlist layout views | $(INSTALLED)
-	$(PYTHON) -m liptrim.veriloga write --out build/views/clamp.va
+	$(PYTHON) -m liptrim.clamp.veriloga write --out build/views/clamp.va
 	cmp views/clamp.va build/views/clamp.va || { echo "veriloga-check: views/clamp.va differs from the model that views/clamp_va.csv gives" >&2; exit 1; }
 	$(MAKE) veriloga
 	rm -rf $(MODEL_RUNS).model
 	-signoff sim signoff/veriloga.toml model --corner $(MODEL_CORNERS)
-	$(PYTHON) -m liptrim.veriloga check
+	$(PYTHON) -m liptrim.clamp.veriloga check
 
 test: | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

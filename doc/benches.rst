@@ -7,7 +7,7 @@ trimmed once in test (see Calibrator below), and then runs at the corner's own t
 Pulse bench
 -----------
 
-signoff runs the ``pulse`` bench (``liptrim/bench.py``) once for each corner on the extracted netlist, at the
+signoff runs the ``pulse`` bench (``liptrim/clamp/benches/pulse.py``) once for each corner on the extracted netlist, at the
 calibrated code, which the bench prints as ``code``. It drives 0.5 A into the rail and 100 pF
 (10 ns rise, 1 us width, 10 ns fall), once with the rail precharged to 3.3 V through 10 kOhm and once from 0 V,
 and prints both peaks. It also measures the hold voltage on a slowly falling rail and prints the rail 20 us after
@@ -101,7 +101,7 @@ Mismatch samples
 ----------------
 
 ``make mc`` runs the trim bench on 500 mismatch samples at ``tt`` and the pulse bench on 200, each sample trimmed
-at its own code, and ``liptrim.mc`` writes ``doc/mc.rst`` from their run folders. It gives the mean, sigma and
+at its own code, and ``liptrim.clamp.reports.mc`` writes ``doc/mc.rst`` from their run folders. It gives the mean, sigma and
 extremes of each figure with the sample and seed where they lie, a histogram of ``untrimmed_v``, the reach margin
 of the worst sample, the number of samples at each code, a histogram of the trimmed trip and its distance from
 4.0 V, and every sample that misses the ``trip_mc`` or ``trip_centre_mc`` limit. It lists every sample that
@@ -111,7 +111,7 @@ missed a limit. CI runs the specification's 40 samples in ``signoff run`` instea
 Calibrator
 ----------
 
-``liptrim calibrate TRIP_0 TRIP_8 TRIP_15`` (``liptrim/calibrate.py``) chooses the trim code from one part's
+``liptrim calibrate TRIP_0 TRIP_8 TRIP_15`` (``liptrim/clamp/calibrate.py``) chooses the trim code from one part's
 trips at codes 0, 8 and 15, in volts, and prints it with the level of each trim pin::
 
     $ .venv/bin/python -m liptrim.cli calibrate 4.51206 4.03524 3.62431
@@ -215,7 +215,7 @@ netlist of the sign-off run and its ``tt`` header, runs ngspice, and compares:
 
 It first checks that the ``pulse``, ``ramp`` and ``trim`` benches all applied the testbenches' code at ``tt``,
 and fails when they did not. No testbench prints the other figures of the trim and steps benches, so ``make tb``
-compares them with the hand equations at ``tt`` instead (``liptrim.hand``, from the committed sizes and device
+compares them with the hand equations at ``tt`` instead (``liptrim.clamp.hand``, from the committed sizes and device
 table), at the limits that ``make compare`` uses for the same quantities, and with the other benches' runs of the
 same trips:
 

@@ -9,7 +9,7 @@ on the extracted layout by command benches that ``make characterise`` runs throu
 
 Every figure below is from one run of ``make characterise CHARACTERISE_JOBS="-j 6"`` on six cores, on the
 layout of the present sizes. The figures of each bench land in
-``build/signoff/characterise.sim.BENCH/spec/values.csv``, and ``liptrim.characterise`` prints each figure's
+``build/signoff/characterise.sim.BENCH/spec/values.csv``, and ``liptrim.clamp.reports.characterise`` prints each figure's
 worst corner and the two cross-checks named below. CI's runs of the same command gave the same figures. The whole
 command took 864 s on two cores in ``.ci/run`` and 525 s on four cores, most of it in the ``operating_rail``
 bench (about 75 s a corner on one core).
@@ -38,7 +38,7 @@ The two starts differ by less than 1 mV at 0.5 A and above. From 3.3 V a pulse o
 detector and the clamp then pulls the rail below where it started, to about 1.5 to 2 V, until the pulse's
 current flows with the gate at the rail, so the curve from 3.3 V folds back at its first points. The current at
 5 V on the curve from 0 V agrees with the DC sweep's to 0.01% at ``tt`` (0.49853 A against 0.49849 A), which
-``liptrim.characterise`` checks to 5%.
+``liptrim.clamp.reports.characterise`` checks to 5%.
 
 Highest operating rail
 ----------------------
@@ -102,7 +102,7 @@ corner           shortest     corner           shortest     corner       shortes
 
 Power the rail up no faster than 0 to 3.3 V in 12 us. No corner fired on the 20 us ramp of the specification.
 
-At ``tt`` the hand equations of ``liptrim.hand`` put the ramp at which ``x`` just reaches the first stage's
+At ``tt`` the hand equations of ``liptrim.clamp.hand`` put the ramp at which ``x`` just reaches the first stage's
 threshold at 6.77 us, 2.18 times the bench's 3.11 us, outside the ratio of 1.5 that the bench allows. This is a
 listed miss, which the bench prints without failing. The hand margin is least at the bottom of its own search, a
 0.97 V rail (the stage-2 PMOS threshold), where the first stage's threshold is only 0.24 V, while the bench's
@@ -131,4 +131,4 @@ process    temp       code 0     code 8     code 15    step
 
 The step is the mean over the 15 steps. At ``tt`` and the code chosen there (9) the trip is 4.015 V at -40 C,
 3.975 V at 25 C and 3.804 V at 125 C. The trip at code 8 at ``tt`` and 125 C agrees with the DC sweep's up
-crossing to 1.4 mV, which ``liptrim.characterise`` checks to 10 mV.
+crossing to 1.4 mV, which ``liptrim.clamp.reports.characterise`` checks to 10 mV.

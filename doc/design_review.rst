@@ -21,7 +21,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - A ratioed, PMOS-referenced first stage turned the big FET on during power-up below about 1 V (10 to 41 mA on the 20 us ramp).
      - breaks ``ramp_peak``
      - ``C_T`` runs from the rail to ``x`` and ``R_T`` to ground. The first stage is NMOS-referenced and the chain is even, so every pull-down of ``g`` follows the rail.
-     - ``ramp`` bench at all 13 corners on the extracted layout, at code 0 and at code 8. In a sign-off run (``signoff run signoff/clamp.toml``) on the extracted layout of the present sizes, the peak current was 3.34 uA at most (``sf_hot``, code 0) against 10 uA. The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/test_compare.py``. It found the margin at ``ff_hot`` to be 0.002 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
+     - ``ramp`` bench at all 13 corners on the extracted layout, at code 0 and at code 8. In a sign-off run (``signoff run signoff/clamp.toml``) on the extracted layout of the present sizes, the peak current was 3.34 uA at most (``sf_hot``, code 0) against 10 uA. The hand ramp margin against ngspice at ``ff_hot`` runs in ``liptrim compare`` and ``tests/clamp/reports/test_compare.py``. It found the margin at ``ff_hot`` to be 0.002 V by hand and -0.028 V in ngspice, least at a 0.76 V rail, so ``x`` can cross the first stage's threshold early in the ramp there (F4).
    * - R3
      - Trip and hold fall with temperature. With an 8 mV/K stack the hold is 2.8 V at 125 C, so the clamp latches after a surge.
      - breaks ``ramp_peak``, latches the harvester
@@ -51,7 +51,7 @@ The clamp follows the plan after two reviews. The first found eleven faults (R1 
      - An extra inverter makes every code trip near 0.84 V, so the calibrator divided by a zero step and the bench crashed.
      - breaks the fault gate and CI
      - The calibrator refuses a degenerate or reversed trim, and the trim bench then prints only ``untrimmed_v`` and ``leak_a`` at code 8.
-     - ``tests/test_calibrate.py`` (each refusal just past its limit) and ``tests/test_trim.py``, where the stand-in latch, whose trip does not move with the code, and a 1 kOhm stand-in that conducts from the start both make the calibrator refuse and the bench print ``leak_a`` and exit 0. The fault ``extra_inverter`` in every ``signoff run``, where the bench printed ``leak_a`` of 0.260 to 0.290 A at the seven 25 C corners (see Planted faults below).
+     - ``tests/clamp/test_calibrate.py`` (each refusal just past its limit) and ``tests/clamp/benches/test_trim.py``, where the stand-in latch, whose trip does not move with the code, and a 1 kOhm stand-in that conducts from the start both make the calibrator refuse and the bench print ``leak_a`` and exit 0. The fault ``extra_inverter`` in every ``signoff run``, where the bench printed ``leak_a`` of 0.260 to 0.290 A at the seven 25 C corners (see Planted faults below).
    * - R9
      - A one-code error moves the trip by at most 0.1 V and never leaves the 0.2 V window, so ``calibrator_off_by_one`` could never fail ``trip``.
      - breaks the fault gate and the release
@@ -101,8 +101,8 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
      - Every ``pulse`` run, whose time is printed in its log.
    * - F3
      - ngspice ignores the temperature coefficients of ``res_xhigh_po``. The kit writes its body resistance as a function of its own voltage, which ngspice turns into a behavioural source that drops the model's ``tc1`` and ``tc2`` (about -0.25% per K). The device table measured the same resistance at -40, 25 and 125 C, and a plain resistor with the same coefficients does change. Every simulation here, the sign-off's included, therefore misses the poly's drift, which on silicon lowers ``R_S``, ``R_T`` and the trim string by about a quarter at 125 C.
-     - The sign-off still runs without the drift. ``make crossings`` runs the ``pulse``, ``ramp`` and ``trim`` benches at the six hot and cold corners on copies of the extracted netlist whose ``res_xhigh_po`` bodies are scaled by each of the kit's two cards (``liptrim.polytc``), and no row that the sign-off gates misses there. The drift reverses the trip's and the hold's fall with temperature instead of widening it.
-     - ``tests/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there. The poly study of ``make crossings`` (``doc/crossings.rst``), with its check of one scaled resistor against the kit's older models at -40 and 125 C, and ``tests/test_polytc.py``.
+     - The sign-off still runs without the drift. ``make crossings`` runs the ``pulse``, ``ramp`` and ``trim`` benches at the six hot and cold corners on copies of the extracted netlist whose ``res_xhigh_po`` bodies are scaled by each of the kit's two cards (``liptrim.kit.polytc``), and no row that the sign-off gates misses there. The drift reverses the trip's and the hold's fall with temperature instead of widening it.
+     - ``tests/kit/test_devices.py`` regenerates the table at ``tt``, so a change in ngspice's handling shows there. The poly study of ``make crossings`` (``doc/crossings.rst``), with its check of one scaled resistor against the kit's older models at -40 and 125 C, and ``tests/kit/test_polytc.py``.
    * - F4
      - The hand equations put the power-up ramp margin at or below zero at the hot corners (0.002 V at ``ff_hot``, -0.008 V at ``sf_hot``), and ngspice gives -0.028 V at ``ff_hot``, least at a 0.76 V rail. There ``x`` (about 84 mV after 20 us) exceeds the first stage's threshold, which is low at a low rail, so ``n1`` can fall while the stage-2 PMOS begins to conduct.
      - Not restored. The optimiser's first step judges the ramp by the current the clamp draws on it, not by the margin of ``x``, and it kept ``tau`` at about 500 ns (``R_T`` of 21 um, ``C_T`` of 40 by 40 um). With its sizes ``liptrim compare`` gives the margin at ``ff_hot`` as 0.003 V by hand and -0.029 V in ngspice, least at a 0.76 V rail, while in the optimiser run of the sizing report (``liptrim size --sizes design/clamp.start.toml --trials 30 --seed 1``, on the schematic) the clamp draws at most 1.99 uA on the 20 us ramp, at ``sf_hot``, against 10 uA. So ``x`` does cross the threshold, but the chain does not turn the big FET on in the schematic.
@@ -110,7 +110,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F5
      - An operating point that ngspice solved with the rail at 3 V, in the optimiser's first slow-ramp deck, came out latched, with ``s`` at about 16 V, far above the rail, so the trip read from that run was meaningless. The case was seen while the deck was written; its corner and sizes were not recorded.
      - The optimiser's slow ramp and power-up ramp start from 0 V inside the transient and read trip and hold only after a 10 us lead-in, so no figure depends on an operating point solved at 3 V. The pulse bench's run A still starts from an operating point at 3.3 V; issue 8 makes every bench start from a state it can trust.
-     - ``tests/test_evaluate.py`` runs the deck at ``tt`` and compares trip, hold, plateau, standby and ramp current with hand figures.
+     - ``tests/clamp/test_evaluate.py`` runs the deck at ``tt`` and compares trip, hold, plateau, standby and ramp current with hand figures.
    * - F6
      - The architecture keeps the stack current at the trip, ``I_t``, at 0.45 uA or less so that the standby current stays under 0.3 uA at 25 C. No attempt has reached either. The stack must drop the trip less the sense voltage, about 3 V, at ``I_t``, and the kit's 5 V devices are binned only up to L = 20.2 um. The optimiser's hand seed scans the device table's stack candidates (pfet and nfet, W 0.42 um, L 2 to 20 um, one to three devices) at 0.4, 0.5, 0.6, 0.7 and 0.8 uA. At 0.4 uA no candidate centred the trip at 4.0 V with a step of 0.05 to 0.09 V and a hold at 125 C 0.1 V above its rule, and at 0.5 uA one pfet of L = 20 um did (log of the sizing report's run). In that run's leakage step the TPE trials with two- and three-device stacks scored worse on the rules than one device.
      - None yet. Three attempts are recorded. (1) The first cut (stack 0.42/20, ``R_S`` of 176 um): ``I_t`` 0.65 to 0.95 uA by hand. (2) The optimiser with the standby current as the leakage step's only aim: stack 0.42/16, ``R_S`` of 266 um, ``I_t`` 0.50 to 0.71 uA by hand, standby 0.543 uA worst at ``ss_rc_low``. Its mean trim step was 0.091 V and its hold at code 8 3.473 V, both close to their limits, so the leakage step's cost was given aims of 0.085 V for the step and 3.5 V for the hold. (3) That optimiser, the run of the sizing report: its leakage step kept the first cut's static path, standby 0.656 uA worst at ``ss_rc_low``, mean step 0.062 V, hold at code 8 3.529 V. The best standby figure is that of attempt 2. The committed sizes are those of attempt 3, because the committed optimiser makes them and the trim step and hold margins matter more than the 0.3 uA budget. Neither is a locked row: the ``leakage`` row asks for 1 uA.
@@ -118,11 +118,11 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F7
      - The kit models the body of ``res_xhigh_po`` with a voltage coefficient whose factor falls to zero near 100 V across a segment (96 V for ``R_G``, 226 V for the longest ``R_S`` segment) and turns negative beyond it. Newton iterations that wander there settle on false solutions. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of 200 at ``tt`` started run A of the pulse bench at about 1 V, with two segments of ``R_H`` or ``R_B3`` carrying 158 V to 266 V. A DC sweep of the rail from 0 to 10 V restarted failed points from scratch and landed on such solutions or on the latch's other state, from 3.94 V on at ``tt``, and stopped with errors at most of the nine characterisation points.
      - Every bench starts from the discharged clamp at 0 V. Run A of the pulse bench and of the optimiser's pulse run ramp the precharge up inside the transient and settle before the surge. The ``dc`` bench and ``tb_dc`` ramp the rail slowly (1 s each way) instead of sweeping it, and the ``dc`` bench uses no sample at which an inner net or a resistor terminal lies more than 0.5 V outside the rails.
-     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran on the layout before the guard rings; on the layout with them, samples 64 and 94 gave no figure, as ``doc/mc.rst`` lists, and ``liptrim:mc500`` stays open), the rail check of run A at 0 V in ``tests/test_bench.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
+     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran on the layout before the guard rings; on the layout with them, samples 64 and 94 gave no figure, as ``doc/mc.rst`` lists, and ``liptrim:mc500`` stays open), the rail check of run A at 0 V in ``tests/clamp/benches/test_pulse.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
    * - F8
      - The NMOS row, the PMOS well and the big FET each sat in a single tap ring, and the poly resistor array had none. The big FET injects substrate current in every surge, and dense, close substrate and well contacts are the best measure against latch-up (*ESD Protection Notes*, section 2.3), while the circuits near a clamp want guard rings against substrate coupling (*ESD Protection Network Design*, section 4.3).
      - The big FET keeps its p+ ring tied to ``vss`` and gains an outer n+ ring in its own band of n-well, tied to ``vdd`` through the drain plate. The resistor array gets a p+ ring tied to ``vss``. Every ring is closed, contacted along its whole length and strapped to its rail in metal.
-     - ``make guard-check`` (``layout/guard.py``) in CI on the layout that the job builds, and the faults ``guard_ring_missing`` and ``guard_ring_missing_resistor`` in every ``signoff run``, each of which must make it report "guard ring missing". ``tests/test_guard.py`` types out rings with a one-grid gap, the wrong implant, a contact pitch just either side of 2.0 um, the wrong net, no ring, and a big FET with its inner ring only.
+     - ``make guard-check`` (``layout/guard.py``) in CI on the layout that the job builds, and the faults ``guard_ring_missing`` and ``guard_ring_missing_resistor`` in every ``signoff run``, each of which must make it report "guard ring missing". ``tests/layout/test_guard.py`` types out rings with a one-grid gap, the wrong implant, a contact pitch just either side of 2.0 um, the wrong net, no ring, and a big FET with its inner ring only.
 
 Third review
 ------------
@@ -142,12 +142,12 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - A layout fault that breaks LVS leaves the extracted netlist with only the top cell's labelled nets, and the layout labels only the six ports. The pulse bench's probe of ``v(xdut.g)`` for ``gate_min_v`` is then an ngspice error that voids the run, and signoff counts a crash as no catch.
      - loses ``r_short_pulse`` and ``c_open_pulse``
      - The pulse bench probes ``g`` only where the netlist names it, and otherwise withholds ``gate_min_v`` with a message and prints both peaks. A surge run also stops once the rail passes 6.3 V, because with the big FET at a quarter of its width ngspice crawled for minutes near 6.5 V, where the kit's models have no breakdown.
-     - Faults ``r_short_pulse``, ``c_open_pulse`` and ``big_fet_quarter`` in every ``signoff run`` (see Planted faults below), and ``tests/test_bench.py``, which runs the bench on a stand-in clamp without a net ``g`` and reads a stored log of surge runs that stopped.
+     - Faults ``r_short_pulse``, ``c_open_pulse`` and ``big_fet_quarter`` in every ``signoff run`` (see Planted faults below), and ``tests/clamp/benches/test_pulse.py``, which runs the bench on a stand-in clamp without a net ``g`` and reads a stored log of surge runs that stopped.
    * - T2
      - The trim bench was to ramp across the window from an operating point. Near 3.3 V such a start gave false solutions before (F5 with ``s`` at 16 V, F7 with 158 V to 266 V across poly segments). With the extra inverter the clamp conducts from the start, so there is no rising crossing, and a bench that treats the missing crossing as a failed simulation exits non-zero before the calibrator's refusal path can print ``leak_a``.
      - spoils the 500-sample proof, loses ``extra_inverter``
      - Every trim and steps run starts from 0 V inside its transient: 0 to 3.0 V in 20 us, 5 us of settling, then 5 mV/us towards 5.5 V. A code that already draws the trip current where the slow ramp starts, or never reaches it, has its trip withheld with a message, and the bench exits normally; a failed simulation still exits non-zero.
-     - ``tests/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples printed every figure on both layouts, and all 200 pulse samples did before the guard rings (``doc/mc.rst`` now lists the two that did not after them). The fault ``extra_inverter`` in every ``signoff run``: no code had a trip, the calibrator refused, and the bench printed ``leak_a`` at code 8 and exited 0.
+     - ``tests/clamp/benches/test_trim.py``: a stored log in which code 8 conducts from the start, a log whose ramp never reaches the trip current, and an ngspice run on a 1 kOhm stand-in clamp, each printing its start currents and exiting 0. ``make mc``: all 500 trim samples printed every figure on both layouts, and all 200 pulse samples did before the guard rings (``doc/mc.rst`` now lists the two that did not after them). The fault ``extra_inverter`` in every ``signoff run``: no code had a trip, the calibrator refused, and the bench printed ``leak_a`` at code 8 and exited 0.
    * - T3
      - With 200 pulse samples in CI, each trimmed first once the calibrator exists, the pulse runs alone take about 47 minutes on two cores, and CI about 80.
      - breaks the 60 minute CI limit on two cores
@@ -157,12 +157,12 @@ A third reading of the work items raised T1 to T5. T2 and T3 came with the trim 
      - The highest operating rail was to be read as the rail at which a fired clamp lets go through a weak source. A weak source cannot hold a latched clamp (10 kOhm at 4 V gives under 0.1 mA against the 0.86 mA of the trip definition), so such a test finds the trip, not the latch, and would report a rail at which a real storage capacitor keeps the clamp latched.
      - a datasheet figure that would let the clamp latch on the storage rail
      - The ``operating_rail`` bench fires the clamp with the specified surge and then switches the rail onto a stiff source at the trial's voltage, and bisects to 10 mV for the highest rail at which the clamp's current falls to 10 uA or less within 20 us, at the calibrated code and codes 0 and 15 at every corner. At ``tt`` it also runs the pulse bench's deck, whose ``hold_v`` reads the same branch at the trip current on a stiff falling rail, and fails when the two differ by more than 30 mV.
-     - ``make characterise`` in CI (``doc/characterisation.rst``): at ``tt`` and code 9, ``release_top_v`` 3.868 V against ``hold_v`` 3.8495 V, 18.5 mV apart. The lowest figure at a calibrated code is 3.615 V at ``ff_hot``. ``tests/test_release.py`` reads stored trials that released and stayed latched, and the comparison just inside and past 30 mV.
+     - ``make characterise`` in CI (``doc/characterisation.rst``): at ``tt`` and code 9, ``release_top_v`` 3.868 V against ``hold_v`` 3.8495 V, 18.5 mV apart. The lowest figure at a calibrated code is 3.615 V at ``ff_hot``. ``tests/clamp/benches/test_release.py`` reads stored trials that released and stayed latched, and the comparison just inside and past 30 mV.
    * - T5
      - A datasheet that names the commit that made it can never equal its regenerated copy, because the regeneration runs at the commit that contains it, so a freshness check would fail on every landing and would depend on a hash.
      - breaks CI
      - The datasheet names the commands and the input files that made it (``make datasheet``, the sign-off's and the characterisation's ``values.csv``, the pulse bench's waveforms, the LEF, the symbol, the limits and the histogram of ``make mc``), never a commit.
-     - ``make datasheet-check`` in ``.ci/run``, which regenerates ``doc/datasheet.rst`` and its plots from the job's own sign-off and characterisation and fails where a committed file differs, and ``tests/test_datasheet.py``, which checks that the rendered datasheet names no commit and names a stale file.
+     - ``make datasheet-check`` in ``.ci/run``, which regenerates ``doc/datasheet.rst`` and its plots from the job's own sign-off and characterisation and fails where a committed file differs, and ``tests/clamp/reports/test_datasheet.py``, which checks that the rendered datasheet names no commit and names a stale file.
 
 Planted faults
 --------------

@@ -19,10 +19,35 @@ documents run as ``.venv/bin/python -m liptrim.cli COMMAND``, as the Makefile's 
 
 Nothing under ``build/`` is committed.
 
+Package layout
+--------------
+
+The Python package has a kit layer that knows no block, and one sub-package a block. Nothing in a lower layer
+imports a higher one, and no two modules import each other.
+
+============================ ================================================================================
+path                         contents
+============================ ================================================================================
+``liptrim/kit/``             ngspice runs and log reading, deck templates, the device parameter table and its
+                             reader, the poly temperature scaling, bisection and reStructuredText tables
+``liptrim/clamp/``           sizes, hand equations, trim code and calibrator, optimiser, schematic and
+                             testbench writers, Verilog-A generator, and the deck templates in ``decks/``
+``liptrim/clamp/benches/``   one module a bench (``pulse``, ``ramp``, ``trim`` with ``steps``, ``dc``,
+                             ``tlp``, ``release``, ``powerup``, ``model``), the shared settings in
+                             ``settings.py``, the netlist readers in ``netlists.py``, and ``__main__.py``
+``liptrim/clamp/reports/``   ``make compare``, ``make tb``, characterisation, mismatch, crossings and the
+                             datasheet, with the report templates in ``templates/``
+============================ ================================================================================
+
+A bench runs as ``.venv/bin/python -m liptrim.clamp.benches NAME``, which is the command that
+``signoff/clamp.toml`` gives for each bench. The surge, the precharge, the power-up ramp, the DC sweep and the
+trip current per um live in ``settings.py``, and the calibrated code comes from the trim bench's module, which
+the surge, ramp and characterisation benches import. The tests follow the same folders under ``tests/``.
+
 Hand equations
 --------------
 
-The hand equations in ``liptrim/hand.py`` read their device parameters from ``design/devices.toml``, which
+The hand equations in ``liptrim/clamp/hand.py`` read their device parameters from ``design/devices.toml``, which
 ``make devices`` measures and writes. For each MOS geometry that the clamp draws, at the five process corners and
 at -40, 25 and 125 C, ngspice sweeps one diode-connected finger from 0 to 6 V. The threshold, slope factor,
 current factor and mobility term are fitted to the EKV law between 1 nA and 300 uA per square, and the table also
@@ -51,7 +76,7 @@ R_sw                       largest set trim switch's resistance at the trip, as 
 ========================== =====================================================================================
 
 ``make compare`` runs small ngspice decks at ``tt`` (and the ramp margin at ``ff_hot``) and prints each hand
-figure beside the simulated one, with the tolerance and its reason in ``liptrim/compare.py``. The same
+figure beside the simulated one, with the tolerance and its reason in ``liptrim/clamp/reports/compare.py``. The same
 comparisons run in the tests.
 
 Note that ngspice ignores the temperature coefficients of ``res_xhigh_po``. The kit models its body as a
@@ -74,7 +99,7 @@ step        knobs
             sense device
 =========== ===========================================================================================
 
-Each step first scores the present sizes and the hand seed from ``liptrim.hand``, then the trials that optuna's
+Each step first scores the present sizes and the hand seed from ``liptrim.clamp.hand``, then the trials that optuna's
 TPE sampler proposes (seed 1 for the first step, one more for each step after it, 30 trials a step unless
 ``--trials`` says otherwise). Every trial is typed out as a schematic, netlisted by xschem and simulated by
 ngspice at all 13 sign-off corners in two waves, one ngspice process per corner and one thread each, with
@@ -152,7 +177,7 @@ The testbenches ``tb_pulse``, ``tb_ramp`` and ``tb_dc`` place the symbol, load t
 corner symbol (set to ``tt``, so change it there for another corner), and carry their ngspice control scripts,
 which print ``name = value`` lines. They apply the same stimuli as the ``pulse``, ``ramp`` and ``dc`` benches,
 which ``doc/benches.rst`` describes. ``tb_pulse`` and ``tb_ramp`` are drawn at code 9, the code that the
-calibrator chooses at ``tt`` in the sign-off (``TT_CODE`` in ``liptrim/testbenches.py``), and ``tb_dc`` at
+calibrator chooses at ``tt`` in the sign-off (``TT_CODE`` in ``liptrim/clamp/testbenches.py``), and ``tb_dc`` at
 code 8. Open one with the repository's ``xschem`` folder on xschem's library path, for example from that folder,
 or xschem reports the clamp as missing. ``make tb`` runs them after the sign-off and compares their figures with
 the command benches' (``doc/benches.rst``, section Second simulation).

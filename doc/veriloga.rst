@@ -67,9 +67,9 @@ Fitting
 ``make veriloga-fit`` runs the ``model_fit`` bench of ``signoff/veriloga.toml`` on the extracted layout at
 ``tt``, ``ss`` and ``ff`` at 25 C and at ``tt`` at -40 and 125 C. At codes 0, 8 and 15 it sweeps the rail from
 0 to 10 V and back in the ``dc`` bench's manner and runs the ``pulse`` bench's surge from 3.3 V and from 0 V.
-``liptrim.veriloga table`` writes those figures, with the hand figures of the detector and the big FET's
-threshold, to ``views/clamp_va.csv``, and ``liptrim.veriloga write`` fits the model to that table and types
-out ``views/clamp.va`` from the template ``liptrim/decks/clamp.va.j2``. Both files are generated, and the
+``liptrim.clamp.veriloga table`` writes those figures, with the hand figures of the detector and the big FET's
+threshold, to ``views/clamp_va.csv``, and ``liptrim.clamp.veriloga write`` fits the model to that table and types
+out ``views/clamp.va`` from the template ``liptrim/clamp/decks/clamp.va.j2``. Both files are generated, and the
 model can be regenerated from the table alone, without a simulation:
 
 * Trip and hold are the sweep's crossings of 1 uA per um of big-FET width, moved up by half the 10 mV sweep
@@ -87,7 +87,7 @@ Check
 ``make veriloga-check`` regenerates the model from the committed table and fails when it differs from
 ``views/clamp.va``. It then compiles the model, runs the ``model`` bench, which runs the extracted clamp and
 the model on the same decks at the five cases and codes 0, 8 and 15, and compares each pair with
-``liptrim.veriloga check``:
+``liptrim.clamp.veriloga check``:
 
 =============================== ======= ==================================================
 figure                          limit   worst difference in the run below

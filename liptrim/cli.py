@@ -4,15 +4,15 @@ import importlib
 import sys
 
 COMMANDS = {
-    "schematic": ("liptrim.schematic", "write xschem/clamp.sch from design/clamp.sizes.toml"),
-    "devices": ("liptrim.devices", "measure the device parameter table design/devices.toml with ngspice"),
-    "hand": ("liptrim.hand", "print the hand predictions at every sign-off corner"),
-    "compare": ("liptrim.compare", "compare the hand predictions with ngspice"),
-    "size": ("liptrim.size", "size the clamp in three steps over every sign-off corner"),
-    "calibrate": ("liptrim.calibrate", "choose the trim code nearest 4.0 V from the trips at codes 0, 8 and 15"),
-    "bench": ("liptrim.bench", "run a command bench (pulse, ramp, trim, steps, dc) for signoff"),
-    "testbenches": ("liptrim.testbenches", "write the xschem testbenches tb_pulse, tb_ramp and tb_dc"),
-    "tb": ("liptrim.tb", "run the exported testbenches on the extracted clamp and compare them with the benches"),
+    "schematic": ("liptrim.clamp.schematic", "write xschem/clamp.sch from design/clamp.sizes.toml"),
+    "devices": ("liptrim.clamp.devices", "measure the device parameter table design/devices.toml with ngspice"),
+    "hand": ("liptrim.clamp.hand", "print the hand predictions at every sign-off corner"),
+    "compare": ("liptrim.clamp.reports.compare", "compare the hand predictions with ngspice"),
+    "size": ("liptrim.clamp.size", "size the clamp in three steps over every sign-off corner"),
+    "calibrate": ("liptrim.clamp.calibrate", "choose the trim code nearest 4.0 V from the trips at codes 0, 8 and 15"),
+    "bench": ("liptrim.clamp.benches.__main__", "run a command bench (pulse, ramp, trim, steps, dc) for signoff"),
+    "testbenches": ("liptrim.clamp.testbenches", "write the xschem testbenches tb_pulse, tb_ramp and tb_dc"),
+    "tb": ("liptrim.clamp.reports.tb", "run the exported testbenches on the extracted clamp and compare them with the benches"),
 }
 
 

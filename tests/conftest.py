@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from liptrim import bench
+from liptrim.clamp.benches import __main__ as runner
 
 CASES = Path(__file__).parent / "cases"
 
@@ -35,7 +35,7 @@ def bench_on_log(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
         for key, value in signoff_environment(tmp_path / "run", temp=temp).items():
             monkeypatch.setenv(key, value)
-        status = bench.main([name])
+        status = runner.main([name])
         out, err = capsys.readouterr()
         return status, out, err
     return run

@@ -1,0 +1,1 @@
+"""Overvoltage rail clamp"""

@@ -1,0 +1,5 @@
+"""Project paths"""
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent.parent
