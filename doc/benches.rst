@@ -206,7 +206,7 @@ netlist of the sign-off run and its ``tt`` header, runs ngspice, and compares:
    * - ``peak_v`` of run A and of run B
      - ``pulse`` bench ``peak_v``, in the same order
      - 50 mV
-   * - ``peak_a`` at code 0 and at code 9
+   * - ``peak_a`` at code 0 and at the calibrated code
      - ``ramp`` bench ``peak_a``, in the same order
      - 20%
    * - ``tb_dc`` ``trip_v`` at code 8

@@ -176,9 +176,11 @@ fingers of the big FET), which netlist as separate instances. ``xschem/clamp.sym
 The testbenches ``tb_pulse``, ``tb_ramp`` and ``tb_dc`` place the symbol, load the kit's models through the PDK's
 corner symbol (set to ``tt``, so change it there for another corner), and carry their ngspice control scripts,
 which print ``name = value`` lines. They apply the same stimuli as the ``pulse``, ``ramp`` and ``dc`` benches,
-which ``doc/benches.rst`` describes. ``tb_pulse`` and ``tb_ramp`` are drawn at code 9, the code that the
-calibrator chooses at ``tt`` in the sign-off (``TT_CODE`` in ``liptrim/clamp/testbenches.py``), and ``tb_dc`` at
-code 8. Open one with the repository's ``xschem`` folder on xschem's library path, for example from that folder,
+which ``doc/benches.rst`` describes. The trim code's bits are the parameters ``code0`` to ``code3`` on one
+``.param`` line, and every testbench is drawn at code 8. ``make tb`` sets the line of ``tb_pulse`` and ``tb_ramp``
+to the code that the trim bench chose at ``tt`` in the sign-off, so a new calibration needs no change of the
+testbenches, while ``tb_dc`` stays at code 8. ``tb_ramp`` holds code 0 for its first run with the parameter
+``powerup``, which grounds every trim pin, as the pins are held from power-up until the code is loaded. Open one with the repository's ``xschem`` folder on xschem's library path, for example from that folder,
 or xschem reports the clamp as missing. ``make tb`` runs them after the sign-off and compares their figures with
 the command benches' (``doc/benches.rst``, section Second simulation).
 

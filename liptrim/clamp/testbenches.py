@@ -109,7 +109,7 @@ class Sheet:
         return (x, top), (x, top + 60)
 
 
-def _clamp(sheet, code):
+def _clamp(sheet):
     """The clamp with its sense source from the rail and one trim source a bit; returns the rail's right end."""
     x, y = CLAMP
     sheet.put("clamp.sym", x, y, name="xdut")
@@ -129,7 +129,7 @@ def _clamp(sheet, code):
         sheet.wire((x + dx, y + dy), (x + dx - 20, y + dy))
         sheet.label(x + dx - 20, y + dy, f"trim{bit}")
         left = CLAMP[0] - 3 * TRIM_PITCH + bit * TRIM_PITCH
-        sheet.put("devices/vcvs.sym", left, TRIM_Y, name=f"ETRIM{bit}", value=str(trimcode.pins(code)[bit]))
+        sheet.put("devices/vcvs.sym", left, TRIM_Y, name=f"ETRIM{bit}", value=_quote(f"{{{CODE_PARAM}{bit}*(1-{POWER_UP_PARAM})}}"))
         sheet.wire((left, TRIM_Y - 30), (left, TRIM_Y - 50))
         sheet.label(left, TRIM_Y - 50, f"trim{bit}", flip=1)
         sheet.ground(left, TRIM_Y + 30)
@@ -138,7 +138,7 @@ def _clamp(sheet, code):
         sheet.wire((left - 40, TRIM_Y + 20), (left - 40, TRIM_Y + 50))
         sheet.ground(left - 40, TRIM_Y + 50)
     sheet.text(CLAMP[0] - 3 * TRIM_PITCH - 100, TRIM_Y + 90,
-               "Each ETRIM ties its trim pin to vdd at gain 1 and to ground at gain 0.", 0.3)
+               f"Each ETRIM ties its trim pin to vdd when its bit of the code is set, and to ground when it is clear or {POWER_UP_PARAM}=1.", 0.3)
     return x
 
 
@@ -147,10 +147,16 @@ def _titles(sheet, title, about):
     sheet.text(LEFT + 40, RAIL_Y - 140, about, 0.35)
 
 
-def _models(sheet, options, options_reason):
+def code_line(code):
+    """The .param line that holds the bits of the trim code."""
+    return ".param " + " ".join(f"{CODE_PARAM}{bit}={level}" for bit, level in enumerate(trimcode.pins(code)))
+
+
+def _models(sheet, options, options_reason, code, code_reason):
     """The kit's corner block and the deck's own settings; the corner is chosen on the CORNER symbol."""
     sheet.put("sky130_fd_pr/corner.sym", CODE_X, RAIL_Y - 20, name="CORNER", only_toplevel="true", corner="tt")
-    lines = [".param vdd=3.3", ".temp 25", *(f"* {line}" for line in options_reason), f".option {options}"]
+    lines = [".param vdd=3.3", ".temp 25", *(f"* {line}" for line in code_reason), code_line(code),
+             f".param {POWER_UP_PARAM}=0", *(f"* {line}" for line in options_reason), f".option {options}"]
     sheet.code(CODE_X, RAIL_Y + 180, "SETUP", "\n".join(lines))
 
 
@@ -160,17 +166,20 @@ def _header():
     return lines
 
 
-# The code that the calibrator chose at tt in the sign-off, from the trips at codes 0, 8 and 15 at 25 C.
-# make tb fails when the pulse, ramp or trim bench chose another there.
-TT_CODE = 9
+# The pulse and ramp testbenches are drawn at the untrimmed code. make tb sets the code that the trim bench
+# chose at tt in the sign-off, by rewriting the line that code_line writes.
+CODE_PARAM = "code"
+POWER_UP_PARAM = "powerup"
+CALIBRATED = ("The trim code's bits, drawn at the untrimmed code 8. make tb sets the code",
+              "that the trim bench chose at tt in the sign-off.")
 
 
 def pulse_sheet():
     sheet = Sheet()
     _titles(sheet, "Pulse testbench of the overvoltage clamp",
            f"{_number(settings.SURGE_A)} A surge, {_number(settings.RISE_S * 1e9)} ns rise and "
-           f"{_number(settings.WIDTH_S * 1e6)} us width into {_number(settings.LOAD_F * 1e12)} pF, trim code {TT_CODE}")
-    right = _clamp(sheet, TT_CODE)
+           f"{_number(settings.WIDTH_S * 1e6)} us width into {_number(settings.LOAD_F * 1e12)} pF, at the code that the trim bench chose at tt")
+    right = _clamp(sheet)
 
     # surge, load and precharge from left to right
     precharged = settings.PRECHARGE_UP_S + settings.PRECHARGE_SETTLE_S
@@ -200,7 +209,7 @@ def pulse_sheet():
         "At the default trtol the firing edge is stepped over",
         "and the peak reads up to 0.7 V low.",
         "Source stepping is kept: gmin stepping found a false operating",
-        "point (s at -1.3 V) at ss_cold when it was solved at the precharged rail."))
+        "point (s at -1.3 V) at ss_cold when it was solved at the precharged rail."), settings.RESET_CODE, CALIBRATED)
     surge_s = settings.DELAY_S + settings.RISE_S + settings.WIDTH_S + settings.FALL_S + settings.RECOVERY_S + 1e-6
     stop_a, stop_b = _spice(precharged + surge_s), _spice(surge_s)
     script = [
@@ -228,11 +237,10 @@ def pulse_sheet():
 
 def ramp_sheet():
     sheet = Sheet()
-    codes = (settings.POWER_UP_CODE, TT_CODE)
     _titles(sheet, "Power-up testbench of the overvoltage clamp",
            f"Rail from 0 to vdd in {_number(settings.POWER_UP_S * 1e6)} us, held {_number(settings.POWER_HOLD_S * 1e6)} us, "
-           f"at trim code {codes[0]} and then code {codes[1]}")
-    right = _clamp(sheet, codes[0])
+           f"at trim code {settings.POWER_UP_CODE} and then at the code that the trim bench chose at tt")
+    right = _clamp(sheet)
 
     # ramp source
     end = _spice(settings.POWER_UP_S + settings.POWER_HOLD_S)
@@ -245,17 +253,14 @@ def ramp_sheet():
     sheet.text(LEFT + 40, GROUND_Y + 60, "The operating point is the discharged clamp at 0 V.", 0.3)
 
     # models, settings and the script
-    _models(sheet, "noinit klu", ())
+    _models(sheet, "noinit klu", (), settings.RESET_CODE, CALIBRATED)
     script = [".control", "set num_threads=1"]
-    for k, code in enumerate(codes):
-        script += ["", f"* code {code}"]
-        if k:
-            script += [f"alter etrim{bit} gain={level}" for bit, level in enumerate(trimcode.pins(code))]
-        script += [
-            f"tran 20n {end} 0 50n",
-            f"meas tran peak_code{code} max i(vsense)",
-            f"echo peak_a = $&peak_code{code}",
-        ]
+    for name, about, level in (("powerup", f"code {settings.POWER_UP_CODE}, held from power-up until the code is loaded", 1),
+                               ("trimmed", "the calibrated code", 0)):
+        script += ["", f"* {about}", f"alterparam {POWER_UP_PARAM}={level}", "reset",
+                   f"tran 20n {end} 0 50n",
+                   f"meas tran peak_{name} max i(vsense)",
+                   f"echo peak_a = $&peak_{name}"]
     sheet.code(SCRIPT_X, RAIL_Y - 20, "CONTROL", "\n".join(script + [".endc"]))
     return sheet
 
@@ -315,7 +320,7 @@ def dc_sheet():
     _titles(sheet, "DC testbench of the overvoltage clamp",
             f"Rail ramped from 0 to {top_v} V and back, {_number(ramp_s)} s each way, sampled every "
             f"{_number(settings.SWEEP_STEP_V * 1e3)} mV, trim code {settings.RESET_CODE}")
-    right = _clamp(sheet, settings.RESET_CODE)
+    right = _clamp(sheet)
 
     # ramped source
     top, bottom = sheet.two_pin("devices/vsource.sym", 200, GROUND_Y - 60, "VFORCE",
@@ -330,7 +335,7 @@ def dc_sheet():
     sheet.text(LEFT + 40, GROUND_Y + 150, "Crossings are read only between two such points.", 0.3)
 
     # models, settings and the script
-    _models(sheet, "noinit klu", ())
+    _models(sheet, "noinit klu", (), settings.RESET_CODE, ("The trim code's bits, the untrimmed code 8.",))
     indices = {name: round(volts / settings.SWEEP_STEP_V)
                for name, volts in zip(("leak_a", "i_5v_a", "i_10v_a"), settings.SWEEP_POINTS_V)}
     nets = " ".join(f"v(xdut.{net})" for net in settings.SWEEP_NETS)

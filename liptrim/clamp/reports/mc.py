@@ -83,6 +83,11 @@ class Sample:
     problem: str = ""
 
 
+def relative(text, root=sizing.ROOT):
+    """A message with every path inside the project's root given from that root, as the report names it."""
+    return text.replace(f"{Path(root).resolve()}/", "")
+
+
 def read_seed(path):
     if not path.is_file():
         raise McError(f"no corner header at {path}")
@@ -97,7 +102,7 @@ def read_sample(folder, number, study):
     seed = read_seed(folder / "header.spice")
     log = folder / "command.log"
     if not log.is_file():
-        return Sample(number, seed, {}, f"no command log at {log}")
+        return Sample(number, seed, {}, relative(f"no command log at {log}"))
     lines = log.read_text(errors="replace").splitlines()
 
     # collect the printed figures, refusing any that is not a number or a code that is not a trim code
@@ -131,7 +136,7 @@ def read_sample(folder, number, study):
     said = [line.strip() for line in lines if not spice.FIGURE.match(line)
             and ("withheld" in line or "refused" in line or "error" in line.lower())]
     reason = said[-1] if said else (lines[-1].strip() if lines else "the log is empty")
-    return Sample(number, seed, figures, f"no {', '.join(missing)}: {reason}")
+    return Sample(number, seed, figures, relative(f"no {', '.join(missing)}: {reason}"))
 
 
 def read_study(study, sims=SIMS):

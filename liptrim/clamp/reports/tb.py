@@ -12,7 +12,7 @@ from liptrim.clamp import calibrate, hand
 from liptrim.clamp import sizes as sizing
 from liptrim.clamp.benches import trim
 from liptrim.clamp.reports.compare import TOLERANCES
-from liptrim.clamp.testbenches import TT_CODE
+from liptrim.clamp.testbenches import CODE_PARAM, code_line
 from liptrim.kit import spice
 
 CORNER = "tt"
@@ -49,12 +49,14 @@ class Pair:
     unit: str = "V"
 
 
-# The DC testbench takes the pulse bench's header, as its crossing is compared with that bench.
+# The DC testbench takes the pulse bench's header, as its crossing is compared with that bench, and keeps
+# the untrimmed code that it is drawn at; the other two run at the code that the trim bench chose at tt.
 TESTBENCHES = {
     "tb_pulse": Testbench("pulse", 2, {"peak_v": 2}),
     "tb_ramp": Testbench("ramp", 2, {"peak_a": 2}),
     "tb_dc": Testbench("pulse", 1, {"trip_v": 1}),
 }
+CALIBRATED = ("tb_pulse", "tb_ramp")
 BENCHES = {"pulse": {"code": 1, "peak_v": 2, "trip_up_v": 1}, "ramp": {"code": 1, "peak_a": 2},
            "trim": {"untrimmed_v": 1, "trip_highest_v": 1, "trip_lowest_v": 1, "start_a": 3, "code": 1, "trip_v": 1,
                     "trip_error_v": 1, "leak_a": 1},
@@ -75,7 +77,7 @@ PAIRS = (
     Pair("peak_v run A", "tb_pulse", "peak_v", "pulse", "peak_v", 0, 0.05),
     Pair("peak_v run B", "tb_pulse", "peak_v", "pulse", "peak_v", 1, 0.05),
     Pair("peak_a code 0", "tb_ramp", "peak_a", "ramp", "peak_a", 0, 0.2, relative=True, unit="A"),
-    Pair(f"peak_a code {TT_CODE}", "tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, relative=True, unit="A"),
+    Pair("peak_a calibrated code", "tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, relative=True, unit="A"),
     Pair("trip_up_v", "trim", "trip_v", "pulse", "trip_up_v", 0, 0.05),
     Pair("untrimmed_v", "tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02),
     Pair("trip_highest_v", HAND, "trip_0", "trim", "trip_highest_v", 0, TOLERANCES["trip"]),
@@ -175,6 +177,16 @@ def swap(text, netlist, header, source="the testbench"):
     return "\n".join(lines) + "\n"
 
 
+def set_code(text, code, source="the testbench"):
+    """The testbench with its trim code's .param line set to the code."""
+    lines = text.splitlines()
+    found = [k for k, line in enumerate(lines) if re.match(rf"^\.param\s+{CODE_PARAM}0\s*=", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise TbError(f"{source} has {len(found)} lines that set the trim code's bits, not one")
+    lines[found[0]] = code_line(code)
+    return "\n".join(lines) + "\n"
+
+
 def check_log(text, analyses, temp, source):
     if wrong := spice.problems(text):
         raise TbError(f"{source}: ngspice reported {len(wrong)} problem(s), first: {wrong[0]}")
@@ -194,13 +206,16 @@ def header_temp(path):
     return _value(_one(lines, TEMP, str(path), ".temp")[1][1], str(path), ".temp")
 
 
-def simulate(name, exports=EXPORTS, signoff=SIGNOFF):
-    """Swap the extracted clamp into one exported testbench, run it in its own folder and return its log."""
+def simulate(name, code, exports=EXPORTS, signoff=SIGNOFF):
+    """Swap the extracted clamp into one exported testbench, set the calibrated code where it runs at that code,
+    run it in its own folder and return its log."""
     testbench = TESTBENCHES[name]
     header = header_path(testbench.bench, signoff)
     netlist = Path(signoff) / "netlists" / "clamp.spice"
     exported = Path(exports) / f"{name}.spice"
     deck = swap(read(exported, "exported testbench"), netlist, header, str(exported))
+    if name in CALIBRATED:
+        deck = set_code(deck, code, str(exported))
     started = time.monotonic()
     text = spice.run(deck, Path(exports) / name, name)
     print(f"tb: {name} ran in {time.monotonic() - started:.1f} s, log in {Path(exports) / name / f'{name}.log'}")
@@ -229,15 +244,15 @@ def second_run(trips, code):
     return {"nearest": [nearest], "trip": [trips[code]], "error": [abs(trips[code] - calibrate.TARGET_V)]}
 
 
-def check_codes(bench_figures, drawn=TT_CODE):
-    """The pulse, ramp and trim benches must have applied one code at tt, the one the testbenches are drawn at."""
+def check_codes(bench_figures):
+    """The one code that the pulse, ramp and trim benches applied at tt, the trim bench's calibrated code."""
     codes = {name: bench_figures[name]["code"][0] for name in ("trim", "pulse", "ramp")}
     if len(set(codes.values())) != 1:
         raise TbError(f"the benches chose different codes at {CORNER}: " + ", ".join(f"{name} {code:g}" for name, code in codes.items()))
-    if codes["trim"] != drawn:
-        raise TbError(f"the benches chose code {codes['trim']:g} at {CORNER}, but the testbenches are drawn at code {drawn} "
-                      "(liptrim.testbenches TT_CODE)")
-    return drawn
+    code = codes["trim"]
+    if code != int(code) or not 0 <= code <= 15:
+        raise TbError(f"the trim bench gives code {code:g} at {CORNER}, not a code from 0 to 15")
+    return int(code)
 
 
 def hand_figures(code, sizes=sizing.SIZES, table=hand.TABLE, limits=hand.LIMITS):
@@ -320,7 +335,9 @@ def main(argv=None):
             path = Path(args.signoff) / "spec" / bench / CORNER / "command.log"
             bench_figures[bench] = figures(read(path, f"{bench} bench log"), counts, str(path))
 
-        # run each testbench and read its figures
+        # run each testbench at the trim bench's code and read its figures
+        code = check_codes(bench_figures)
+        print(f"tb: the trim bench chose code {code} at {CORNER}; tb_pulse and tb_ramp run at it")
         tb_figures = {}
         for name, testbench in TESTBENCHES.items():
             log = Path(args.exports) / name / f"{name}.log"
@@ -328,10 +345,9 @@ def main(argv=None):
                 text = read(log, f"{name} log")
             else:
                 print(f"tb: running {name} on the extracted clamp at {CORNER}")
-                text = simulate(name, args.exports, args.signoff)
+                text = simulate(name, code, args.exports, args.signoff)
             check_log(text, testbench.analyses, header_temp(header_path(testbench.bench, args.signoff)), str(log))
             tb_figures[name] = figures(text, testbench.figures, str(log))
-        code = check_codes(bench_figures)
         print(f"tb: hand figures at {CORNER} and code {code} from {sizing.SIZES.name} and {hand.TABLE.name}")
         tb_figures[HAND] = hand_figures(code)
         path = Path(args.signoff) / "spec" / "steps" / CORNER / "command.log"

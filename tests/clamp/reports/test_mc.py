@@ -297,6 +297,17 @@ def test_sample_whose_bench_failed_is_listed(tmp_path):
     assert "ngspice exited with status 1" in (tmp_path / "mc.rst").read_text()
 
 
+def test_failure_names_paths_from_the_project_root(tmp_path):
+    print("a sample whose bench stopped with a path inside the project and one outside it")
+    inside = f"pulse: ngspice did not finish within 600 s, see {mc.sizing.ROOT}/build/signoff/clamp.sim.pulse/pulse.log\n"
+    good(tmp_path, [trim_log(4.03, 4.51, 3.62), "trim: " + inside.split(": ", 1)[1], trim_log(4.02, 4.49, 3.61)])
+    assert run(tmp_path) == 1
+    text = (tmp_path / "mc.rst").read_text()
+    assert "see build/signoff/clamp.sim.pulse/pulse.log" in text
+    assert str(mc.sizing.ROOT) not in text
+    assert mc.relative(f"see {tmp_path}/trim.log") == f"see {tmp_path}/trim.log"
+
+
 def test_sample_without_log_is_listed(tmp_path):
     good(tmp_path, [trim_log(4.03, 4.51, 3.62), None, trim_log(4.02, 4.49, 3.61)])
     assert run(tmp_path) == 1

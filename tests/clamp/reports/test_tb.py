@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from liptrim.clamp import calibrate, testbenches
+from liptrim.clamp import testbenches
 from liptrim.clamp import sizes as sizing
 from liptrim.clamp.benches import settings
 from liptrim.clamp.reports import tb
@@ -77,14 +77,17 @@ def exported(tmp_path_factory):
     return found
 
 
-@pytest.mark.parametrize("name, code", [("tb_pulse", testbenches.TT_CODE), ("tb_ramp", 0), ("tb_dc", settings.RESET_CODE)])
-def test_exported_testbench_places_clamp_at_its_code(exported, name, code):
+@pytest.mark.parametrize("name", ["tb_pulse", "tb_ramp", "tb_dc"])
+def test_exported_testbench_places_clamp_at_its_code(exported, name):
     text = exported[name]
     lines = text.splitlines()
     assert "xdut vdd GND trim0 trim1 trim2 trim3 clamp" in lines
-    gains = {int(match[1]): int(match[2]) for line in lines if (match := re.match(r"ETRIM(\d) trim\1 GND vdd GND (\d)$", line))}
-    print(f"{name}: trim gains {gains}")
-    assert gains == dict(enumerate(calibrate.pins(code)))
+    gains = {int(match[1]) for line in lines if re.match(r"ETRIM(\d) trim\1 GND vdd GND \{code\1\*\(1-powerup\)\}$", line)
+             for match in [re.match(r"ETRIM(\d)", line)]}
+    print(f"{name}: trim sources {sorted(gains)}")
+    assert gains == {0, 1, 2, 3}
+    assert lines.count(testbenches.code_line(settings.RESET_CODE)) == 1
+    assert lines.count(".param powerup=0") == 1
     assert re.search(r"^\.lib \S+/sky130\.lib\.spice tt$", text, re.MULTILINE)
     assert "IS MISSING" not in text
 
@@ -292,7 +295,7 @@ def test_pairs_and_limits_as_specified():
         "peak_v run A": ("tb_pulse", "peak_v", "pulse", "peak_v", 0, 0.05, False),
         "peak_v run B": ("tb_pulse", "peak_v", "pulse", "peak_v", 1, 0.05, False),
         "peak_a code 0": ("tb_ramp", "peak_a", "ramp", "peak_a", 0, 0.2, True),
-        "peak_a code 9": ("tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, True),
+        "peak_a calibrated code": ("tb_ramp", "peak_a", "ramp", "peak_a", 1, 0.2, True),
         "trip_up_v": ("trim", "trip_v", "pulse", "trip_up_v", 0, 0.05, False),
         "untrimmed_v": ("tb_dc", "trip_v", "trim", "untrimmed_v", 0, 0.02, False),
         "trip_highest_v": ("hand", "trip_0", "trim", "trip_highest_v", 0, 0.08, False),
@@ -499,10 +502,25 @@ def test_second_run_without_the_code_fails():
 
 
 @pytest.mark.parametrize("codes, message", [((9, 9, 8), "different codes"), ((9, 10, 9), "different codes"),
-                                            ((10, 10, 10), "drawn at code 9")])
+                                            ((16, 16, 16), "not a code from 0 to 15"), ((8.5, 8.5, 8.5), "not a code")])
 def test_codes_of_the_benches_must_agree(codes, message):
     print(f"trim, pulse and ramp codes {codes}")
     found = {name: {"code": [code]} for name, code in zip(("trim", "pulse", "ramp"), codes)}
     with pytest.raises(tb.TbError, match=message):
-        tb.check_codes(found, drawn=9)
-    assert tb.check_codes({name: {"code": [9]} for name in ("trim", "pulse", "ramp")}, drawn=9) == 9
+        tb.check_codes(found)
+    assert tb.check_codes({name: {"code": [9.0]} for name in ("trim", "pulse", "ramp")}) == 9
+    assert tb.check_codes({name: {"code": [12.0]} for name in ("trim", "pulse", "ramp")}) == 12
+
+
+def test_calibrated_code_set_in_the_testbench(exported):
+    print("tb_pulse and tb_ramp at code 9, and a testbench without the code's line or with two")
+    for name in ("tb_pulse", "tb_ramp"):
+        lines = tb.set_code(exported[name], 9).splitlines()
+        assert lines.count(".param code0=1 code1=0 code2=0 code3=1") == 1
+        assert not any(line.startswith(".param code0=0") for line in lines)
+    without = exported["tb_pulse"].replace(testbenches.code_line(8), "")
+    with pytest.raises(tb.TbError, match="0 lines that set the trim code's bits"):
+        tb.set_code(without, 9)
+    twice = exported["tb_pulse"].replace(testbenches.code_line(8), testbenches.code_line(8) + "\n" + testbenches.code_line(3))
+    with pytest.raises(tb.TbError, match="2 lines that set the trim code's bits"):
+        tb.set_code(twice, 9)
