@@ -138,7 +138,8 @@ build/tb/%.spice: xschem/%.sch xschem/clamp.sym xschem/clamp.sch
 # (doc/datasheet/untrimmed.csv). signoff sim exits 1 when a sample misses a row
 # or prints no figure, and its status is not used, so that liptrim.clamp.reports.mc still writes the report, which names
 # every such sample and then fails. The pulse samples include 138 and 167, whose operating point at the
-# precharged rail was false.
+# precharged rail was false, and 64 and 94, whose stiff ramp leaves the physical range with trapezoidal
+# integration and is repeated with Gear.
 MC_TRIM_SAMPLES := 500
 MC_PULSE_SAMPLES := 200
 

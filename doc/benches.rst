@@ -32,6 +32,33 @@ coefficient makes the resistance negative. ``make mc`` runs the pulse bench on t
 (``signoff sim signoff/clamp.toml pulse --corner tt --samples 200``). The optimiser's pulse run starts the same
 way.
 
+The stiff ramp that gives ``trip_up_v`` and ``hold_v`` runs in its own ngspice process (``pulse_stiff.log``),
+after the two surge runs (``pulse.log``). Before its trip and hold are read, the bench checks the run against the
+physical range, using every net of the table below that the extracted netlist names:
+
+.. list-table::
+   :header-rows: 1
+
+   * - measure
+     - physical range
+   * - ``s_min``, ``s_max``, the sense node over the run
+     - -0.1 V to 5.5 V (the ramp's 5.0 V top plus 0.5 V)
+   * - ``x_min``, ``x_max``, the detector node over the run
+     - -0.1 V to 5.5 V
+   * - ``rail_end`` and ``gate_end``, the largest rail current and gate voltage over the last 10 us (rail 2.6 V
+       to 2.5 V)
+     - no more than the trip current while ``g`` stays below 1 V
+
+The run stops as soon as a probed node leaves its range, so a false state costs seconds. The bench then repeats
+the ramp once with Gear integration (``pulse_stiff_gear.log``) and fails if that run leaves the range too. With
+the default trapezoidal integration, the time step at the trip of mismatch samples 64 and 94 at ``tt`` shrank to
+femtoseconds, and the solution left the range. In sample 64 the detector node ran to -133 kV, and its
+capacitor carried 1.6 mA from the rail while ``g`` sat at 4 mV. In sample 94 the sense node rose to 830 V and
+held the clamp on, and ngspice crawled for more than 10 minutes. Both runs reproduce exactly in a fresh
+process, so a plain rerun does not help. With Gear integration the two samples trip at 3.983 V and 3.982 V and
+hold at 3.847 V and 3.850 V. No sign-off corner leaves the range, so their figures are those of the
+trapezoidal run.
+
 Ramp bench
 ----------
 

@@ -23,17 +23,22 @@ def bench_on_log(tmp_path, monkeypatch, capsys):
     """Run a bench with an ngspice that only prints stored logs (or nothing), giving status, out and err.
 
     The bench's own deck gets the log case, and the trim analysis at 25 C (calibrate.sp) gets the log
-    calibrate, by default the trim log at tt.
+    calibrate, by default the trim log at tt. The pulse bench's stiff ramp gets the log stiff, and its
+    repeat with Gear integration the log gear.
     """
-    def run(name, case, temp="25", calibrate="trim_good.txt"):
-        print(f"{name} bench on {case}, trim analysis on {calibrate}")
+    def run(name, case, temp="25", calibrate="trim_good.txt", stiff="pulse_stiff_good.txt", gear=None,
+            netlist=CASES / "clamp_standin.spice"):
+        print(f"{name} bench on {case}, trim analysis on {calibrate}, stiff ramp on {stiff}, repeat on {gear}")
         folder = tmp_path / "bin"
         folder.mkdir(exist_ok=True)
-        (folder / "ngspice").write_text(f'#!/bin/sh\nif [ "$2" = calibrate.sp ]; then {_printer(calibrate)}; '
-                                        f'else {_printer(case)}; fi\n')
+        (folder / "ngspice").write_text(f'#!/bin/sh\ncase "$2" in\n'
+                                        f'calibrate.sp) {_printer(calibrate)} ;;\n'
+                                        f'*_stiff_gear.sp) {_printer(gear)} ;;\n'
+                                        f'*_stiff.sp) {_printer(stiff)} ;;\n'
+                                        f'*) {_printer(case)} ;;\nesac\n')
         (folder / "ngspice").chmod(0o755)
         monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
-        for key, value in signoff_environment(tmp_path / "run", temp=temp).items():
+        for key, value in signoff_environment(tmp_path / "run", netlist, temp).items():
             monkeypatch.setenv(key, value)
         status = runner.main([name])
         out, err = capsys.readouterr()

@@ -170,7 +170,7 @@ def captured(monkeypatch, module, write):
 
 
 WRITERS = {
-    "pulse": (pulse, lambda: pulse.deck(SETTING, THRESHOLD, 9)),
+    "pulse": (pulse, lambda: pulse.deck(SETTING, THRESHOLD, 9, probes=["s", "x"])),
     "ramp": (ramp, lambda: ramp.ramp_deck(SETTING, (0, 9))),
     "trip": (trim, lambda: trim.trip_deck(SETTING, THRESHOLD, (0, 9), "trips", temp=25.0, standby=8)),
     "dc": (dc, lambda: dc.dc_deck(SETTING, ["x0"], ["g"])),

@@ -22,11 +22,12 @@ def fake_ngspice(folder, body):
 # parse the log
 
 def test_good_log_gives_every_measure():
-    values = spice.measures(spice.read_log(CASES / "pulse_good.txt"), pulse.MEASURES)
+    values = spice.measures(spice.read_log(CASES / "pulse_good.txt"), pulse.SURGE_MEASURES)
     assert values["peak_a"] == pytest.approx(5.596072)
     assert values["peak_b"] == pytest.approx(4.458611)
-    assert values["hold"] == pytest.approx(3.663502)
-    assert spice.temperatures(spice.read_log(CASES / "pulse_good.txt")) == [25.0, 25.0, 25.0]
+    assert spice.temperatures(spice.read_log(CASES / "pulse_good.txt")) == [25.0, 25.0]
+    assert spice.measures(spice.read_log(CASES / "pulse_stiff_good.txt"), pulse.STIFF_MEASURES)["hold"] == \
+        pytest.approx(3.663502)
 
 
 def test_missing_log_fails(tmp_path):
@@ -42,35 +43,35 @@ def test_empty_log_fails(tmp_path):
 
 def test_garbled_value_fails():
     with pytest.raises(spice.SpiceError, match="hold has no numeric value"):
-        spice.measures(spice.read_log(CASES / "pulse_garbled.txt"), pulse.MEASURES)
+        spice.measures(spice.read_log(CASES / "pulse_stiff_garbled.txt"), pulse.STIFF_MEASURES)
 
 
 def test_failed_measure_fails():
     with pytest.raises(spice.SpiceError, match="out of interval"):
-        spice.measures(spice.read_log(CASES / "pulse_failed_measure.txt"), pulse.MEASURES)
+        spice.measures(spice.read_log(CASES / "pulse_stiff_failed_measure.txt"), pulse.STIFF_MEASURES)
 
 
 def test_aborted_analysis_fails():
     with pytest.raises(spice.SpiceError, match="Timestep too small"):
-        spice.measures(spice.read_log(CASES / "pulse_aborted.txt"), pulse.MEASURES)
+        spice.measures(spice.read_log(CASES / "pulse_stiff_aborted.txt"), pulse.STIFF_MEASURES)
 
 
 def test_missing_measure_fails():
     text = spice.read_log(CASES / "pulse_good.txt").replace("start_b ", "start_c ")
     with pytest.raises(spice.SpiceError, match="start_b is missing"):
-        spice.measures(text, pulse.MEASURES)
+        spice.measures(text, pulse.SURGE_MEASURES)
 
 
 def test_repeated_measure_fails():
-    text = spice.read_log(CASES / "pulse_good.txt")
+    text = spice.read_log(CASES / "pulse_stiff_good.txt")
     with pytest.raises(spice.SpiceError, match="appears 2 times"):
-        spice.measures(text + "hold = 3.7\n", pulse.MEASURES)
+        spice.measures(text + "hold = 3.7\n", pulse.STIFF_MEASURES)
 
 
 def test_infinite_value_fails():
-    text = spice.read_log(CASES / "pulse_good.txt").replace("3.663502e+00", "inf")
+    text = spice.read_log(CASES / "pulse_stiff_good.txt").replace("3.663502e+00", "inf")
     with pytest.raises(spice.SpiceError, match="hold has no numeric value"):
-        spice.measures(text, pulse.MEASURES)
+        spice.measures(text, pulse.STIFF_MEASURES)
 
 
 # run ngspice

@@ -24,8 +24,19 @@ RAMP_DOWN_S = 250e-6
 # 10 kOhm source of run A cannot keep it on. Recovery is therefore reported only above this hold.
 HOLD_MIN_V = 3.45
 
-MEASURES = ("zero_a", "start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b", "trip_up", "hold")
+SURGE_MEASURES = ("zero_a", "start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b")
+STIFF_MEASURES = ("trip_up", "hold")
+MEASURES = SURGE_MEASURES + STIFF_MEASURES
 GATE_NET = "g"
+
+# Run C gets its own ngspice process and is judged against the physical range before its trip and hold are
+# read. Its trapezoidal steps shrank to femtoseconds at the trip and left tt samples 64 and 94 on false states,
+# after runs A and B or alone, so a run that leaves the range is repeated once with Gear integration.
+PROBED_NETS = ("s", "x")
+NET_LOW_V = -0.1
+NET_MARGIN_V = 0.5
+GATE_LOW_V = 1.0
+END_WINDOW_S = 10e-6
 
 # A surge run stops once the rail passes this level, and its peak then reads as at least this, which the
 # 6.0 V row still fails. The plateau figures of a stopped run A are withheld, as the run ends before them.
@@ -34,16 +45,21 @@ AFTER_PEAK = ("gate_min", "recovered")
 RUNS = 3
 
 
-def deck(setting, threshold, code=RESET_CODE, gate=True, osdi=None, stiff=True, waveforms=False):
-    """The pulse bench's deck; osdi loads a compiled model first, stiff=False leaves out run C, and waveforms
-    writes the rail of runs A and B for the datasheet."""
+def deck(setting, threshold, code=RESET_CODE, gate=True, osdi=None, stiff=True, waveforms=False, surges=True,
+         probes=(), gear=False):
+    """The pulse bench's deck; osdi loads a compiled model first, stiff=False leaves out run C, surges=False
+    leaves out runs A and B, and waveforms writes the rail of runs A and B for the datasheet. Run C measures
+    the range of each net in probes and stops once one leaves it, and gear sets its integration method."""
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
+    ramp_end = RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S
     return render("pulse.sp.j2", header=setting.header, netlist=setting.netlist, levels=trimcode.pins(code), threshold=threshold,
-                  gate=gate, stop_v=STOP_V, osdi=osdi, stiff=stiff, waveforms=waveforms,
+                  gate=gate, stop_v=STOP_V, osdi=osdi, stiff=stiff, waveforms=waveforms, surges=surges,
+                  probes=probes, gear=gear, low_v=NET_LOW_V, high_v=RAMP_TOP_V + NET_MARGIN_V,
+                  end_from=ramp_end - END_WINDOW_S,
                   surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
                   precharge_ohm=PRECHARGE_OHM, precharge_up=PRECHARGE_UP_S, ramp_up=RAMP_UP_S, ramp_top=RAMP_TOP_V,
-                  ramp_dwell=RAMP_DWELL_S, ramp_bottom=RAMP_BOTTOM_V, ramp_end=RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S,
+                  ramp_dwell=RAMP_DWELL_S, ramp_bottom=RAMP_BOTTOM_V, ramp_end=ramp_end,
                   start=start, plateau=plateau, firing=FIRING_S, recovery=plateau + WIDTH_S + FALL_S + RECOVERY_S,
                   discharged_end=DELAY_S + RISE_S + WIDTH_S + FALL_S + RECOVERY_S + 1e-6)
 
@@ -74,6 +90,51 @@ def check_plateau(measured):
         raise BenchError(f"measure {missing[0]} failed, though run A did not stop")
 
 
+def probed_nets(netlist):
+    """The nets of PROBED_NETS that the netlist names; a layout that does not match is extracted without them."""
+    found = clamp_nets(netlist)
+    return [net for net in PROBED_NETS if net in found]
+
+
+def false_state(measured, threshold, nets):
+    """Why run C's solution lies outside the physical range, or None where it does not."""
+    for net in nets:
+        if measured[f"{net}_min"] < NET_LOW_V:
+            return f"net {net} fell to {measured[f'{net}_min']:.4g} V"
+        if measured[f"{net}_max"] > RAMP_TOP_V + NET_MARGIN_V:
+            return f"net {net} rose to {measured[f'{net}_max']:.4g} V"
+
+    # The big FET is off while g is low, so no rail current above the trip current can flow through it.
+    current, gate = measured.get("rail_end"), measured.get("gate_end")
+    if current is not None and gate is not None and current > threshold and gate < GATE_LOW_V:
+        return (f"{current * 1e3:.3g} mA flowed into vdd at the bottom of the ramp with g at most "
+                f"{gate * 1e3:.3g} mV")
+    return None
+
+
+def stiff_run(setting, threshold, code, gate, name="pulse"):
+    """trip_up and hold from run C in its own ngspice process, repeated once with Gear integration where the
+    first run leaves the physical range."""
+    nets = probed_nets(setting.netlist)
+    ranges = [f"{net}_{end}" for net in nets for end in ("min", "max")]
+    ends = ["rail_end", "gate_end"] if gate else ["rail_end"]
+    reason = None
+    for gear, log in ((False, f"{name}_stiff"), (True, f"{name}_stiff_gear")):
+        text = spice.run(deck(setting, threshold, code, gate, surges=False, probes=nets, gear=gear), setting.folder,
+                         log)
+        check_analyses(text, setting.temp, 1)
+
+        # judge the range first, as a run that left it stops early and its trip and hold mean nothing
+        measured = spice.measures(text, [*STIFF_MEASURES, *ranges, *ends], may_fail=(*STIFF_MEASURES, *ends))
+        reason = false_state(measured, threshold, nets)
+        if reason is None:
+            return spice.measures(text, STIFF_MEASURES)
+        method = "Gear" if gear else "trapezoidal"
+        print(f"{name}: run C with {method} integration left the physical range ({reason}), "
+              f"log in {setting.folder / f'{log}.log'}")
+    raise BenchError(f"run C left the physical range with both integration methods ({reason})")
+
+
 def figure_lines(measured):
     """The lines for signoff, peak_v from run A and then run B; gate_min_v only where the gate was probed and
     run A reached the plateau."""
@@ -101,7 +162,7 @@ def pulse(setting):
     threshold = threshold_amps(sizing.load())
     code = trim.applied_code(setting, "pulse")
     print(f"pulse: code {code}, corner {setting.corner} at {setting.temp:g} C, hold and trip at {threshold * 1e3:.3g} mA, "
-          f"log in {setting.folder / 'pulse.log'}")
+          f"logs in {setting.folder / 'pulse.log'} (surges) and {setting.folder / 'pulse_stiff.log'} (stiff ramp)")
 
     # A layout that does not match the schematic is extracted with only the ports named, so probe the
     # gate only where the netlist has it.
@@ -109,12 +170,16 @@ def pulse(setting):
     if not gate:
         print(f"pulse: the netlist has no net {GATE_NET}, so its lowest voltage on the plateau is not measured")
 
-    # simulate the three runs in one ngspice process
-    text = spice.run(deck(setting, threshold, code, gate, waveforms=True), setting.folder, "pulse")
-    measured = spice.measures(text, [name for name in MEASURES if gate or name != "gate_min"], may_fail=AFTER_PEAK)
+    # simulate runs A and B in one ngspice process
+    text = spice.run(deck(setting, threshold, code, gate, stiff=False, waveforms=True), setting.folder, "pulse")
+    measured = spice.measures(text, [name for name in SURGE_MEASURES if gate or name != "gate_min"],
+                              may_fail=AFTER_PEAK)
     check_plateau(measured)
-    check_analyses(text, setting.temp, RUNS)
+    check_analyses(text, setting.temp, RUNS - 1)
     check_runs(measured, setting.vdd)
+
+    # simulate run C in its own
+    measured |= stiff_run(setting, threshold, code, gate)
 
     # print the figures
     print(f"code = {code}")

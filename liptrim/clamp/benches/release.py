@@ -138,15 +138,9 @@ def check_hold(release, hold):
 
 
 def pulse_hold(setting, threshold, code):
-    """hold_v from the pulse bench's own deck at the code."""
+    """hold_v from the pulse bench's own stiff ramp at the code."""
     gate = pulse.GATE_NET in netlists.clamp_nets(setting.netlist)
-    text = spice.run(pulse.deck(setting, threshold, code, gate), setting.folder, "hold")
-    names = [name for name in pulse.MEASURES if gate or name != "gate_min"]
-    measured = spice.measures(text, names, may_fail=pulse.AFTER_PEAK)
-    pulse.check_plateau(measured)
-    settings.check_analyses(text, setting.temp, pulse.RUNS)
-    pulse.check_runs(measured, setting.vdd)
-    return measured["hold"]
+    return pulse.stiff_run(setting, threshold, code, gate, name="hold")["hold"]
 
 
 def operating_rail(setting):
@@ -173,7 +167,8 @@ def operating_rail(setting):
 
     # compare with the pulse bench's hold at tt
     if setting.corner == "tt":
-        print(f"operating_rail: pulse bench deck at code {code} for its hold, log in {setting.folder / 'hold.log'}")
+        print(f"operating_rail: pulse bench stiff ramp at code {code} for its hold, "
+              f"log in {setting.folder / 'hold_stiff.log'}")
         hold = pulse_hold(setting, threshold, code)
         print(f"hold_v = {number(hold)}")
         check_hold(found[code], hold)

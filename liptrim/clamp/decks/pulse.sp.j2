@@ -31,6 +31,7 @@ pre_osdi {{ osdi }}
 {% endif %}
 set num_threads=1
 
+{% if surges %}
 * Stop a surge run once the rail passes stop_v, above the 6.0 V row. The kit's models have no junction
 * breakdown, and with the big FET at a quarter of its width ngspice crawled for minutes near 6.5 V.
 stop when v(vdd) > {{ stop_v | number }}
@@ -58,14 +59,38 @@ wrdata surge_b.dat v(vdd)
 meas tran start_b find v(vdd) at={{ (delay / 2) | number }}
 meas tran peak_b max v(vdd)
 
+{% endif %}
 {% if stiff %}
 * run C on the stiff ramp
+{% if surges %}
 delete all
+{% else %}
+* hold the precharge supply at 0 V, as run B leaves it
+alter @vsupply[pwl] = [ 0 0 {{ precharge_up | number }} 0 ]
+{% endif %}
 alter @isurge[pulse] = [ 0 0 {{ delay | number }} {{ edges }} ]
 alter rforce 1m
+{% if gear %}
+option method=gear
+{% endif %}
+
+* Stop once a probed node leaves the rails. In false states the detector node ran to -133 kV and the sense
+* node to 830 V, across poly bodies whose resistance the kit's voltage coefficient makes negative.
+{% for net in probes %}
+stop when v(xdut.{{ net }}) < {{ low_v | number }}
+stop when v(xdut.{{ net }}) > {{ high_v | number }}
+{% endfor %}
 tran 100n {{ ramp_end | number }} 0 200n
 meas tran trip_up find v(vdd) when i(vsense)={{ threshold | number }} rise=1
 meas tran hold find v(vdd) when i(vsense)={{ threshold | number }} fall=last
+{% for net in probes %}
+meas tran {{ net }}_min min v(xdut.{{ net }})
+meas tran {{ net }}_max max v(xdut.{{ net }})
+{% endfor %}
+meas tran rail_end max i(vsense) from={{ end_from | number }} to={{ ramp_end | number }}
+{% if gate %}
+meas tran gate_end max v(xdut.g) from={{ end_from | number }} to={{ ramp_end | number }}
+{% endif %}
 {% endif %}
 quit
 .endc

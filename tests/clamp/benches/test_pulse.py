@@ -87,7 +87,7 @@ def test_false_start_reported_before_precharge():
 def test_log_without_zero_a_fails():
     text = spice.read_log(CASES / "pulse_good.txt").replace("zero_a ", "first_a ")
     with pytest.raises(spice.SpiceError, match="zero_a is missing"):
-        spice.measures(text, pulse.MEASURES)
+        spice.measures(text, pulse.SURGE_MEASURES)
 
 
 # check the deck
@@ -146,13 +146,13 @@ def test_every_run_of_the_deck_measured_once():
 
 def test_analyses_counted_and_at_corner_temperature():
     good = spice.read_log(CASES / "pulse_good.txt")
-    settings.check_analyses(good, 25.0, pulse.RUNS)
-    settings.check_analyses(good, 25.005, pulse.RUNS)
+    settings.check_analyses(good, 25.0, 2)
+    settings.check_analyses(good, 25.005, 2)
     with pytest.raises(settings.BenchError, match="not 25.02 C"):
-        settings.check_analyses(good, 25.02, pulse.RUNS)
+        settings.check_analyses(good, 25.02, 2)
     dropped = good.replace("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", "", 1)
-    with pytest.raises(settings.BenchError, match="2 analyses"):
-        settings.check_analyses(dropped, 25.0, pulse.RUNS)
+    with pytest.raises(settings.BenchError, match="1 analyses"):
+        settings.check_analyses(dropped, 25.0, 2)
 
 
 # check the inputs
@@ -194,12 +194,13 @@ def test_netlist_without_clamp_fails(tmp_path):
 
 # run the command
 
-@pytest.mark.parametrize("case, words", [("pulse_failed_measure.txt", "out of interval"),
-                                         ("pulse_garbled.txt", "no numeric value"),
-                                         ("pulse_aborted.txt", "Timestep too small"),
-                                         ("pulse_false_start.txt", "not from a discharged rail")])
-def test_bad_log_exits_nonzero(bench_on_log, case, words):
-    status, out, err = bench_on_log("pulse", case)
+@pytest.mark.parametrize("case, stiff, words", [("pulse_good.txt", "pulse_stiff_failed_measure.txt", "out of interval"),
+                                                ("pulse_good.txt", "pulse_stiff_garbled.txt", "no numeric value"),
+                                                ("pulse_good.txt", "pulse_stiff_aborted.txt", "Timestep too small"),
+                                                ("pulse_false_start.txt", "pulse_stiff_good.txt",
+                                                 "not from a discharged rail")])
+def test_bad_log_exits_nonzero(bench_on_log, case, stiff, words):
+    status, out, err = bench_on_log("pulse", case, stiff=stiff)
     assert status == 1
     assert words in err
     assert "peak_v" not in out
@@ -220,7 +221,8 @@ def test_refused_trim_applies_the_reset_code(bench_on_log):
 
 
 def test_hot_corner_trims_at_25_c(bench_on_log):
-    status, out, err = bench_on_log("pulse", "pulse_hot.txt", temp="125", calibrate="trim_ss.txt")
+    status, out, err = bench_on_log("pulse", "pulse_hot.txt", temp="125", calibrate="trim_ss.txt",
+                                    stiff="pulse_stiff_hot.txt")
     assert status == 0, err
     assert figures(out.splitlines())[0] == ("code", "12")
     assert "corner tt at 25 C" in out and "corner tt at 125 C" in out
@@ -340,9 +342,82 @@ def test_failed_plateau_measure_of_a_run_that_did_not_stop_fails(name):
 
 def test_stopped_log_prints_both_peaks(bench_on_log):
     print("a big FET at a quarter of its width, whose surge runs pass 6.3 V")
-    status, out, err = bench_on_log("pulse", "pulse_stopped.txt")
+    status, out, err = bench_on_log("pulse", "pulse_stopped.txt", stiff="pulse_stiff_stopped.txt")
     assert status == 0, err
     found = figures(out.splitlines())
     assert found[:3] == [("code", "9"), ("peak_v", "6.30634"), ("peak_v", "6.36691")]
     assert [name for name, _ in found[3:]] == ["trip_up_v", "hold_v"]
     assert "run A stopped" in out and "run B stopped" in out
+
+
+# judge the stiff ramp against the physical range
+
+PROBED = CASES / "clamp_standin_probed.spice"
+
+
+def stiff_measured(**changes):
+    return {"trip_up": 3.98, "hold": 3.85, "s_min": 0.0, "s_max": 1.54, "x_min": -0.005, "x_max": 0.035,
+            "rail_end": 2.9e-7, "gate_end": 0.0} | changes
+
+
+def test_probed_nets_only_where_the_netlist_names_them():
+    assert pulse.probed_nets(PROBED) == ["s", "x"]
+    assert pulse.probed_nets(CASES / "clamp_standin.spice") == []
+
+
+@pytest.mark.parametrize("changes, words", [({}, None),
+                                            ({"s_min": -0.0999}, None),
+                                            ({"s_min": -0.1001}, "net s fell to -0.1001 V"),
+                                            ({"x_min": -1.331e5}, "net x fell to -1.331e+05 V"),
+                                            ({"s_max": 5.4999}, None),
+                                            ({"s_max": 13.77}, "net s rose to 13.77 V"),
+                                            ({"rail_end": 1.62e-3, "gate_end": 3.7e-3}, "1.62 mA flowed into vdd"),
+                                            ({"rail_end": 1.62e-3, "gate_end": 2.5}, None),
+                                            ({"rail_end": 0.85e-3, "gate_end": 3.7e-3}, None)])
+def test_false_state_limits(changes, words):
+    print(f"stiff ramp with {changes or 'every node in range'}")
+    reason = pulse.false_state(stiff_measured(**changes), 0.86e-3, ["s", "x"])
+    assert reason is None if words is None else words in reason
+
+
+def test_false_state_without_inner_nets_reads_the_rail_only():
+    assert pulse.false_state({"rail_end": 1.62e-3, "gate_end": None}, 0.86e-3, []) is None
+
+
+def test_stiff_deck_runs_c_alone_with_probes():
+    setting = settings.Setting(CASES / "header_standin.spice", PROBED, Path("run"), "tt", 25.0, 3.3)
+    text = pulse.deck(setting, 0.86e-3, 9, surges=False, probes=["s", "x"])
+    lines = text.splitlines()
+    assert text.count("\ntran ") == 1 and "tran 100n" in text
+    assert "delete all" not in text and "stop when v(vdd)" not in text
+    assert [float(word) for word in altered_values(line_starting(lines, "alter @vsupply[pwl]"))[1::2]] == [0, 0]
+    for net in ("s", "x"):
+        assert f"stop when v(xdut.{net}) < -0.1" in lines and f"stop when v(xdut.{net}) > 5.5" in lines
+        assert f"meas tran {net}_min min v(xdut.{net})" in lines
+    assert "option method=gear" not in text
+    assert "option method=gear" in pulse.deck(setting, 0.86e-3, 9, surges=False, probes=["s", "x"], gear=True)
+
+
+def test_surge_deck_leaves_out_run_c():
+    setting = settings.Setting(CASES / "header_standin.spice", PROBED, Path("run"), "tt", 25.0, 3.3)
+    text = pulse.deck(setting, 0.86e-3, 9, stiff=False)
+    assert text.count("\ntran ") == 2 and "trip_up" not in text and "stop when v(vdd) > 6.3" in text
+
+
+def test_false_state_repeated_with_gear(bench_on_log):
+    print("tt sample 64: the detector node runs away on the stiff ramp, and Gear integration repairs it")
+    status, out, err = bench_on_log("pulse", "pulse_good.txt", stiff="pulse_stiff_false_detector.txt",
+                                    gear="pulse_stiff_gear_good.txt", netlist=PROBED)
+    assert status == 0, err
+    assert "run C with trapezoidal integration left the physical range (net x fell to -0.1526 V)" in out
+    values = dict(figures(out.splitlines()))
+    assert values["trip_up_v"] == "3.98281" and values["hold_v"] == "3.84712"
+
+
+def test_false_state_twice_exits_nonzero(bench_on_log):
+    print("tt sample 94: the sense node runs away on the stiff ramp with either method")
+    status, out, err = bench_on_log("pulse", "pulse_good.txt", stiff="pulse_stiff_false_sense.txt",
+                                    gear="pulse_stiff_false_sense.txt", netlist=PROBED)
+    assert status == 1
+    assert "both integration methods (net s rose to 13.77 V)" in err
+    assert "hold_v" not in out

@@ -180,9 +180,9 @@ def test_hold_just_past_the_limit_fails():
 
 
 def test_hold_read_from_the_pulse_deck(tmp_path, monkeypatch):
-    setting = standin(tmp_path, monkeypatch, "pulse_good.txt")
+    setting = standin(tmp_path, monkeypatch, "pulse_stiff_good.txt")
     assert release.pulse_hold(setting, THRESHOLD, 9) == pytest.approx(3.663502)
-    assert (setting.folder / "hold.log").is_file()
+    assert (setting.folder / "hold_stiff.log").is_file()
 
 
 # print the figures
