@@ -114,7 +114,7 @@ def false_state(measured, threshold, nets):
 
 def stiff_run(setting, threshold, code, gate, name="pulse"):
     """trip_up and hold from run C in its own ngspice process, repeated once with Gear integration where the
-    first run leaves the physical range."""
+    first run leaves the physical range. A crossing that the ramp never makes is None."""
     nets = probed_nets(setting.netlist)
     ranges = [f"{net}_{end}" for net in nets for end in ("min", "max")]
     ends = ["rail_end", "gate_end"] if gate else ["rail_end"]
@@ -128,7 +128,7 @@ def stiff_run(setting, threshold, code, gate, name="pulse"):
         measured = spice.measures(text, [*STIFF_MEASURES, *ranges, *ends], may_fail=(*STIFF_MEASURES, *ends))
         reason = false_state(measured, threshold, nets)
         if reason is None:
-            return spice.measures(text, STIFF_MEASURES)
+            return {name: measured[name] for name in STIFF_MEASURES}
         method = "Gear" if gear else "trapezoidal"
         print(f"{name}: run C with {method} integration left the physical range ({reason}), "
               f"log in {setting.folder / f'{log}.log'}")
@@ -148,8 +148,14 @@ def figure_lines(measured):
         lines.append(f"gate_min_v is withheld, as the netlist has no net {GATE_NET} to probe")
     else:
         lines.append(f"gate_min_v = {_number(measured['gate_min'])}")
-    lines += [f"trip_up_v = {_number(measured['trip_up'])}", f"hold_v = {_number(measured['hold'])}"]
-    if not stopped(measured, "a") and measured["hold"] >= HOLD_MIN_V:
+    for name in STIFF_MEASURES:
+        if measured[name] is None:
+            lines.append(f"pulse: {name}_v is withheld, as the stiff ramp never crossed the trip current there")
+        else:
+            lines.append(f"{name}_v = {_number(measured[name])}")
+    if not stopped(measured, "a") and measured["hold"] is None:
+        lines.append("pulse: recovered_v is withheld, as the hold voltage that it needs is unknown")
+    elif not stopped(measured, "a") and measured["hold"] >= HOLD_MIN_V:
         lines.append(f"recovered_v = {_number(measured['recovered'])}")
     elif not stopped(measured, "a"):
         lines.append(f"recovered_v is withheld because the clamp holds down to {measured['hold']:.3f} V, "

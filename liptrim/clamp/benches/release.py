@@ -140,7 +140,11 @@ def check_hold(release, hold):
 def pulse_hold(setting, threshold, code):
     """hold_v from the pulse bench's own stiff ramp at the code."""
     gate = pulse.GATE_NET in netlists.clamp_nets(setting.netlist)
-    return pulse.stiff_run(setting, threshold, code, gate, name="hold")["hold"]
+    hold = pulse.stiff_run(setting, threshold, code, gate, name="hold")["hold"]
+    if hold is None:
+        raise settings.BenchError(f"the pulse bench's stiff ramp at code {code} never fell below the trip current, "
+                                  "so it gives no hold_v to compare")
+    return hold
 
 
 def operating_rail(setting):

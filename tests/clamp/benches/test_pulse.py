@@ -194,8 +194,7 @@ def test_netlist_without_clamp_fails(tmp_path):
 
 # run the command
 
-@pytest.mark.parametrize("case, stiff, words", [("pulse_good.txt", "pulse_stiff_failed_measure.txt", "out of interval"),
-                                                ("pulse_good.txt", "pulse_stiff_garbled.txt", "no numeric value"),
+@pytest.mark.parametrize("case, stiff, words", [("pulse_good.txt", "pulse_stiff_garbled.txt", "no numeric value"),
                                                 ("pulse_good.txt", "pulse_stiff_aborted.txt", "Timestep too small"),
                                                 ("pulse_false_start.txt", "pulse_stiff_good.txt",
                                                  "not from a discharged rail")])
@@ -204,6 +203,17 @@ def test_bad_log_exits_nonzero(bench_on_log, case, stiff, words):
     assert status == 1
     assert words in err
     assert "peak_v" not in out
+
+
+def test_stiff_ramp_without_a_hold_crossing_withholds_hold_and_recovery(bench_on_log):
+    print("run C whose rail current never falls back below the trip current, as with C_T open at ff_cold")
+    status, out, err = bench_on_log("pulse", "pulse_good.txt", stiff="pulse_stiff_failed_measure.txt")
+    assert status == 0, err
+    names = [name for name, _ in figures(out.splitlines())]
+    assert names.count("peak_v") == 2 and "trip_up_v" in names
+    assert "hold_v" not in names and "recovered_v" not in names
+    assert "hold_v is withheld, as the stiff ramp never crossed the trip current" in out
+    assert "recovered_v is withheld" in out
 
 
 def test_good_log_applies_the_calibrated_code(bench_on_log):

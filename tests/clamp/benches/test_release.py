@@ -218,3 +218,11 @@ def test_repeated_code_runs_once_and_no_hold_away_from_tt(monkeypatch, capsys):
 def test_tt_hold_far_from_release_fails(monkeypatch, capsys):
     with pytest.raises(settings.BenchError, match="hold_v of 3.9700 V"):
         run_bench(monkeypatch, capsys, "tt", 9, hold=3.97)
+
+
+def test_hold_comparison_without_a_hold_fails(monkeypatch, tmp_path):
+    print("a stiff ramp that never falls below the trip current gives no hold to compare")
+    monkeypatch.setattr(release.pulse, "stiff_run", lambda setting, threshold, code, gate, name: {"trip_up": 3.97, "hold": None})
+    setting = settings.Setting(SETTING.header, SETTING.netlist, tmp_path, "tt", 25.0, 3.3)
+    with pytest.raises(settings.BenchError, match="no hold_v to compare"):
+        release.pulse_hold(setting, THRESHOLD, 9)
