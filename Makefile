@@ -168,6 +168,7 @@ crossings: netlist layout views | $(INSTALLED)
 # regenerates the model from the committed table, so a model edited by hand or a stale table fails it.
 MODEL_CORNERS := tt,ss,ff,tt_cold,tt_hot
 MODEL_RUNS := build/signoff/veriloga.sim
+VERILOGA_JOBS ?=
 
 veriloga: build/views/clamp.osdi
 
@@ -177,7 +178,7 @@ build/views/clamp.osdi: views/clamp.va
 
 veriloga-fit: netlist layout views | $(INSTALLED)
 	rm -rf $(MODEL_RUNS).model_fit
-	signoff sim signoff/veriloga.toml model_fit --corner $(MODEL_CORNERS)
+	signoff sim $(VERILOGA_JOBS) signoff/veriloga.toml model_fit --corner $(MODEL_CORNERS)
 	$(PYTHON) -m liptrim.clamp.veriloga table
 	$(PYTHON) -m liptrim.clamp.veriloga write
 
@@ -187,7 +188,7 @@ veriloga-check: netlist layout views | $(INSTALLED)
 	cmp views/clamp.va build/views/clamp.va || { echo "veriloga-check: views/clamp.va differs from the model that views/clamp_va.csv gives" >&2; exit 1; }
 	$(MAKE) veriloga
 	rm -rf $(MODEL_RUNS).model
-	-signoff sim signoff/veriloga.toml model --corner $(MODEL_CORNERS)
+	-signoff sim $(VERILOGA_JOBS) signoff/veriloga.toml model --corner $(MODEL_CORNERS)
 	$(PYTHON) -m liptrim.clamp.veriloga check
 
 test: | $(INSTALLED)

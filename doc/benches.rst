@@ -33,25 +33,9 @@ coefficient makes the resistance negative. ``make mc`` runs the pulse bench on t
 way.
 
 The stiff ramp that gives ``trip_up_v`` and ``hold_v`` runs in its own ngspice process (``pulse_stiff.log``),
-after the two surge runs (``pulse.log``). Before its trip and hold are read, the bench checks the run against the
-physical range, using every net of the table below that the extracted netlist names:
-
-.. list-table::
-   :header-rows: 1
-
-   * - measure
-     - physical range
-   * - ``s_min``, ``s_max``, the sense node over the run
-     - -0.1 V to 5.5 V (the ramp's 5.0 V top plus 0.5 V)
-   * - ``x_min``, ``x_max``, the detector node over the run
-     - -0.1 V to 5.5 V
-   * - ``rail_end`` and ``gate_end``, the largest rail current and gate voltage over the last 10 us (rail 2.6 V
-       to 2.5 V)
-     - no more than the trip current while ``g`` stays below 1 V
-
-The run stops as soon as a probed node leaves its range, so a false state costs seconds. The bench then repeats
-the ramp once with Gear integration (``pulse_stiff_gear.log``) and fails if that run leaves the range too. With
-the default trapezoidal integration, the time step at the trip of mismatch samples 64 and 94 at ``tt`` shrank to
+after the two surge runs (``pulse.log``), and is judged against the physical range (see Physical range below),
+with its rest window over the last 10 us of the ramp, where the rail falls from 2.6 V to 2.5 V. With the default
+trapezoidal integration, the time step at the trip of mismatch samples 64 and 94 at ``tt`` shrank to
 femtoseconds, and the solution left the range. In sample 64 the detector node ran to -133 kV, and its
 capacitor carried 1.6 mA from the rail while ``g`` sat at 4 mV. In sample 94 the sense node rose to 830 V and
 held the clamp on, and ngspice crawled for more than 10 minutes. Both runs reproduce exactly in a fresh
@@ -123,6 +107,89 @@ The slow ramp is ten times slower than the pulse bench's, because at 50 mV/us th
 9 mV higher (4.0444 V) and single steps came out up to 3.5 mV short, on the schematic as well as on the extracted
 layout. At 5 mV/us the trip at ``tt`` and code 8 is 4.0352 V, 1.1 mV above the ``dc`` bench's up crossing in the
 table under DC characterisation below (``signoff sim signoff/clamp.toml trim --corner tt``).
+
+Physical range
+--------------
+
+The kit's voltage coefficient of the poly resistors lets ngspice settle on false states, in which a resistor
+body holds tens or hundreds of volts and the clamp's inner nets leave the rails. Every command bench therefore
+judges each run against the physical range before it reads a figure from it. A run lies inside the range
+when both of these rules hold:
+
+* The sense node ``s``, and the detector node ``x`` where the run has no fast edge, stay above -0.1 V and no
+  more than 0.5 V above the highest rail of the run.
+* While the clamp is at rest, no more than the trip current (1 uA per um of big-FET width) flows into ``vdd``
+  with ``g`` below 1 V.
+
+The second rule is applied only in each bench's rest window, because near the trip the chain's second stage
+alone carries the trip current with ``g`` at 0.3 V to 1 V (at ``tt`` and code 8, 1.0 mA at 4.04 V with ``g``
+at 0.36 V on the ``dc`` bench's sweep). The shared code is ``liptrim/clamp/benches/physical.py`` with the deck
+macros in ``liptrim/clamp/decks/physical.sp.j2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 22 30
+
+   * - bench
+     - runs judged
+     - nets
+     - rest window
+   * - ``trim``, ``steps``
+     - each code's slow ramp, and the standby run (also the trips of ``operating_rail``)
+     - ``s``, ``x``
+     - the lead to 3.0 V and its settling (the first 25 us), and the whole standby run
+   * - ``ramp``
+     - each code's power-up ramp
+     - ``s``, ``x``
+     - the whole run
+   * - ``pulse``
+     - run C on the stiff ramp
+     - ``s``, ``x``
+     - the last 10 us of the ramp
+   * - ``pulsed_iv``
+     - each pulse, up to the end of its flat top
+     - ``s``
+     - before the pulse
+   * - ``operating_rail``
+     - each trial, from 1 us after the switch closes
+     - ``s``
+     - before the surge
+   * - ``power_up``
+     - each ramp of the bisection
+     - ``s``, ``x``
+     - the last 1 us of the hold
+   * - ``model``, clamp side
+     - every point of the sweeps, runs A and B from 1 us after the surge, and the standby, regulation,
+       hot-plug, firing and overdrive runs
+     - ``s`` and ``x``, but ``s`` alone in runs A and B and the firing and overdrive runs
+     - sweep points at or below 3.3 V, the time before the surge, the step, the current or the sweep of
+       ``x``, and the last 2 us of the hot-plug
+   * - ``dc``
+     - every point of the sweep
+     - ``s``, ``x`` and the bench's other inner nets
+     - points at or below 3.3 V
+
+A fast edge of the rail couples the sense node below -0.1 V for a few nanoseconds (-0.30 V at the end of the
+surge at ``tt`` and code 15, -0.11 V when the ``operating_rail`` switch closes at code 15), so a run with such
+an edge judges ``s`` from 1 us after it, or up to the edge. The detector node swings from -3.7 V to 9.6 V on
+the edges of a surge or a pulse, and to -0.26 V on the overdrive's 10 mA step, so those runs do not probe it.
+A run without a fast edge stops as soon as a probed net leaves its range, so a false state costs seconds.
+
+A bench probes only the nets that the netlist names. A layout that fails LVS is extracted with only its ports
+named, and the bench then prints which nets it could not probe and judges what it can. A log that lacks a
+range measure of a run fails the bench.
+
+A run that leaves the range is repeated once, alone, in a fresh ngspice process with Gear integration (its log
+ends in ``_gear.log``), and its figures come from that run. Where the repeat leaves the range too, the bench
+fails with the reason, and no figure of that run is printed. The ``model`` bench does not repeat a run but
+fails, and the ``dc`` bench leaves the point out and withholds a figure that would come from it, with a
+message. Where one ngspice process holds several runs (the codes of ``trim``, ``steps`` and ``ramp``, the pulses
+of ``pulsed_iv``, and the sweeps, standby and firing runs and run B of the ``model`` bench), the circuit is
+reset before each run after the first, so that the run keeps nothing of the runs before it. The reset reloads
+the deck and drops every ``stop`` and ``alter``, which the deck then issues again. It costs about 0.3 s a run.
+With the check and the resets in place, ``signoff sim signoff/clamp.toml trim ramp steps pulse`` (every corner
+and the 40 samples) and the ``pulsed_iv``, ``operating_rail`` and ``power_up`` benches at ``tt`` and ``ff_hot``
+printed every figure exactly as before, and no run of theirs left the range.
 
 Mismatch samples
 ----------------

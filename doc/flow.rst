@@ -33,8 +33,10 @@ path                         contents
 ``liptrim/clamp/``           sizes, hand equations, trim code and calibrator, optimiser, schematic and
                              testbench writers, Verilog-A generator, and the deck templates in ``decks/``
 ``liptrim/clamp/benches/``   one module a bench (``pulse``, ``ramp``, ``trim`` with ``steps``, ``dc``,
-                             ``tlp``, ``release``, ``powerup``, ``model``), the shared settings in
-                             ``settings.py``, the netlist readers in ``netlists.py``, and ``__main__.py``
+                             ``tlp``, ``release``, ``powerup``, ``model`` with its further cases in
+                             ``model_cases.py``), the shared settings in ``settings.py``, the netlist readers
+                             in ``netlists.py``, the physical range check of every bench in ``physical.py``,
+                             and ``__main__.py``
 ``liptrim/clamp/reports/``   ``make compare``, ``make tb``, characterisation, mismatch, crossings and the
                              datasheet, with the report templates in ``templates/``
 ============================ ================================================================================

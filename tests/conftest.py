@@ -23,8 +23,8 @@ def bench_on_log(tmp_path, monkeypatch, capsys):
     """Run a bench with an ngspice that only prints stored logs (or nothing), giving status, out and err.
 
     The bench's own deck gets the log case, and the trim analysis at 25 C (calibrate.sp) gets the log
-    calibrate, by default the trim log at tt. The pulse bench's stiff ramp gets the log stiff, and its
-    repeat with Gear integration the log gear.
+    calibrate, by default the trim log at tt. The pulse bench's stiff ramp gets the log stiff, and every
+    repeat of a run with Gear integration (a deck named *_gear.sp) the log gear.
     """
     def run(name, case, temp="25", calibrate="trim_good.txt", stiff="pulse_stiff_good.txt", gear=None,
             netlist=CASES / "clamp_standin.spice"):
@@ -33,7 +33,7 @@ def bench_on_log(tmp_path, monkeypatch, capsys):
         folder.mkdir(exist_ok=True)
         (folder / "ngspice").write_text(f'#!/bin/sh\ncase "$2" in\n'
                                         f'calibrate.sp) {_printer(calibrate)} ;;\n'
-                                        f'*_stiff_gear.sp) {_printer(gear)} ;;\n'
+                                        f'*_gear.sp) {_printer(gear)} ;;\n'
                                         f'*_stiff.sp) {_printer(stiff)} ;;\n'
                                         f'*) {_printer(case)} ;;\nesac\n')
         (folder / "ngspice").chmod(0o755)

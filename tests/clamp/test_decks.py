@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from liptrim.clamp import decks, evaluate
-from liptrim.clamp.benches import dc, pulse, ramp, settings, trim
+from liptrim.clamp.benches import dc, physical, powerup, pulse, ramp, release, settings, tlp, trim
 from liptrim.clamp.benches import __main__ as runner
 from liptrim.kit import deck
 
@@ -81,7 +81,8 @@ def test_trim_analysis_deck_at_25_c():
     lines = checked(text, "trim analysis of the rail clamp at 25 C", includes())
     assert ".temp 25" in lines and lines.index(".temp 25") < lines.index(".control")
     assert comments(lines, "* run at code") == [f"* run at code {code}" for code in trim.TRIM_CODES]
-    assert sum(line.startswith("stop when ") for line in lines) == 1
+    assert sum(line.startswith("stop when ") for line in lines) == len(trim.TRIM_CODES)
+    assert lines.count("reset") == len(trim.TRIM_CODES) - 1
     measured_once(control(lines), trim.trip_names(trim.TRIM_CODES))
     assert not any("standby" in line for line in lines)
 
@@ -93,7 +94,7 @@ def test_trimmed_deck_runs_the_standby_after_the_trip():
     assert ".temp" not in text
     assert comments(lines, "* ")[-2:] == ["* run at code 9", "* standby run at code 9"]
     standby = lines[lines.index("* standby run at code 9"):]
-    assert standby[1:3] == ["delete all", "alter @vramp[pwl] = [ 0 0 2e-05 3.3 4e-05 3.3 5e-05 3.3 ]"]
+    assert standby[1:3] == ["reset", "alter @vramp[pwl] = [ 0 0 2e-05 3.3 4e-05 3.3 5e-05 3.3 ]"]
     assert not any(line.startswith("alter etrim") for line in lines)
     measured_once(control(lines), [*trim.trip_names((9,)), *trim.STANDBY_MEASURES])
 
@@ -103,7 +104,7 @@ def test_standby_deck_without_a_trip():
     text = trim.trip_deck(SETTING, THRESHOLD, (), "trimmed trip and standby current of the rail clamp", standby=8)
     lines = checked(text, "trimmed trip and standby current of the rail clamp", includes())
     assert "vramp rail 0 pwl(0 0 2e-05 3.3 4e-05 3.3 5e-05 3.3)" in lines
-    assert not any(line.startswith(("stop ", "delete ", "alter ")) for line in lines)
+    assert not any(line.startswith(("stop ", "reset", "alter ")) for line in lines)
     assert sum(line.startswith("tran ") for line in lines) == 1
     measured_once(control(lines), trim.STANDBY_MEASURES)
 
@@ -114,7 +115,8 @@ def test_steps_deck_through_every_code():
                     "trim step bench of the rail clamp", includes())
     assert comments(lines, "* run at code") == [f"* run at code {code}" for code in trim.STEP_CODES]
     run_15 = lines[lines.index("* run at code 15"):]
-    assert run_15[1:5] == [f"alter etrim{bit} gain=1" for bit in range(4)]
+    assert run_15[1:3] == ["reset", "stop when time > 2.7e-05 when i(vsense) > 0.00172"]
+    assert run_15[3:7] == [f"alter etrim{bit} gain=1" for bit in range(4)]
     measured_once(control(lines), trim.trip_names(trim.STEP_CODES))
 
 
@@ -169,10 +171,16 @@ def captured(monkeypatch, module, write):
     return calls[0]
 
 
+PROBED = physical.Probes(("s", "x"), True, ())
+
 WRITERS = {
-    "pulse": (pulse, lambda: pulse.deck(SETTING, THRESHOLD, 9, probes=["s", "x"])),
-    "ramp": (ramp, lambda: ramp.ramp_deck(SETTING, (0, 9))),
-    "trip": (trim, lambda: trim.trip_deck(SETTING, THRESHOLD, (0, 9), "trips", temp=25.0, standby=8)),
+    "pulse": (pulse, lambda: pulse.deck(SETTING, THRESHOLD, 9, probes=["s", "x"],
+                                        surge_probes=physical.Probes(("s",), True, ()), fresh=True)),
+    "ramp": (ramp, lambda: ramp.ramp_deck(SETTING, (0, 9), PROBED)),
+    "trip": (trim, lambda: trim.trip_deck(SETTING, THRESHOLD, (0, 9), "trips", temp=25.0, standby=8, probed=PROBED)),
+    "pulsed_iv": (tlp, lambda: tlp.deck(SETTING, probed=physical.Probes(("s",), True, ()))),
+    "release": (release, lambda: release.release_deck(SETTING, 9, 3.9, physical.Probes(("s",), True, ()))),
+    "power_up": (powerup, lambda: powerup.deck(SETTING, ["@m.xdut.x0.msky130_fd_pr__nfet_g5v0d10v5[id]"], 2e-6, PROBED)),
     "dc": (dc, lambda: dc.dc_deck(SETTING, ["x0"], ["g"])),
     "optimiser": (evaluate, lambda: evaluate.deck(HEADER, "clamp.spice", 25.0, THRESHOLD, OPTIMISER_RUNS)),
 }

@@ -6,6 +6,7 @@ from pathlib import Path
 
 from liptrim.clamp import sizes as sizing
 from liptrim.clamp import trimcode
+from liptrim.clamp.benches import physical as ranges
 from liptrim.clamp.benches.netlists import big_fets, finger_count, probed_netlist, resistor_nets
 from liptrim.clamp.benches.settings import (MODEL_DEVICE, RAIL_MARGIN_V, RESET_CODE, SWEEP_FILE, SWEEP_NETS,
                                             SWEEP_POINTS_V, SWEEP_RAMP_S, SWEEP_STEP_V, SWEEP_TOP_V, BenchError,
@@ -43,10 +44,18 @@ def read_sweep(path, columns):
     return rows
 
 
-def physical(row):
-    """A sweep point whose inner nets lie within half a volt of the rails; ngspice also finds others."""
+def physical(row, nets=(), threshold=None, vdd=None):
+    """A sweep point whose inner nets lie within half a volt of the rails; ngspice also finds others.
+
+    Given the nets of its columns, the point must also lie inside the physical range of every bench, at
+    rest wherever the rail is at or below vdd.
+    """
     rail = row[1]
-    return all(-RAIL_MARGIN_V <= volts <= rail + RAIL_MARGIN_V for volts in row[3:-1])
+    if not all(-RAIL_MARGIN_V <= volts <= rail + RAIL_MARGIN_V for volts in row[3:-1]):
+        return False
+    if not nets:
+        return True
+    return ranges.point_state(dict(zip(nets, row[3:-1])), rail, row[2], threshold, rail <= vdd) is None
 
 
 def split_sweep(rows):
@@ -57,11 +66,11 @@ def split_sweep(rows):
     return rows[:points], rows[points - 1:]
 
 
-def crossings(rows, threshold):
+def crossings(rows, threshold, judge=physical):
     """Rail voltages at which the current passes the threshold between two physical points, interpolated."""
     found = []
     for before, after in zip(rows, rows[1:]):
-        if not (physical(before) and physical(after)):
+        if not (judge(before) and judge(after)):
             continue
         (v0, i0), (v1, i1) = before[1:3], after[1:3]
         if (i0 < threshold) != (i1 < threshold):
@@ -87,23 +96,28 @@ def check_sweeps(up, down):
             raise BenchError(f"the {name} sweep runs from {rows[0][1]:g} V to {rows[-1][1]:g} V, not {first:g} V to {last:g} V")
 
 
-def dc_figures(up, down, threshold):
+def dc_figures(up, down, threshold, nets=(), vdd=None):
     """Currents at the sweep points, the body current at the top and the crossings of each sweep.
 
-    A figure at a point where ngspice settled outside the rails is left out (None).
+    A figure at a point outside the physical range is left out (None). nets names the columns between the
+    current and the body current.
     """
     check_sweeps(up, down)
+
+    def judge(row):
+        return physical(row, nets, threshold, vdd)
+
     figures = {}
     for name, volts in zip(("leak_a", "i_5v_a", "i_10v_a"), SWEEP_POINTS_V):
         row = point(up, volts)
-        figures[name] = row[2] if physical(row) else None
+        figures[name] = row[2] if judge(row) else None
     top = point(up, SWEEP_TOP_V)
-    figures["body_10v_a"] = top[-1] if physical(top) else None
-    rising, falling = crossings(up, threshold), crossings(down, threshold)
+    figures["body_10v_a"] = top[-1] if judge(top) else None
+    rising, falling = crossings(up, threshold, judge), crossings(down, threshold, judge)
     figures.update(trip_v=rising[0] if rising else None, hold_v=falling[-1] if falling else None,
                    up_crossings=len(rising), down_crossings=len(falling),
-                   up_spurious=[row[1] for row in up if not physical(row)],
-                   down_spurious=[row[1] for row in down if not physical(row)])
+                   up_spurious=[row[1] for row in up if not judge(row)],
+                   down_spurious=[row[1] for row in down if not judge(row)])
     return figures
 
 
@@ -134,7 +148,9 @@ def dc(setting):
     print(f"dc: trim code {RESET_CODE}, corner {setting.corner} at {setting.temp:g} C, 0 to {SWEEP_TOP_V:g} V and back "
           f"in {SWEEP_RAMP_S:g} s each way, sampled every {SWEEP_STEP_V * 1e3:g} mV, crossings at {threshold * 1e3:.3g} mA, "
           f"log in {setting.folder / 'dc.log'}")
-    print(f"dc: body current summed over {len(fingers)} big-FET fingers, {len(nets)} nets held within the rails")
+    print(f"dc: body current summed over {len(fingers)} big-FET fingers, {len(nets)} nets held within the rails, "
+          f"{ranges.SENSE_NET} and {ranges.DETECTOR_NET} above {ranges.NET_LOW_V:g} V, and no more than the trip "
+          f"current with {ranges.GATE_NET} below {ranges.GATE_LOW_V:g} V at or below {setting.vdd:g} V")
 
     # ramp up and down in one ngspice process
     (setting.folder / SWEEP_FILE).unlink(missing_ok=True)
@@ -145,6 +161,6 @@ def dc(setting):
 
     # split the ramp and print the figures
     up, down = split_sweep(read_sweep(setting.folder / SWEEP_FILE, sweep_columns(nets)))
-    for line in dc_lines(dc_figures(up, down, threshold)):
+    for line in dc_lines(dc_figures(up, down, threshold, nets, setting.vdd)):
         print(line)
     print(f"dc: done in {time.monotonic() - started:.1f} s")

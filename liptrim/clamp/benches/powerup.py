@@ -4,7 +4,7 @@ import time
 
 from liptrim.clamp import hand
 from liptrim.clamp import sizes as sizing
-from liptrim.clamp.benches import netlists, ramp, settings
+from liptrim.clamp.benches import netlists, physical, ramp, settings
 from liptrim.clamp.benches.settings import BenchError, _number
 from liptrim.clamp.decks import render
 from liptrim.clamp.trimcode import pins
@@ -23,6 +23,10 @@ MEASURES = ("start", "top", "end", "peak")
 # At every corner the shunt peaked within 5 ns of the end of its ramp or before it.
 HOLD_S = 3e-6
 
+# The clamp is at rest over the last 1 us of the hold, where every corner's shunt had fallen back to its
+# standby current after the fastest ramp.
+REST_S = 1e-6
+
 # Every run is sampled at a fixed count of steps. At tt a 3 us ramp read the same peak within 0.5% at
 # 200, 400 and 1,600 steps.
 STEPS = 400
@@ -39,10 +43,13 @@ def describe(ramp):
     return f"a {ramp * 1e6:.4g} us ramp"
 
 
-def deck(setting, probes, ramp):
+def deck(setting, probes, ramp, probed=None, gear=False):
     end = ramp + HOLD_S
+    probed = probed or physical.NOTHING
     return render("powerup.sp.j2", header=setting.header, netlist=setting.netlist, code=CODE, levels=pins(CODE),
-                  probes=probes, vdd=setting.vdd, up=ramp, end=end, step=end / STEPS)
+                  probes=probes, vdd=setting.vdd, up=ramp, end=end, step=end / STEPS, nets=probed.nets,
+                  gate=probed.gate, gear=gear, rest=REST_S, low_v=physical.NET_LOW_V,
+                  high_v=setting.vdd + physical.NET_MARGIN_V)
 
 
 def finger_probes(fingers):
@@ -54,12 +61,16 @@ def finger_probes(fingers):
     return [f"@m.xdut.{name}.{settings.MODEL_DEVICE}[id]" for name in fingers]
 
 
-def read_peak(text, vdd, temp):
-    """The peak shunt current of one run, whose rail must rise from 0 V to vdd at the corner's temperature."""
-    measured = spice.measures(text, [f"{name}_{CODE}" for name in MEASURES])
+def read_peak(text, vdd, temp, probed=None, threshold=None):
+    """The peak shunt current of one run, whose rail must rise from 0 V to vdd at the corner's temperature, or None
+    and the reason where the run left the physical range."""
     settings.check_analyses(text, temp, 1)
+    measured, reason = physical.single(text, probed or physical.NOTHING, threshold, "",
+                                       [f"{name}_{CODE}" for name in MEASURES])
+    if reason is not None:
+        return None, reason
     ramp.check_ramp(measured, vdd, (CODE,))
-    return measured[f"peak_{CODE}"]
+    return measured[f"peak_{CODE}"], None
 
 
 def passes(peak):
@@ -115,13 +126,24 @@ def power_up(setting):
     print(f"power_up: shunt current summed over {len(fingers)} big-FET fingers, limit {SHUNT_MAX_A * 1e6:g} uA, "
           f"logs in {setting.folder}")
 
-    # simulate each ramp in its own ngspice process
+    # simulate each ramp in its own ngspice process, repeated once with Gear integration where it leaves the range
+    probed = physical.probes(setting.netlist)
+    if note := physical.unprobed_line("power_up", probed):
+        print(note)
+    threshold = settings.threshold_amps(sizes)
     logs = []
+
+    def attempt(ramp, log, gear):
+        text = spice.run(deck(setting, finger_probes(fingers), ramp, probed, gear), setting.folder, log)
+        return read_peak(text, setting.vdd, setting.temp, probed, threshold)
 
     def trial(ramp):
         logs.append(f"power_up_{len(logs) + 1}")
-        text = spice.run(deck(setting, finger_probes(fingers), ramp), setting.folder, logs[-1])
-        peak = read_peak(text, setting.vdd, setting.temp)
+        peak, reason = attempt(ramp, logs[-1], False)
+        if reason is not None:
+            peak = physical.with_gear("power_up", f"the run of {describe(ramp)}", reason,
+                                      setting.folder / f"{logs[-1]}.log", setting.folder / f"{logs[-1]}_gear.log",
+                                      lambda: attempt(ramp, f"{logs[-1]}_gear", True))
         print(f"power_up: run {len(logs)} of {runs}, {describe(ramp)}: peak shunt {peak * 1e6:.4g} uA, "
               f"{'passes' if passes(peak) else 'fires'} ({logs[-1]}.log)")
         return passes(peak), peak

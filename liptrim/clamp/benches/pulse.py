@@ -4,7 +4,7 @@ import time
 
 from liptrim.clamp import sizes as sizing
 from liptrim.clamp import trimcode
-from liptrim.clamp.benches import trim
+from liptrim.clamp.benches import physical, trim
 from liptrim.clamp.benches.netlists import clamp_nets
 from liptrim.clamp.benches.settings import (DELAY_S, DISCHARGED_V, FALL_S, FIRING_S, LOAD_F, PRECHARGE_OHM,
                                             PRECHARGE_SETTLE_S, PRECHARGE_UP_S, PRECHARGED_V, RECOVERY_S, RESET_CODE,
@@ -27,15 +27,11 @@ HOLD_MIN_V = 3.45
 SURGE_MEASURES = ("zero_a", "start_a", "peak_a", "gate_min", "recovered", "start_b", "peak_b")
 STIFF_MEASURES = ("trip_up", "hold")
 MEASURES = SURGE_MEASURES + STIFF_MEASURES
-GATE_NET = "g"
 
 # Run C gets its own ngspice process and is judged against the physical range before its trip and hold are
 # read. Its trapezoidal steps shrank to femtoseconds at the trip and left tt samples 64 and 94 on false states,
-# after runs A and B or alone, so a run that leaves the range is repeated once with Gear integration.
-PROBED_NETS = ("s", "x")
-NET_LOW_V = -0.1
-NET_MARGIN_V = 0.5
-GATE_LOW_V = 1.0
+# after runs A and B or alone, so a run that leaves the range is repeated once with Gear integration. Its
+# rest window is the last 10 us of the ramp, at 2.6 V to 2.5 V.
 END_WINDOW_S = 10e-6
 
 # A surge run stops once the rail passes this level, and its peak then reads as at least this, which the
@@ -46,16 +42,19 @@ RUNS = 3
 
 
 def deck(setting, threshold, code=RESET_CODE, gate=True, osdi=None, stiff=True, waveforms=False, surges=True,
-         probes=(), gear=False):
+         probes=(), gear=False, surge_probes=None, fresh=False):
     """The pulse bench's deck; osdi loads a compiled model first, stiff=False leaves out run C, surges=False
     leaves out runs A and B, and waveforms writes the rail of runs A and B for the datasheet. Run C measures
-    the range of each net in probes and stops once one leaves it, and gear sets its integration method."""
+    the range of each net in probes and stops once one leaves it, and gear sets its integration method.
+    surge_probes measures the physical range of runs A and B, and fresh resets the circuit before run B."""
+    surge_probes = surge_probes or physical.NOTHING
     start = PRECHARGE_UP_S + PRECHARGE_SETTLE_S
     plateau = start + DELAY_S + RISE_S
     ramp_end = RAMP_UP_S + RAMP_DWELL_S + RAMP_DOWN_S
     return render("pulse.sp.j2", header=setting.header, netlist=setting.netlist, levels=trimcode.pins(code), threshold=threshold,
                   gate=gate, stop_v=STOP_V, osdi=osdi, stiff=stiff, waveforms=waveforms, surges=surges,
-                  probes=probes, gear=gear, low_v=NET_LOW_V, high_v=RAMP_TOP_V + NET_MARGIN_V,
+                  probes=probes, gear=gear, low_v=physical.NET_LOW_V, high_v=RAMP_TOP_V + physical.NET_MARGIN_V,
+                  surge_probes=surge_probes.nets, surge_gate=surge_probes.gate, fresh=fresh, settle=physical.SETTLE_S,
                   end_from=ramp_end - END_WINDOW_S,
                   surge=SURGE_A, delay=DELAY_S, rise=RISE_S, fall=FALL_S, width=WIDTH_S, load=LOAD_F,
                   precharge_ohm=PRECHARGE_OHM, precharge_up=PRECHARGE_UP_S, ramp_up=RAMP_UP_S, ramp_top=RAMP_TOP_V,
@@ -90,49 +89,26 @@ def check_plateau(measured):
         raise BenchError(f"measure {missing[0]} failed, though run A did not stop")
 
 
-def probed_nets(netlist):
-    """The nets of PROBED_NETS that the netlist names; a layout that does not match is extracted without them."""
-    found = clamp_nets(netlist)
-    return [net for net in PROBED_NETS if net in found]
+def stiff_attempt(setting, threshold, code, probed, gear, log):
+    """Run C alone in its own ngspice process: (trip and hold, reason), reason None inside the physical range."""
+    text = spice.run(deck(setting, threshold, code, probed.gate, surges=False, probes=probed.nets, gear=gear),
+                     setting.folder, log)
+    check_analyses(text, setting.temp, 1)
+    return physical.single(text, probed, threshold, "", STIFF_MEASURES)
 
 
-def false_state(measured, threshold, nets):
-    """Why run C's solution lies outside the physical range, or None where it does not."""
-    for net in nets:
-        if measured[f"{net}_min"] < NET_LOW_V:
-            return f"net {net} fell to {measured[f'{net}_min']:.4g} V"
-        if measured[f"{net}_max"] > RAMP_TOP_V + NET_MARGIN_V:
-            return f"net {net} rose to {measured[f'{net}_max']:.4g} V"
-
-    # The big FET is off while g is low, so no rail current above the trip current can flow through it.
-    current, gate = measured.get("rail_end"), measured.get("gate_end")
-    if current is not None and gate is not None and current > threshold and gate < GATE_LOW_V:
-        return (f"{current * 1e3:.3g} mA flowed into vdd at the bottom of the ramp with g at most "
-                f"{gate * 1e3:.3g} mV")
-    return None
-
-
-def stiff_run(setting, threshold, code, gate, name="pulse"):
+def stiff_run(setting, threshold, code, name="pulse"):
     """trip_up and hold from run C in its own ngspice process, repeated once with Gear integration where the
     first run leaves the physical range."""
-    nets = probed_nets(setting.netlist)
-    ranges = [f"{net}_{end}" for net in nets for end in ("min", "max")]
-    ends = ["rail_end", "gate_end"] if gate else ["rail_end"]
-    reason = None
-    for gear, log in ((False, f"{name}_stiff"), (True, f"{name}_stiff_gear")):
-        text = spice.run(deck(setting, threshold, code, gate, surges=False, probes=nets, gear=gear), setting.folder,
-                         log)
-        check_analyses(text, setting.temp, 1)
-
-        # judge the range first, as a run that left it stops early and its trip and hold mean nothing
-        measured = spice.measures(text, [*STIFF_MEASURES, *ranges, *ends], may_fail=(*STIFF_MEASURES, *ends))
-        reason = false_state(measured, threshold, nets)
-        if reason is None:
-            return spice.measures(text, STIFF_MEASURES)
-        method = "Gear" if gear else "trapezoidal"
-        print(f"{name}: run C with {method} integration left the physical range ({reason}), "
-              f"log in {setting.folder / f'{log}.log'}")
-    raise BenchError(f"run C left the physical range with both integration methods ({reason})")
+    probed = physical.probes(setting.netlist)
+    if note := physical.unprobed_line(name, probed):
+        print(note)
+    log = f"{name}_stiff"
+    measured, reason = stiff_attempt(setting, threshold, code, probed, False, log)
+    if reason is None:
+        return measured
+    return physical.with_gear(name, "run C", reason, setting.folder / f"{log}.log", setting.folder / f"{log}_gear.log",
+                              lambda: stiff_attempt(setting, threshold, code, probed, True, f"{log}_gear"))
 
 
 def figure_lines(measured):
@@ -145,7 +121,7 @@ def figure_lines(measured):
     if stopped(measured, "a"):
         lines.append("pulse: gate_min_v and recovered_v are withheld, as run A stopped before the plateau")
     elif "gate_min" not in measured:
-        lines.append(f"gate_min_v is withheld, as the netlist has no net {GATE_NET} to probe")
+        lines.append(f"gate_min_v is withheld, as the netlist has no net {physical.GATE_NET} to probe")
     else:
         lines.append(f"gate_min_v = {_number(measured['gate_min'])}")
     lines += [f"trip_up_v = {_number(measured['trip_up'])}", f"hold_v = {_number(measured['hold'])}"]
@@ -166,9 +142,9 @@ def pulse(setting):
 
     # A layout that does not match the schematic is extracted with only the ports named, so probe the
     # gate only where the netlist has it.
-    gate = GATE_NET in clamp_nets(setting.netlist)
+    gate = physical.GATE_NET in clamp_nets(setting.netlist)
     if not gate:
-        print(f"pulse: the netlist has no net {GATE_NET}, so its lowest voltage on the plateau is not measured")
+        print(f"pulse: the netlist has no net {physical.GATE_NET}, so its lowest voltage on the plateau is not measured")
 
     # simulate runs A and B in one ngspice process
     text = spice.run(deck(setting, threshold, code, gate, stiff=False, waveforms=True), setting.folder, "pulse")
@@ -179,7 +155,7 @@ def pulse(setting):
     check_runs(measured, setting.vdd)
 
     # simulate run C in its own
-    measured |= stiff_run(setting, threshold, code, gate)
+    measured |= stiff_run(setting, threshold, code)
 
     # print the figures
     print(f"code = {code}")

@@ -3,7 +3,7 @@
 import time
 
 from liptrim.clamp import sizes as sizing
-from liptrim.clamp.benches import netlists, pulse, settings, trim
+from liptrim.clamp.benches import physical, pulse, settings, trim
 from liptrim.clamp.decks import render
 from liptrim.clamp.trimcode import pins
 from liptrim.kit import spice
@@ -49,15 +49,23 @@ def times():
     return start, plateau, close, close + READ_S
 
 
-def release_deck(setting, code, forced):
+def release_deck(setting, code, forced, probed=None, gear=False):
     start, plateau, close, read = times()
+    probed = probed or physical.NOTHING
     return render("release.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(code),
                   surge=settings.SURGE_A, delay=settings.DELAY_S, rise=settings.RISE_S, fall=settings.FALL_S, width=settings.WIDTH_S,
                   load=settings.LOAD_F, precharge_ohm=settings.PRECHARGE_OHM, precharge_up=settings.PRECHARGE_UP_S,
                   precharge_v=BOTTOM_V,
                   ron=SWITCH_ON_OHM, roff=SWITCH_OFF_OHM, forced=forced, close=close, edge=SWITCH_EDGE_S,
                   stop_v=pulse.STOP_V, start=start, plateau=plateau, firing=settings.FIRING_S, read=read,
-                  end=read + TAIL_S, step=STEP_S)
+                  end=read + TAIL_S, step=STEP_S, probes=probed.nets, gate=probed.gate, gear=gear,
+                  settle=physical.SETTLE_S)
+
+
+def judge_stop(measured):
+    if measured["peak"] >= pulse.STOP_V:
+        raise settings.BenchError(f"the surge lifted the rail past {pulse.STOP_V:g} V and the run stopped before "
+                                  f"the switch closed")
 
 
 def judge_trial(measured, forced, threshold):
@@ -65,9 +73,7 @@ def judge_trial(measured, forced, threshold):
 
     The run must start discharged, reach the precharge, fire on the plateau and hold the forced rail.
     """
-    if measured["peak"] >= pulse.STOP_V:
-        raise settings.BenchError(f"the surge lifted the rail past {pulse.STOP_V:g} V and the run stopped before "
-                               f"the switch closed")
+    judge_stop(measured)
     if missing := [name for name in LATE if measured[name] is None]:
         raise settings.BenchError(f"measure {missing[0]} failed, though the run did not stop")
 
@@ -87,25 +93,45 @@ def judge_trial(measured, forced, threshold):
     return measured["left"] <= RELEASED_A, measured["left"]
 
 
-def read_trial(text, forced, setting, threshold):
-    measured = spice.measures(text, MEASURES, may_fail=LATE)
+def read_trial(text, forced, setting, threshold, probed=None):
+    """Whether the clamp let go and the current left, or None and the reason where the run left the physical range.
+
+    A run that stopped on the surge never reaches the span in which the range is judged, so its stop is
+    reported first.
+    """
+    probed = probed or physical.probes(setting.netlist, physical.FAST_NETS)
     settings.check_analyses(text, setting.temp, 1)
-    return judge_trial(measured, forced, threshold)
+    judge_stop(spice.measures(text, ["peak"], may_fail=[*LATE, *probed.names()]))
+    measured, reason = physical.single(text, probed, threshold, "", MEASURES, may_fail=LATE)
+    if reason is not None:
+        return None, reason
+    return judge_trial(measured, forced, threshold), None
 
 
-def trial_runner(setting, code, threshold):
-    """A trial for the bisection: one ngspice process at the forced rail, with a log of its own."""
+def trial_runner(setting, code, threshold, probed=None):
+    """A trial for the bisection: one ngspice process at the forced rail, with a log of its own, repeated once
+    with Gear integration where it leaves the physical range."""
+    probed = probed or physical.probes(setting.netlist, physical.FAST_NETS)
     count = 0
+
+    def attempt(forced, name, gear):
+        text = spice.run(release_deck(setting, code, forced, probed, gear), setting.folder, name)
+        return read_trial(text, forced, setting, threshold, probed)
 
     def trial(forced):
         nonlocal count
         count += 1
         name = f"release_{code}_{count:02d}"
-        text = spice.run(release_deck(setting, code, forced), setting.folder, name)
+        what = f"the trial at code {code} and {forced:.4f} V"
         try:
-            released, left = read_trial(text, forced, setting, threshold)
+            outcome, reason = attempt(forced, name, False)
+            if reason is not None:
+                outcome = physical.with_gear("operating_rail", what, reason, setting.folder / f"{name}.log",
+                                             setting.folder / f"{name}_gear.log",
+                                             lambda: attempt(forced, f"{name}_gear", True))
         except settings.BenchError as error:
             raise settings.BenchError(f"code {code} at {forced:.4f} V ({name}.log): {error}") from None
+        released, left = outcome
         print(f"operating_rail: code {code} at {forced:.4f} V leaves {left:.3g} A, "
               f"{'released' if released else 'not released'} ({name}.log)")
         return released, left
@@ -139,8 +165,7 @@ def check_hold(release, hold):
 
 def pulse_hold(setting, threshold, code):
     """hold_v from the pulse bench's own stiff ramp at the code."""
-    gate = pulse.GATE_NET in netlists.clamp_nets(setting.netlist)
-    return pulse.stiff_run(setting, threshold, code, gate, name="hold")["hold"]
+    return pulse.stiff_run(setting, threshold, code, name="hold")["hold"]
 
 
 def operating_rail(setting):
@@ -157,10 +182,13 @@ def operating_rail(setting):
           f"{READ_S * 1e6:g} us later, bisected from {BOTTOM_V:g} V to each trip to {TOLERANCE_V * 1e3:g} mV")
 
     # bisect each code
+    probed = physical.probes(setting.netlist, physical.FAST_NETS)
+    if note := physical.unprobed_line("operating_rail", probed):
+        print(note)
     print(f"code = {code}")
     found = {}
     for each in codes:
-        found[each], note = release_top(trial_runner(setting, each, threshold), each, trips[each], threshold)
+        found[each], note = release_top(trial_runner(setting, each, threshold, probed), each, trips[each], threshold)
         print(f"release_top_v = {number(found[each])}")
         if note:
             print(f"operating_rail: {note}")

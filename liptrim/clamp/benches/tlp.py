@@ -2,7 +2,8 @@
 
 import time
 
-from liptrim.clamp.benches import settings
+from liptrim.clamp import sizes as sizing
+from liptrim.clamp.benches import physical, settings
 from liptrim.clamp.benches.settings import BenchError, Setting, _number
 from liptrim.clamp.decks import render
 from liptrim.clamp.trimcode import pins
@@ -30,16 +31,55 @@ REACH = 0.02
 CODE = settings.RESET_CODE
 
 
-def deck(setting, amplitudes=AMPLITUDES_A):
-    return render("tlp.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(CODE), amplitudes=amplitudes,
-                  starts=STARTS, load=settings.LOAD_F, rise=RISE_S, width=WIDTH_S, window=WINDOW_S, tail=TAIL_S,
+def every_pulse(amplitudes=AMPLITUDES_A):
+    """(start, index, amplitude) of every pulse, the rail start's first, indices from 1."""
+    return [(start, index, amplitude) for start in STARTS for index, amplitude in enumerate(amplitudes, start=1)]
+
+
+def deck(setting, pulses=None, probed=None, gear=False):
+    """Every pulse in one process, each after the first from a reset circuit."""
+    pulses = pulses or every_pulse()
+    probed = probed or physical.NOTHING
+    return render("tlp.sp.j2", header=setting.header, netlist=setting.netlist, levels=pins(CODE), pulses=pulses,
+                  load=settings.LOAD_F, rise=RISE_S, width=WIDTH_S, window=WINDOW_S, tail=TAIL_S,
                   rail_start=settings.PRECHARGE_UP_S + settings.PRECHARGE_SETTLE_S, zero_start=ZERO_START_S,
-                  precharge_ohm=settings.PRECHARGE_OHM, precharge_up=settings.PRECHARGE_UP_S, vdd_text=f"{setting.vdd:g} V")
+                  precharge_ohm=settings.PRECHARGE_OHM, precharge_up=settings.PRECHARGE_UP_S, vdd_text=f"{setting.vdd:g} V",
+                  probes=probed.nets, gate=probed.gate, gear=gear)
 
 
-def names(amplitudes=AMPLITUDES_A):
-    return [f"{kind}_{start}_{index}" for start in STARTS for index in range(1, len(amplitudes) + 1)
-            for kind in ("start", "v", "i")]
+def pulse_names(start, index):
+    return [f"{kind}_{start}_{index}" for kind in ("start", "v", "i")]
+
+
+def gear_run(setting, pulse, probed, threshold, log):
+    """One pulse alone in a fresh ngspice process with Gear integration: (measures, reason)."""
+    start, index, _ = pulse
+    text = spice.run(deck(setting, [pulse], probed, gear=True), setting.folder, log)
+    settings.check_analyses(text, setting.temp, 1)
+    return physical.single(text, probed, threshold, f"_{start}_{index}", pulse_names(start, index))
+
+
+def simulate(setting, threshold):
+    """The measures of every pulse, each from a run inside the physical range, one that left it repeated alone
+    with Gear integration."""
+    probed = physical.probes(setting.netlist, physical.FAST_NETS)
+    if note := physical.unprobed_line("pulsed_iv", probed):
+        print(note)
+    pulses = {f"_{start}_{index}": (start, index, amplitude) for start, index, amplitude in every_pulse()}
+    text = spice.run(deck(setting, list(pulses.values()), probed), setting.folder, "pulsed_iv")
+    settings.check_analyses(text, setting.temp, len(pulses))
+    measured, outside = physical.split(text, probed, threshold,
+                                       {tag: pulse_names(*pulse[:2]) for tag, pulse in pulses.items()})
+
+    # repeat each pulse that left the range alone with Gear integration
+    for tag, reason in outside.items():
+        start, index, _ = pulses[tag]
+        log = f"pulsed_iv{tag}_gear"
+        measured |= physical.with_gear(
+            "pulsed_iv", f"pulse {index} from the {start} start", reason, setting.folder / "pulsed_iv.log",
+            setting.folder / f"{log}.log",
+            lambda pulse=pulses[tag], log=log: gear_run(setting, pulse, probed, threshold, log))
+    return measured
 
 
 def check_starts(measured, vdd, amplitudes=AMPLITUDES_A):
@@ -120,9 +160,7 @@ def pulsed_iv(setting: Setting):
           f"{WINDOW_S * 1e9:g} ns, from {setting.vdd:g} V and from 0 V, log in {setting.folder / 'pulsed_iv.log'}")
 
     # every pulse of both starts in one ngspice process
-    text = spice.run(deck(setting), setting.folder, "pulsed_iv")
-    measured = spice.measures(text, names())
-    settings.check_analyses(text, setting.temp, 2 * len(AMPLITUDES_A))
+    measured = simulate(setting, settings.threshold_amps(sizing.load()))
     check_starts(measured, setting.vdd)
 
     # read each start's curve

@@ -5,6 +5,7 @@ from dataclasses import replace
 
 from liptrim.clamp import calibrate, trimcode
 from liptrim.clamp import sizes as sizing
+from liptrim.clamp.benches import physical
 from liptrim.clamp.benches.settings import REACHED_V, RESET_CODE, BenchError, _number, check_analyses, threshold_amps
 from liptrim.clamp.decks import render
 from liptrim.kit import spice
@@ -47,16 +48,23 @@ def trip_times():
     return slow, slow + (TRIP_TOP_V - TRIP_LEAD_V) / TRIP_RATE_V_PER_S
 
 
-def trip_deck(setting, threshold, codes, title, temp=None, standby=None):
-    """The trip of each code in one process, optionally at another temperature and followed by a standby run."""
+def trip_deck(setting, threshold, codes, title, temp=None, standby=None, probed=None, gear=False):
+    """The trip of each code in one process, optionally at another temperature and followed by a standby run.
+
+    Every run after the first starts from a reset circuit. probed names the nets whose physical range each run
+    measures, and gear sets Gear integration.
+    """
     slow, end = trip_times()
     held = STANDBY_UP_S + STANDBY_HOLD_S
     first = codes[0] if codes else standby
     levels = {code: trimcode.pins(code) for code in (*codes, standby) if code is not None}
+    probed = probed or physical.NOTHING
     return render("trip.sp.j2", title=title, header=setting.header, netlist=setting.netlist, temp=temp, codes=codes,
                   standby=standby, first=first, levels=levels, threshold=threshold, stop=TRIP_STOP, vdd=setting.vdd,
                   lead_up=TRIP_LEAD_S, lead_v=TRIP_LEAD_V, top_v=TRIP_TOP_V, slow=slow, end=end, step=TRIP_STEP_S,
-                  standby_up=STANDBY_UP_S, standby_step=STANDBY_STEP_S, early=held - STANDBY_SETTLED_S, held=held)
+                  standby_up=STANDBY_UP_S, standby_step=STANDBY_STEP_S, early=held - STANDBY_SETTLED_S, held=held,
+                  probes=probed.nets, gate=probed.gate, gear=gear, low_v=physical.NET_LOW_V,
+                  high_v=TRIP_TOP_V + physical.NET_MARGIN_V, standby_v=setting.vdd + physical.NET_MARGIN_V)
 
 
 def trip_names(codes):
@@ -85,17 +93,53 @@ def check_standby(measured, vdd):
                          f"{STANDBY_SETTLED_S * 1e6:g} us of the hold, so it has not settled")
 
 
-def read_trips(text, codes, temp, vdd=None):
-    """The measures of every run, the trip None where the ramp never crossed the trip current.
+def run_names(code):
+    """The measures of one run of a trip deck: a trip run at its code, or the standby run at None."""
+    return list(STANDBY_MEASURES) if code is None else trip_names([code])
 
-    With vdd given, the log also holds the standby run at that rail, after the trip runs.
+
+def run_tag(code):
+    return "_standby" if code is None else f"_{code}"
+
+
+def gear_run(setting, threshold, codes, title, temp, standby, probed, log):
+    """One run of a trip deck alone in a fresh ngspice process with Gear integration: (measures, reason)."""
+    code = codes[0] if codes else None
+    text = spice.run(trip_deck(setting, threshold, codes, title, temp, standby, probed, gear=True), setting.folder, log)
+    check_analyses(text, setting.temp if temp is None else temp, 1)
+    return physical.single(text, probed, threshold, run_tag(code), run_names(code),
+                           may_fail=[] if code is None else [f"trip_{code}"])
+
+
+def judged_trips(setting, name, log, threshold, codes, title, temp, standby):
+    """The measures of every run of a trip deck, each from a run inside the physical range.
+
+    A run that left the range is repeated alone in a fresh ngspice process with Gear integration, and the
+    bench fails where that run leaves the range too.
     """
-    names = trip_names(codes) + (list(STANDBY_MEASURES) if vdd is not None else [])
-    measured = spice.measures(text, names, may_fail=[f"trip_{code}" for code in codes])
-    check_analyses(text, temp, len(codes) + (vdd is not None))
+    probed = physical.probes(setting.netlist)
+    if note := physical.unprobed_line(name, probed):
+        print(note)
+    runs = {run_tag(code): code for code in (*codes, *([None] if standby is not None else []))}
+    text = spice.run(trip_deck(setting, threshold, codes, title, temp, standby, probed), setting.folder, log)
+    check_analyses(text, setting.temp if temp is None else temp, len(runs))
+    measured, outside = physical.split(text, probed, threshold, {tag: run_names(code) for tag, code in runs.items()},
+                                       may_fail=[f"trip_{code}" for code in codes])
+
+    # repeat each run that left the range alone with Gear integration
+    for tag, reason in outside.items():
+        code = runs[tag]
+        what = "the standby run" if code is None else f"the run at code {code}"
+        alone = ((), standby) if code is None else ((code,), None)
+        repeat = f"{log}{tag}_gear"
+        measured |= physical.with_gear(
+            name, what, reason, setting.folder / f"{log}.log", setting.folder / f"{repeat}.log",
+            lambda alone=alone, repeat=repeat: gear_run(setting, threshold, alone[0], title, temp, alone[1], probed,
+                                                        repeat))
+
     check_trip_rails(measured, codes)
-    if vdd is not None:
-        check_standby(measured, vdd)
+    if standby is not None:
+        check_standby(measured, setting.vdd)
     return measured
 
 
@@ -151,8 +195,7 @@ def simulate_trips(setting, name, codes, title, log=None, temp=None, standby=Non
         print(f"{name}: code(s) {listed}, corner {setting.corner} at {at:g} C, trip at {threshold * 1e3:.3g} mA, "
               f"rail from 0 to {TRIP_LEAD_V:g} V in {TRIP_LEAD_S * 1e6:g} us, then {TRIP_RATE_V_PER_S * 1e-3:g} mV/us "
               f"up to {TRIP_TOP_V:g} V, log in {setting.folder / f'{log}.log'}")
-    text = spice.run(trip_deck(setting, threshold, codes, title, temp, standby), setting.folder, log)
-    measured = read_trips(text, codes, at, None if standby is None else setting.vdd)
+    measured = judged_trips(setting, name, log, threshold, codes, title, temp, standby)
     found, notes = trips(measured, codes, threshold)
     for note in notes:
         print(f"{name}: {note}")

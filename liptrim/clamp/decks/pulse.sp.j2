@@ -1,5 +1,6 @@
 * pulse bench of the rail clamp
 {% import "clamp.sp.j2" as clamp %}
+{% import "physical.sp.j2" as physical %}
 {% set edges %}{{ rise | number }} {{ fall | number }} {{ width | number }} 1{% endset %}
 .include "{{ header }}"
 .include "{{ netlist }}"
@@ -48,8 +49,16 @@ meas tran peak_a max v(vdd) from={{ start | number }}
 meas tran gate_min min v(xdut.g) from={{ (plateau + firing) | number }} to={{ (plateau + width) | number }}
 {% endif %}
 meas tran recovered find v(vdd) at={{ recovery | number }}
+{% if surge_probes or surge_gate %}
+{{ physical.measures("_a", surge_probes, surge_gate, (0, start), span=(plateau + width + fall + settle, recovery)) }}
+{% endif %}
 
 * run B from 0 V
+{% if fresh %}
+{# The reset drops the stop and every alter with the rest of run A. #}
+reset
+stop when v(vdd) > {{ stop_v | number }}
+{% endif %}
 alter @vsupply[pwl] = [ 0 0 {{ precharge_up | number }} 0 ]
 alter @isurge[pulse] = [ 0 {{ surge | number }} {{ delay | number }} {{ edges }} ]
 tran 1n {{ discharged_end | number }} 0 50n
@@ -58,6 +67,9 @@ wrdata surge_b.dat v(vdd)
 {% endif %}
 meas tran start_b find v(vdd) at={{ (delay / 2) | number }}
 meas tran peak_b max v(vdd)
+{% if surge_probes or surge_gate %}
+{{ physical.measures("_b", surge_probes, surge_gate, (0, delay / 2), span=(delay + rise + width + fall + settle, discharged_end)) }}
+{% endif %}
 
 {% endif %}
 {% if stiff %}
@@ -76,20 +88,14 @@ option method=gear
 
 * Stop once a probed node leaves the rails. In false states the detector node ran to -133 kV and the sense
 * node to 830 V, across poly bodies whose resistance the kit's voltage coefficient makes negative.
-{% for net in probes %}
-stop when v(xdut.{{ net }}) < {{ low_v | number }}
-stop when v(xdut.{{ net }}) > {{ high_v | number }}
-{% endfor %}
+{% if probes %}
+{{ physical.stops(probes, low_v, high_v) }}
+{% endif %}
 tran 100n {{ ramp_end | number }} 0 200n
 meas tran trip_up find v(vdd) when i(vsense)={{ threshold | number }} rise=1
 meas tran hold find v(vdd) when i(vsense)={{ threshold | number }} fall=last
-{% for net in probes %}
-meas tran {{ net }}_min min v(xdut.{{ net }})
-meas tran {{ net }}_max max v(xdut.{{ net }})
-{% endfor %}
-meas tran rail_end max i(vsense) from={{ end_from | number }} to={{ ramp_end | number }}
-{% if gate %}
-meas tran gate_end max v(xdut.g) from={{ end_from | number }} to={{ ramp_end | number }}
+{% if probes or gate %}
+{{ physical.measures("", probes, gate, (end_from, ramp_end)) }}
 {% endif %}
 {% endif %}
 quit

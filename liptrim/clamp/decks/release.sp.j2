@@ -1,5 +1,6 @@
 * operating rail bench of the rail clamp
 {% import "clamp.sp.j2" as clamp %}
+{% import "physical.sp.j2" as physical %}
 .include "{{ header }}"
 .include "{{ netlist }}"
 * The options are the pulse bench's, so that the clamp fires as it does in run A.
@@ -29,6 +30,9 @@ set num_threads=1
 
 * Stop once the rail passes stop_v, as the pulse bench does, because a weak clamp crawls there.
 stop when v(vdd) > {{ stop_v | number }}
+{% if gear %}
+option method=gear
+{% endif %}
 
 * surge, then the forced rail
 tran 1n {{ end | number }} 0 {{ step | number }}
@@ -38,6 +42,9 @@ meas tran peak max v(vdd) from={{ start | number }}
 meas tran fired min i(vsense) from={{ (plateau + firing) | number }} to={{ (plateau + width) | number }}
 meas tran rail find v(vdd) at={{ read | number }}
 meas tran left find i(vsense) at={{ read | number }}
+{% if probes or gate %}
+{{ physical.measures("", probes, gate, (0, start), span=(close + settle, end)) }}
+{% endif %}
 quit
 .endc
 .end

@@ -19,16 +19,20 @@ pre_osdi {{ osdi }}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) i(vsense)
+{% set columns %}v(vdd) i(vsense){% for net in nets %} v(xdut.{{ net }}){% endfor %}{% endset %}
+save {{ columns }}
 {% for code in codes %}
 
 * code {{ code }}
 {% if not loop.first %}
+{# Reset before each later code, so that it keeps nothing of the code before; the reset also drops the save and every alter. #}
+reset
+save {{ columns }}
 {{ clamp.retrim(levels[code]) }}
 {% endif %}
 tran {{ step | number }} {{ (2 * ramp) | number }} 0 {{ step | number }}
-linearize v(vdd) i(vsense)
-wrdata {{ files[code] }} v(vdd) i(vsense)
+linearize {{ columns }}
+wrdata {{ files[code] }} {{ columns }}
 {% endfor %}
 quit
 .endc

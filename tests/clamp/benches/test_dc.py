@@ -227,3 +227,45 @@ def test_netlist_without_arrays_used_as_it_is(tmp_path):
     setting = settings.Setting(CASES / "header_standin.spice", CASES / "clamp_standin.spice", tmp_path, "tt", 25.0, 3.3)
     assert netlists.probed_netlist(setting) is setting
     assert not (tmp_path / "clamp_probed.spice").exists()
+
+
+# hold every figure to the physical range of the benches
+
+NETS = ("x", "n1", "g", "s")
+
+
+def test_stored_false_state_withholds_its_figures(tmp_path):
+    print("the tt sweep with s at -0.15 V at 3.3 V and 1.6 mA at rest at 3.0 V")
+    lines = (CASES / "dc_false_state_sweep.txt").read_text().splitlines()
+    path = tmp_path / "sweep.dat"
+    path.write_text("\n".join(lines[1:]) + "\n")
+    up, down = dc.split_sweep(dc.read_sweep(path, COLUMNS + ("body",)))
+    figures = dc.dc_figures(up, down, 0.86e-3, NETS, 3.3)
+    assert figures["leak_a"] is None
+    assert figures["trip_v"] == pytest.approx(4.03238, abs=1e-5) and figures["up_crossings"] == 1
+    assert figures["up_spurious"] == pytest.approx([3.0, 3.3])
+    assert "dc: leak_a is withheld, as the sweep has no physical point for it" in dc.dc_lines(figures)
+
+    # the bench's own margins alone pass both points
+    assert dc.dc_figures(up, down, 0.86e-3)["leak_a"] is not None
+
+
+@pytest.mark.parametrize("inner, amps, rail, expected", [
+    ((0.0, 3.3, 0.0, -0.0999), 1e-6, 3.3, True),
+    ((0.0, 3.3, 0.0, -0.1001), 1e-6, 3.3, False),
+    ((-0.1001, 3.3, 0.0, 0.6), 1e-6, 3.3, False),
+    ((0.0, 3.3, 0.0, 0.6), 0.8599e-3, 3.3, True),
+    ((0.0, 3.3, 0.0, 0.6), 0.8601e-3, 3.3, False),
+    ((0.0, 3.3, 0.9999, 0.6), 1.62e-3, 3.3, False),
+    ((0.0, 3.3, 1.0001, 0.6), 1.62e-3, 3.3, True),
+    ((0.0, 4.05, 0.36, 0.99), 1.01e-3, 4.05, True)])
+def test_point_limits_of_the_shared_range(inner, amps, rail, expected):
+    print(f"point at {rail} V with {amps} A and x, n1, g, s at {inner}")
+    assert dc.physical(row(rail, amps, inner=inner), NETS, 0.86e-3, 3.3) is expected
+
+
+def test_sweep_without_the_range_nets_fails(tmp_path):
+    path = write_sweep(tmp_path / "sweep.dat", [values[:3] + values[-1:] for values in sweep(4.0)],
+                       ("v(vdd)", "i(vsense)", "body"))
+    with pytest.raises(settings.BenchError, match="no header of 8 columns"):
+        dc.read_sweep(path, COLUMNS + ("body",))

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from liptrim.clamp import sizes
-from liptrim.clamp.benches import netlists, powerup, settings
+from liptrim.clamp.benches import netlists, physical, powerup, settings
 from liptrim.clamp.benches import __main__ as runner
 from liptrim.kit import spice
 from liptrim.kit.bisect import BisectError
@@ -25,11 +25,17 @@ import re, sys
 deck = open(sys.argv[2]).read()
 ramp = float(re.search(r"pwl\\(0 0 (\\S+) ", deck)[1])
 peak = {fired} if ramp < {edge} else {leak}
+false = "_gear" not in sys.argv[2] and ramp < {false_below} or ramp < {gear_false_below}
 print("Doing analysis at TEMP = {temp} and TNOM = 27.000000")
 print("start_0 = 0.000000e+00")
 print("top_0 = 3.300000e+00")
 print("end_0 = 3.300000e+00")
 print(f"peak_0 = {{peak:e}} at= 1.0e-06")
+print("x_min = -1.331000e+05 at= 1.0e-06" if false else "x_min = 0.000000e+00 at= 0.0")
+print("x_max = 1.465000e+00 at= 1.0e-06")
+print("rail_top = 3.300000e+00 at= 4.0e-06")
+print("rail_rest = 7.460000e-07 at= 3.5e-06")
+print("gate_rest = 2.070000e-06 at= 3.5e-06")
 """
 
 
@@ -51,14 +57,14 @@ def edge_trial(edge, fired=0.2, leak=1e-9):
 # judge one run's log
 
 def test_peak_just_inside_the_limit_passes():
-    peak = powerup.read_peak((CASES / "powerup_inside.txt").read_text(), 3.3, 25.0)
-    assert peak == pytest.approx(9.99e-6)
+    peak, reason = powerup.read_peak((CASES / "powerup_inside.txt").read_text(), 3.3, 25.0)
+    assert peak == pytest.approx(9.99e-6) and reason is None
     assert powerup.passes(peak)
 
 
 def test_peak_just_past_the_limit_fires():
-    peak = powerup.read_peak((CASES / "powerup_over.txt").read_text(), 3.3, 25.0)
-    assert peak == pytest.approx(10.01e-6)
+    peak, reason = powerup.read_peak((CASES / "powerup_over.txt").read_text(), 3.3, 25.0)
+    assert peak == pytest.approx(10.01e-6) and reason is None
     assert not powerup.passes(peak)
 
 
@@ -176,11 +182,16 @@ def test_hand_ramp_at_an_unknown_corner_fails():
 
 @pytest.fixture
 def bench_on_standin(tmp_path, monkeypatch, capsys):
-    """Run the bench on the three-finger netlist with an ngspice stand-in, giving status, out and err."""
-    def run(edge, hand_s=3e-6, temp="25.000000"):
+    """Run the bench on the three-finger netlist with an ngspice stand-in, giving status, out and err.
+
+    The stand-in's x runs away on ramps shorter than false_below, and on those shorter than gear_false_below
+    with Gear integration too.
+    """
+    def run(edge, hand_s=3e-6, temp="25.000000", false_below=0.0, gear_false_below=0.0):
         folder = tmp_path / "bin"
         folder.mkdir(exist_ok=True)
-        (folder / "ngspice").write_text(STANDIN.format(python=sys.executable, edge=edge, fired=0.2, leak=1e-9, temp=temp))
+        (folder / "ngspice").write_text(STANDIN.format(python=sys.executable, edge=edge, fired=0.2, leak=1e-9, temp=temp,
+                                                       false_below=false_below, gear_false_below=gear_false_below))
         (folder / "ngspice").chmod(0o755)
         (tmp_path / "run").mkdir(exist_ok=True)
         monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
@@ -222,3 +233,57 @@ def test_command_with_an_analysis_at_another_temperature_exits_nonzero(bench_on_
     status, out, err = bench_on_standin(3.1e-6, temp="125.000000")
     assert status == 1
     assert "ran at 125 C, not 25 C" in err and "ramp_min_s" not in out
+
+
+# judge every run against the physical range
+
+PROBED = settings.Setting(SETTING.header, CASES / "clamp_standin_probed.spice", Path("/tmp"), "tt", 25.0, 3.3)
+
+
+def test_false_state_is_repeated_with_gear(bench_on_standin):
+    print("x runs away on ramps below 1 us with trapezoidal integration only")
+    status, out, err = bench_on_standin(3.1e-6, false_below=1e-6)
+    assert status == 0, err
+    assert "with trapezoidal integration left the physical range (net x fell to -1.331e+05 V)" in out
+    assert 3.1e-6 <= float(dict(figures(out))["ramp_min_s"]) <= 3.1e-6 * powerup.RATIO
+
+
+def test_false_state_twice_exits_nonzero(bench_on_standin):
+    print("x runs away on ramps below 1 us with either method")
+    status, out, err = bench_on_standin(3.1e-6, false_below=1e-6, gear_false_below=1e-6)
+    assert status == 1
+    assert "the run of a 0.1 us ramp left the physical range with both integration methods" in err
+    assert "ramp_min_s" not in out
+
+
+def test_stored_false_state_fails_the_run():
+    reading = powerup.read_peak((CASES / "powerup_false_state.txt").read_text(), 3.3, 25.0,
+                                physical.probes(PROBED.netlist), 0.86e-3)
+    assert reading == (None, "1.6 mA flowed into vdd at rest with g at most 4 mV")
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"s_min": "-9.990000e-02"}, None),
+    ({"s_min": "-1.001000e-01"}, "net s fell to -0.1001 V"),
+    ({"rail_rest": "8.599000e-04", "gate_rest": "0.000000e+00"}, None),
+    ({"rail_rest": "8.601000e-04", "gate_rest": "0.000000e+00"}, "0.86 mA flowed into vdd at rest"),
+    ({"rail_rest": "1.620000e-03", "gate_rest": "9.999000e-01"}, "1.62 mA flowed into vdd at rest"),
+    ({"rail_rest": "1.620000e-03", "gate_rest": "1.000100e+00"}, None)])
+def test_range_limits(edits, words):
+    print(f"power-up run with {edits}")
+    text = (CASES / "powerup_inside.txt").read_text()
+    for name, value in edits.items():
+        old = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        text = text.replace(old, f"{name:<20}=  {value}")
+    peak, reason = powerup.read_peak(text, 3.3, 25.0, physical.probes(PROBED.netlist), 0.86e-3)
+    if words is None:
+        assert reason is None and peak == pytest.approx(9.99e-6)
+    else:
+        assert peak is None and words in reason
+
+
+def test_log_without_range_measures_fails():
+    text = "\n".join(line for line in (CASES / "powerup_inside.txt").read_text().splitlines()
+                     if not line.startswith(("s_", "x_", "rail_", "gate_")))
+    with pytest.raises(spice.SpiceError, match="s_min is missing"):
+        powerup.read_peak(text, 3.3, 25.0, physical.probes(PROBED.netlist), 0.86e-3)

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from liptrim.clamp import calibrate, sizes
-from liptrim.clamp.benches import netlists, pulse, settings
+from liptrim.clamp.benches import netlists, physical, pulse, settings
 from liptrim.clamp.benches import __main__ as runner
 from liptrim.kit import spice
 
@@ -357,12 +357,12 @@ PROBED = CASES / "clamp_standin_probed.spice"
 
 def stiff_measured(**changes):
     return {"trip_up": 3.98, "hold": 3.85, "s_min": 0.0, "s_max": 1.54, "x_min": -0.005, "x_max": 0.035,
-            "rail_end": 2.9e-7, "gate_end": 0.0} | changes
+            "rail_top": 5.0, "rail_rest": 2.9e-7, "gate_rest": 0.0} | changes
 
 
 def test_probed_nets_only_where_the_netlist_names_them():
-    assert pulse.probed_nets(PROBED) == ["s", "x"]
-    assert pulse.probed_nets(CASES / "clamp_standin.spice") == []
+    assert physical.probes(PROBED).nets == ("s", "x")
+    assert physical.probes(CASES / "clamp_standin.spice").nets == ()
 
 
 @pytest.mark.parametrize("changes, words", [({}, None),
@@ -371,17 +371,29 @@ def test_probed_nets_only_where_the_netlist_names_them():
                                             ({"x_min": -1.331e5}, "net x fell to -1.331e+05 V"),
                                             ({"s_max": 5.4999}, None),
                                             ({"s_max": 13.77}, "net s rose to 13.77 V"),
-                                            ({"rail_end": 1.62e-3, "gate_end": 3.7e-3}, "1.62 mA flowed into vdd"),
-                                            ({"rail_end": 1.62e-3, "gate_end": 2.5}, None),
-                                            ({"rail_end": 0.85e-3, "gate_end": 3.7e-3}, None)])
+                                            ({"rail_rest": 1.62e-3, "gate_rest": 3.7e-3}, "1.62 mA flowed into vdd"),
+                                            ({"rail_rest": 1.62e-3, "gate_rest": 2.5}, None),
+                                            ({"rail_rest": 0.85e-3, "gate_rest": 3.7e-3}, None)])
 def test_false_state_limits(changes, words):
     print(f"stiff ramp with {changes or 'every node in range'}")
-    reason = pulse.false_state(stiff_measured(**changes), 0.86e-3, ["s", "x"])
+    reason = physical.false_state(stiff_measured(**changes), physical.probes(PROBED), 0.86e-3)
     assert reason is None if words is None else words in reason
 
 
 def test_false_state_without_inner_nets_reads_the_rail_only():
-    assert pulse.false_state({"rail_end": 1.62e-3, "gate_end": None}, 0.86e-3, []) is None
+    found = physical.probes(CASES / "clamp_standin.spice")
+    assert physical.false_state({"rail_rest": 1.62e-3, "gate_rest": 2.5}, found, 0.86e-3) is None
+    assert "flowed into vdd" in physical.false_state({"rail_rest": 1.62e-3, "gate_rest": 0.0}, found, 0.86e-3)
+
+
+def test_stiff_log_without_range_measures_exits_nonzero(bench_on_log, tmp_path):
+    text = "\n".join(line for line in (CASES / "pulse_stiff_gear_good.txt").read_text().splitlines()
+                     if not line.startswith(("s_", "x_", "rail_", "gate_")))
+    (tmp_path / "stripped.txt").write_text(text + "\n")
+    status, out, err = bench_on_log("pulse", "pulse_good.txt", stiff=tmp_path / "stripped.txt", netlist=PROBED)
+    assert status == 1
+    assert "s_min is missing" in err
+    assert "hold_v" not in out
 
 
 def test_stiff_deck_runs_c_alone_with_probes():
@@ -394,6 +406,7 @@ def test_stiff_deck_runs_c_alone_with_probes():
     for net in ("s", "x"):
         assert f"stop when v(xdut.{net}) < -0.1" in lines and f"stop when v(xdut.{net}) > 5.5" in lines
         assert f"meas tran {net}_min min v(xdut.{net})" in lines
+    assert "meas tran rail_rest max i(vsense) from=0.00035 to=0.00036" in lines
     assert "option method=gear" not in text
     assert "option method=gear" in pulse.deck(setting, 0.86e-3, 9, surges=False, probes=["s", "x"], gear=True)
 
@@ -421,3 +434,17 @@ def test_false_state_twice_exits_nonzero(bench_on_log):
     assert status == 1
     assert "both integration methods (net s rose to 13.77 V)" in err
     assert "hold_v" not in out
+
+
+def test_model_bench_deck_resets_before_run_b_and_probes_both_surges():
+    print("surge deck of the model bench: runs A and B judged, the circuit reset before run B")
+    setting = settings.Setting(CASES / "header_standin.spice", PROBED, Path("run"), "tt", 25.0, 3.3)
+    lines = pulse.deck(setting, 0.86e-3, 9, gate=False, stiff=False, surge_probes=physical.Probes(("s",), True, ()),
+                       fresh=True).splitlines()
+    run_b = lines[lines.index("* run B from 0 V"):]
+    assert run_b[1:3] == ["reset", "stop when v(vdd) > 6.3"]
+    for tag in ("a", "b"):
+        assert sum(line.startswith(f"meas tran s_min_{tag} min v(xdut.s) from=") for line in lines) == 1
+        assert sum(line.startswith(f"meas tran rail_rest_{tag} max i(vsense) from=0 ") for line in lines) == 1
+    assert not any(line.startswith("stop when v(xdut.") for line in lines)
+    assert "reset" not in pulse.deck(setting, 0.86e-3, 9, stiff=False)

@@ -85,12 +85,12 @@ def test_refused_trim_runs_the_reset_code(bench_on_log):
 def test_calibrated_log_at_the_reset_code_exits_nonzero(bench_on_log):
     status, out, err = bench_on_log("ramp", "ramp_good.txt")
     assert status == 1
-    assert "start_9 is missing" in err
+    assert "rail_rest_9 is missing" in err
 
 
 @pytest.mark.parametrize("case, words", [("ramp_failed_measure.txt", "out of interval"),
                                          ("ramp_garbled.txt", "settled_0 has no numeric value"),
-                                         ("ramp_one_code.txt", "start_8 is missing"),
+                                         ("ramp_one_code.txt", "1 analyses, not 2"),
                                          ("ramp_cold.txt", "ran at -40 C, not 25 C"),
                                          ("ramp_short_rail.txt", "3.298 V at the end of the ramp")])
 def test_bad_log_exits_nonzero(bench_on_log, case, words):
@@ -113,6 +113,60 @@ def test_missing_ngspice_exits_nonzero(tmp_path, monkeypatch, capsys):
         monkeypatch.setenv(name, value)
     assert runner.main(["ramp"]) == 1
     assert "not on PATH" in capsys.readouterr().err
+
+
+# judge every run against the physical range
+
+PROBED = CASES / "clamp_standin_probed.spice"
+RANGE = ("s_min", "s_max", "x_min", "x_max", "rail_top", "rail_rest", "gate_rest")
+
+
+def test_false_state_twice_exits_nonzero(bench_on_log):
+    print("code 9 drawing 1.62 mA at rest with g low, with either method")
+    status, out, err = bench_on_log("ramp", "ramp_false_state.txt", gear="ramp_false_state_gear.txt", netlist=PROBED)
+    assert status == 1
+    assert "the run at code 9 with trapezoidal integration left the physical range (1.62 mA flowed into vdd" in out
+    assert "the run at code 9 left the physical range with both integration methods" in err
+    assert "peak_a" not in out
+
+
+def test_false_state_repeated_with_gear(bench_on_log):
+    print("code 9 in a false state, and its Gear repeat inside the range")
+    status, out, err = bench_on_log("ramp", "ramp_false_state.txt", gear="ramp_gear_good.txt", netlist=PROBED)
+    assert status == 0, err
+    assert figures(out)[:3] == [("code", "9"), ("peak_a", "1.16121e-06"), ("peak_a", "1.272e-06")]
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"x_min_9": "-9.990000e-02"}, None),
+    ({"x_min_9": "-1.001000e-01"}, "net x fell to -0.1001 V"),
+    ({"rail_rest_9": "8.599000e-04", "gate_rest_9": "0.000000e+00"}, None),
+    ({"rail_rest_9": "8.601000e-04", "gate_rest_9": "0.000000e+00"}, "0.86 mA flowed into vdd at rest"),
+    ({"rail_rest_9": "1.620000e-03", "gate_rest_9": "9.999000e-01"}, "1.62 mA flowed into vdd at rest"),
+    ({"rail_rest_9": "1.620000e-03", "gate_rest_9": "1.000100e+00"}, None)])
+def test_range_limits(bench_on_log, tmp_path, edits, words):
+    print(f"ramp at code 9 with {edits}")
+    text = (CASES / "ramp_calibrated.txt").read_text()
+    for name, value in edits.items():
+        old = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        text = text.replace(old, f"{name:<20}=  {value}")
+    (tmp_path / "edited.txt").write_text(text)
+    status, out, err = bench_on_log("ramp", tmp_path / "edited.txt", netlist=PROBED)
+    if words is None:
+        assert status == 0, err
+        assert "physical range" not in out
+    else:
+        assert status == 1
+        assert f"the run at code 9 with trapezoidal integration left the physical range ({words}" in out
+
+
+def test_log_without_range_measures_exits_nonzero(bench_on_log, tmp_path):
+    text = "\n".join(line for line in (CASES / "ramp_calibrated.txt").read_text().splitlines() if not line.startswith(RANGE))
+    (tmp_path / "stripped.txt").write_text(text + "\n")
+    status, out, err = bench_on_log("ramp", tmp_path / "stripped.txt", netlist=PROBED)
+    assert status == 1
+    assert "s_min_0 is missing" in err
+    assert "peak_a" not in out
 
 
 # run ngspice on the stand-in clamp

@@ -15,7 +15,9 @@ SETTING = settings.Setting(CASES / "header_standin.spice", CASES / "clamp_standi
 
 def trial_log(case, forced, setting=SETTING, text=None):
     print(f"reading {case} at {forced} V")
-    return release.read_trial(text or spice.read_log(CASES / case), forced, setting, THRESHOLD)
+    outcome, reason = release.read_trial(text or spice.read_log(CASES / case), forced, setting, THRESHOLD)
+    assert reason is None, reason
+    return outcome
 
 
 def standin(tmp_path, monkeypatch, case):
@@ -194,7 +196,7 @@ def run_bench(monkeypatch, capsys, corner, code, hold=3.85):
     monkeypatch.setattr(trim, "applied_code", lambda setting, name: code)
     monkeypatch.setattr(trim, "simulate_trips",
                         lambda setting, name, codes, title: ({each: trips[each] for each in codes}, {}))
-    monkeypatch.setattr(release, "trial_runner", lambda setting, each, threshold: edge_trial(edges[each]))
+    monkeypatch.setattr(release, "trial_runner", lambda setting, each, threshold, probed: edge_trial(edges[each]))
     monkeypatch.setattr(release, "pulse_hold", lambda setting, threshold, each: hold)
     release.operating_rail(settings.Setting(SETTING.header, SETTING.netlist, Path("run"), corner, 25.0, 3.3))
     out = capsys.readouterr().out
@@ -218,3 +220,46 @@ def test_repeated_code_runs_once_and_no_hold_away_from_tt(monkeypatch, capsys):
 def test_tt_hold_far_from_release_fails(monkeypatch, capsys):
     with pytest.raises(settings.BenchError, match="hold_v of 3.9700 V"):
         run_bench(monkeypatch, capsys, "tt", 9, hold=3.97)
+
+
+# judge every trial against the physical range
+
+PROBED = settings.Setting(SETTING.header, CASES / "clamp_standin_probed.spice", Path("run"), "tt", 25.0, 3.3)
+
+
+def test_false_state_twice_fails_the_trial(tmp_path, monkeypatch, capsys):
+    print("a trial whose sense node runs to 830 V, with either method")
+    setting = standin(tmp_path, monkeypatch, "release_false_state.txt")
+    setting = settings.Setting(setting.header, PROBED.netlist, setting.folder, "tt", 25.0, 3.3)
+    with pytest.raises(settings.BenchError, match=r"code 9 at 3.9150 V \(release_9_01.log\): the trial at code 9 and "
+                                                  r"3.9150 V left the physical range with both integration methods "
+                                                  r"\(net s rose to 830 V\)"):
+        release.trial_runner(setting, 9, THRESHOLD)(3.915)
+    assert "with trapezoidal integration left the physical range" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"s_min": "-9.990000e-02"}, None),
+    ({"s_min": "-1.001000e-01"}, "net s fell to -0.1001 V"),
+    ({"rail_rest": "8.599000e-04", "gate_rest": "0.000000e+00"}, None),
+    ({"rail_rest": "8.601000e-04", "gate_rest": "0.000000e+00"}, "0.86 mA flowed into vdd at rest"),
+    ({"rail_rest": "1.620000e-03", "gate_rest": "9.999000e-01"}, "1.62 mA flowed into vdd at rest"),
+    ({"rail_rest": "1.620000e-03", "gate_rest": "1.000100e+00"}, None)])
+def test_range_limits(edits, words):
+    print(f"released trial with {edits}")
+    text = spice.read_log(CASES / "release_released.txt")
+    for name, value in edits.items():
+        old = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        text = text.replace(old, f"{name:<20}=  {value}")
+    outcome, reason = release.read_trial(text, 3.915, PROBED, THRESHOLD)
+    if words is None:
+        assert reason is None and outcome[0]
+    else:
+        assert outcome is None and words in reason
+
+
+def test_log_without_range_measures_fails():
+    text = "\n".join(line for line in spice.read_log(CASES / "release_released.txt").splitlines()
+                     if not line.startswith(("s_", "rail_", "gate_")))
+    with pytest.raises(spice.SpiceError, match="s_min is missing"):
+        release.read_trial(text, 3.915, PROBED, THRESHOLD)

@@ -1,9 +1,13 @@
 """Pulsed I-V bench"""
 
+from pathlib import Path
+
 import pytest
 
 from liptrim.clamp.benches import tlp
 from liptrim.clamp.benches.settings import BenchError
+
+CASES = Path(__file__).resolve().parents[2] / "cases"
 
 # a clamp of 3 ohm from 2 V, read at the bench's amplitudes
 LINE = [(amps, 2.0 + 3.0 * amps) for amps in tlp.AMPLITUDES_A]
@@ -91,3 +95,60 @@ def test_bench_at_another_temperature_fails(bench_on_log):
     print("pulsed_iv bench at 125 C on a log made at 25 C")
     status, _, err = bench_on_log("pulsed_iv", "pulsed_iv_good.txt", temp="125")
     assert status == 1 and "not 125 C" in err
+
+
+# judge every pulse against the physical range
+
+PROBED = CASES / "clamp_standin_probed.spice"
+
+
+def test_false_state_twice_exits_nonzero(bench_on_log):
+    print("pulse 5 from 0 V with the sense node at -0.85 V, with either method")
+    status, out, err = bench_on_log("pulsed_iv", "pulsed_iv_false_state.txt", gear="pulsed_iv_false_state_gear.txt",
+                                    netlist=PROBED)
+    assert status == 1
+    assert "pulse 5 from the zero start with trapezoidal integration left the physical range (net s fell to -0.85 V)" in out
+    assert "pulse 5 from the zero start left the physical range with both integration methods" in err
+    assert "v_500ma_v" not in out
+
+
+def test_false_state_repeated_with_gear(bench_on_log, tmp_path):
+    print("pulse 5 from 0 V in a false state, and its Gear repeat inside the range")
+    gear = (CASES / "pulsed_iv_false_state_gear.txt").read_text().replace("s_min_zero_5        =  -8.500000e-01",
+                                                                         "s_min_zero_5        =  -3.096077e-25")
+    (tmp_path / "gear.txt").write_text(gear)
+    status, out, err = bench_on_log("pulsed_iv", "pulsed_iv_false_state.txt", gear=tmp_path / "gear.txt", netlist=PROBED)
+    assert status == 0, err
+    assert "v_500ma_v = 5.01102" in out
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"s_min_rail_3": "-9.990000e-02"}, None),
+    ({"s_min_rail_3": "-1.001000e-01"}, "net s fell to -0.1001 V"),
+    ({"rail_rest_rail_3": "8.599000e-04", "gate_rest_rail_3": "0.000000e+00"}, None),
+    ({"rail_rest_rail_3": "8.601000e-04", "gate_rest_rail_3": "0.000000e+00"}, "0.86 mA flowed into vdd at rest"),
+    ({"rail_rest_rail_3": "1.620000e-03", "gate_rest_rail_3": "9.999000e-01"}, "1.62 mA flowed into vdd at rest"),
+    ({"rail_rest_rail_3": "1.620000e-03", "gate_rest_rail_3": "1.000100e+00"}, None)])
+def test_range_limits(bench_on_log, tmp_path, edits, words):
+    print(f"pulse 3 from the rail with {edits}")
+    text = (CASES / "pulsed_iv_good.txt").read_text()
+    for name, value in edits.items():
+        old = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        text = text.replace(old, f"{name:<20}=  {value}")
+    (tmp_path / "edited.txt").write_text(text)
+    status, out, err = bench_on_log("pulsed_iv", tmp_path / "edited.txt", netlist=PROBED)
+    if words is None:
+        assert status == 0, err
+        assert "physical range" not in out
+    else:
+        assert status == 1
+        assert f"pulse 3 from the rail start with trapezoidal integration left the physical range ({words}" in out
+
+
+def test_log_without_range_measures_exits_nonzero(bench_on_log, tmp_path):
+    text = "\n".join(line for line in (CASES / "pulsed_iv_good.txt").read_text().splitlines()
+                     if not line.startswith(("s_", "rail_", "gate_")))
+    (tmp_path / "stripped.txt").write_text(text + "\n")
+    status, out, err = bench_on_log("pulsed_iv", tmp_path / "stripped.txt", netlist=PROBED)
+    assert status == 1
+    assert "s_min_rail_1 is missing" in err

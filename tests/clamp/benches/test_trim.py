@@ -44,7 +44,9 @@ def test_deck_runs_each_code_from_zero_in_order():
     assert deck.index("* run at code 0") < deck.index("* run at code 8") < deck.index("* run at code 15")
     assert "etrim3 trim3 0 vdd 0 0" in deck
     assert deck.index("* run at code 8") < deck.index("alter etrim3 gain=1") < deck.index("* run at code 15")
-    assert deck.count("stop when time > 2.7e-05 when i(vsense) > 0.00172") == 1
+    assert deck.count("stop when time > 2.7e-05 when i(vsense) > 0.00172") == 3
+    assert deck.count("\nreset\n") == 2
+    assert deck.index("* run at code 8") < deck.index("reset") < deck.index("alter etrim3 gain=1")
     assert "meas tran trip_15 find v(vdd) when i(vsense)=0.00086 rise=1" in deck
     assert " td=" not in deck
 
@@ -297,7 +299,7 @@ def test_no_crossing_log_withholds_the_lowest_trip():
     assert any("trip_lowest_v is withheld" in line for line in lines)
 
 
-@pytest.mark.parametrize("case, words", [("trim_missing_code.txt", "zero_15 is missing"),
+@pytest.mark.parametrize("case, words", [("trim_missing_code.txt", "2 analyses, not 3"),
                                          ("trim_garbled.txt", "start_8 has no numeric value"),
                                          ("trim_failed_measure.txt", "out of interval"),
                                          ("trim_hot.txt", "ran at 125 C, not 25 C"),
@@ -312,7 +314,7 @@ def test_bad_trim_analysis_log_exits_nonzero(bench_on_log, case, words):
 def test_steps_log_lacking_codes_exits_nonzero(bench_on_log):
     status, out, err = bench_on_log("steps", "trim_good.txt")
     assert status == 1
-    assert "zero_1 is missing" in err
+    assert "3 analyses, not 16" in err
     assert figures(out) == []
 
 
@@ -322,6 +324,87 @@ def test_missing_trim_log_exits_nonzero(bench_on_log, case, calibrate):
     assert status == 1
     assert "empty" in err
     assert figures(out) == []
+
+
+# judge every run against the physical range
+
+PROBED = CASES / "clamp_standin_probed.spice"
+RANGE = ("s_min", "s_max", "x_min", "x_max", "rail_top", "rail_rest", "gate_rest")
+
+
+def test_false_state_repeated_with_gear(bench_on_log):
+    print("trim analysis with code 8 in a false state, and its Gear repeat inside the range")
+    status, out, err = bench_on_log("trim", "trimmed_good.txt", calibrate="trim_false_state.txt",
+                                    gear="trim_gear_good.txt", netlist=PROBED)
+    assert status == 0, err
+    assert "the run at code 8 with trapezoidal integration left the physical range (net s fell to -1.3 V)" in out
+    assert ("untrimmed_v", "4.0355") in figures(out)
+
+
+def test_false_state_twice_exits_nonzero(bench_on_log):
+    print("trim analysis with code 8 in a false state with either method")
+    status, out, err = bench_on_log("trim", "trimmed_good.txt", calibrate="trim_false_state.txt",
+                                    gear="trim_false_state_gear.txt", netlist=PROBED)
+    assert status == 1
+    assert "the run at code 8 left the physical range with both integration methods (net s fell to -1.3 V)" in err
+    assert figures(out) == []
+
+
+def test_false_steps_run_exits_nonzero(bench_on_log):
+    print("steps log with code 11 in a false state with either method")
+    status, out, err = bench_on_log("steps", "steps_false_state.txt", gear="steps_false_state_gear.txt", netlist=PROBED)
+    assert status == 1
+    assert "code 11 left the physical range with both integration methods (net x fell to -1.331e+05 V)" in err
+    assert figures(out) == []
+
+
+@pytest.mark.parametrize("edits, words", [
+    ({"s_min_8": "-9.990000e-02"}, None),
+    ({"s_min_8": "-1.001000e-01"}, "net s fell to -0.1001 V"),
+    ({"rail_rest_8": "8.599000e-04", "gate_rest_8": "0.000000e+00"}, None),
+    ({"rail_rest_8": "8.601000e-04", "gate_rest_8": "0.000000e+00"}, "0.86 mA flowed into vdd at rest"),
+    ({"rail_rest_8": "1.620000e-03", "gate_rest_8": "9.999000e-01"}, "1.62 mA flowed into vdd at rest"),
+    ({"rail_rest_8": "1.620000e-03", "gate_rest_8": "1.000100e+00"}, None)])
+def test_range_limits_on_the_trim_analysis(bench_on_log, tmp_path, edits, words):
+    print(f"trim analysis at code 8 with {edits}")
+    text = (CASES / "trim_good.txt").read_text()
+    for name, value in edits.items():
+        old = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+        text = text.replace(old, f"{name:<20}=  {value}")
+    (tmp_path / "edited.txt").write_text(text)
+    status, out, err = bench_on_log("trim", "trimmed_good.txt", calibrate=tmp_path / "edited.txt", netlist=PROBED)
+    if words is None:
+        assert status == 0, err
+        assert "physical range" not in out
+    else:
+        assert status == 1
+        assert f"the run at code 8 with trapezoidal integration left the physical range ({words}" in out
+
+
+def stripped(folder, source):
+    """A stored log without its range measures."""
+    text = "\n".join(line for line in (CASES / source).read_text().splitlines() if not line.startswith(RANGE))
+    path = folder / f"stripped_{source}"
+    path.write_text(text + "\n")
+    return path
+
+
+@pytest.mark.parametrize("bench, source, role", [("trim", "trim_good.txt", "calibrate"),
+                                                 ("trim", "trimmed_good.txt", "case"),
+                                                 ("steps", "steps_good.txt", "case")])
+def test_log_without_range_measures_exits_nonzero(bench_on_log, tmp_path, bench, source, role):
+    print(f"{bench} bench with {source} as its {role} log, without its range measures")
+    logs = {"case": "trimmed_good.txt", "calibrate": "trim_good.txt"} | {role: stripped(tmp_path, source)}
+    status, out, err = bench_on_log(bench, logs["case"], calibrate=logs["calibrate"], netlist=PROBED)
+    assert status == 1
+    assert "s_min_" in err and "is missing" in err
+    assert figures(out) == []
+
+
+def test_standin_without_inner_nets_says_what_it_probes(bench_on_log):
+    status, out, err = bench_on_log("trim", "trimmed_good.txt")
+    assert status == 0, err
+    assert "trim: the netlist names no net s, x, so the physical range check covers the rail current at rest" in out
 
 
 # run ngspice on stand-in clamps
