@@ -118,7 +118,7 @@ Two more faults turned up when the first cut was simulated, and both are fixed. 
    * - F7
      - The kit models the body of ``res_xhigh_po`` with a voltage coefficient whose factor falls to zero near 100 V across a segment (96 V for ``R_G``, 226 V for the longest ``R_S`` segment) and turns negative beyond it. Newton iterations that wander there settle on false solutions. With the operating point solved at the precharged rail, mismatch samples 138 and 167 of 200 at ``tt`` started run A of the pulse bench at about 1 V, with two segments of ``R_H`` or ``R_B3`` carrying 158 V to 266 V. A DC sweep of the rail from 0 to 10 V restarted failed points from scratch and landed on such solutions or on the latch's other state, from 3.94 V on at ``tt``, and stopped with errors at most of the nine characterisation points.
      - Every bench starts from the discharged clamp at 0 V. Run A of the pulse bench and of the optimiser's pulse run ramp the precharge up inside the transient and settle before the surge. The ``dc`` bench and ``tb_dc`` ramp the rail slowly (1 s each way) instead of sweeping it, and the ``dc`` bench uses no sample at which an inner net or a resistor terminal lies more than 0.5 V outside the rails.
-     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI (all 200 ran on the layout before the guard rings; on the layout with them, samples 64 and 94 gave no figure, as ``doc/mc.rst`` lists, and ``liptrim:mc500`` stays open), the rail check of run A at 0 V in ``tests/clamp/benches/test_pulse.py``, and ``make characterise`` in CI, which runs the ``dc`` bench at all nine points.
+     - ``make mc``, which runs the pulse bench on the same 200 samples outside CI. On the layout with guard rings, samples 64 and 94 gave no figure until run C, the stiff ramp, moved into its own process with a check of the physical range: its trapezoidal steps had shrunk to femtoseconds at the trip, and the detector node ran to -133 kV (64) or the sense node to 830 V (94), in a process of its own as much as after runs A and B. Run C now stops once ``s`` or ``x`` leaves -0.1 V to the ramp's top plus 0.5 V, and a run outside that range, or with the rail current above the trip current while ``g`` is low at rest, is repeated once with Gear integration, which gave 3.9828/3.8471 V and 3.9820/3.8502 V for trip and hold. Every other bench judges its runs the same way through ``liptrim/clamp/benches/physical.py``. In the ``make mc`` run of the package split, all 500 trim and all 200 pulse samples printed every figure. ``tests/clamp/benches/test_pulse.py`` reads the stored false states of samples 64 and 94, which must fail the check, and the rail check of run A at 0 V; ``make characterise`` in CI runs the ``dc`` bench at all nine points.
    * - F8
      - The NMOS row, the PMOS well and the big FET each sat in a single tap ring, and the poly resistor array had none. The big FET injects substrate current in every surge, and dense, close substrate and well contacts are the best measure against latch-up (*ESD Protection Notes*, section 2.3), while the circuits near a clamp want guard rings against substrate coupling (*ESD Protection Network Design*, section 4.3).
      - The big FET keeps its p+ ring tied to ``vss`` and gains an outer n+ ring in its own band of n-well, tied to ``vdd`` through the drain plate. The resistor array gets a p+ ring tied to ``vss``. Every ring is closed, contacted along its whole length and strapped to its rail in metal.

@@ -48,22 +48,22 @@ set-up commands ``make test`` and ``make signoff`` do. It also runs the optimise
 ``make veriloga`` and ``make veriloga-check``. It prints ``signoff/pending`` and each step's wall time, and fails when the sign-off or
 any of those steps fails.
 
-One run of the whole job on a fresh clone of the commit that added the datasheet, held to two cores with
-``taskset -c 0,1`` and with an empty HOME, took 2,075 s. Another run of the job and ``make characterise`` on
-four cores were running on the other six cores at the time.
+One run of the whole job on a fresh clone of the commit that merged the Verilog-A model's repair and the range
+checks of every bench, held to two cores with ``taskset -c 3,4`` and with an empty HOME, took 2,209 s. The
+machine was loaded at the time: the optimiser, ``make mc`` and two other simulations ran on its other cores.
 
 ==================================== ==========================================================
 step                                 wall time
 ==================================== ==========================================================
-tests (with the virtual environment) 127 s
-``make size-check``                  340 s
+tests (with the virtual environment) 144 s
+``make size-check``                  356 s
 build and ``make guard-check``       a few seconds
-``signoff run``                      576 s (263 s of benches and 312 s for the ten faults)
+``signoff run``                      728 s (358 s of benches and 370 s for the ten faults)
 ``make tb``                          16 s
-``make characterise``                864 s
+``make characterise``                800 s
 ``make datasheet-check``             a few seconds
-``make veriloga-check``              145 s
-whole job                            2,075 s
+``make veriloga-check``              160 s
+whole job                            2,209 s
 ==================================== ==========================================================
 
 The characterisation is the longest step after the sign-off. On two cores it keeps the job within 45 minutes,
