@@ -3,10 +3,10 @@ The clamp's Verilog-A model
 
 ``views/clamp.va`` is a behavioural model of the clamp for system simulations in which the transistor-level
 clamp is too slow, such as the rectifier's start-up with a storage capacitor. It has the symbol's ports and
-behaves like the extracted clamp in its standby current at every trim code, its trip and hold, its
-regulation on a held current, its on-state current, its response to the specified surge and its firing on a
-fast power-up. OpenVAF compiles it for ngspice, and on the pulse bench and the overdrive it runs 20 to 30
-times faster than the extracted netlist.
+behaves like the extracted clamp in its standby current at every trim code, its trip and hold, its regulation
+on a held current into 100 pF, its on-state current, its response to the specified surge and its firing on a
+fast power-up. OpenVAF compiles it for ngspice, and on the pulse bench and the overdrive it runs 20 to 30 times
+faster than the extracted netlist.
 
 Ports and parameters
 --------------------
@@ -17,6 +17,7 @@ port             direction function
 ``vdd``          inout     storage rail
 ``vss``          inout     ground
 ``trim0``-``3``  input     trim code, a bit is set when its pin lies above half the rail
+                           (the clamp itself needs a set pin at the rail)
 ================ ========= ===================================================================
 
 =============== ============================================================================================
@@ -162,5 +163,7 @@ Known limits
 * The regulation is fitted at 10 mA and 20 mA only. Above that the model takes less current than the clamp
   at the same rail (53 mA against 107 mA at 4.09 V at ``tt`` and code 8), though both latch within the same
   10 mV sweep step.
+* On a storage capacitor of some nF, a held current of tens of milliamperes makes the clamp fire and let go over
+  and over, each time pulling the rail well below 3.3 V, while the model settles.
 * The model sees the poly resistors as the extracted netlist does, without their temperature coefficient
   (design review finding F3), because it is fitted to that netlist.
