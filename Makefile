@@ -170,6 +170,10 @@ MODEL_CORNERS := tt,ss,ff,tt_cold,tt_hot
 MODEL_RUNS := build/signoff/veriloga.sim
 VERILOGA_JOBS ?=
 
+# Hold NumPy and OpenBLAS to their AVX2 kernels in the fit. Its last digits move with the kernels, and the
+# committed model is reproduced byte for byte only with these, also on a machine that has AVX-512.
+FIT_KERNELS := NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR" OPENBLAS_CORETYPE=Haswell
+
 veriloga: build/views/clamp.osdi
 
 build/views/clamp.osdi: views/clamp.va
@@ -179,12 +183,12 @@ build/views/clamp.osdi: views/clamp.va
 veriloga-fit: netlist layout views | $(INSTALLED)
 	rm -rf $(MODEL_RUNS).model_fit
 	signoff sim $(VERILOGA_JOBS) signoff/veriloga.toml model_fit --corner $(MODEL_CORNERS)
-	$(PYTHON) -m liptrim.clamp.veriloga table
-	$(PYTHON) -m liptrim.clamp.veriloga write
+	$(FIT_KERNELS) $(PYTHON) -m liptrim.clamp.veriloga table
+	$(FIT_KERNELS) $(PYTHON) -m liptrim.clamp.veriloga write
 
 # signoff sim's status is not used, so that a run that printed nothing is reported by the check, which fails on it
 veriloga-check: netlist layout views | $(INSTALLED)
-	$(PYTHON) -m liptrim.clamp.veriloga write --out build/views/clamp.va
+	$(FIT_KERNELS) $(PYTHON) -m liptrim.clamp.veriloga write --out build/views/clamp.va
 	cmp views/clamp.va build/views/clamp.va || { echo "veriloga-check: views/clamp.va differs from the model that views/clamp_va.csv gives" >&2; exit 1; }
 	$(MAKE) veriloga
 	rm -rf $(MODEL_RUNS).model

@@ -151,6 +151,10 @@ The ``model`` bench judges every run on the clamp's side against the physical ra
 of the clamp. CI runs ``make veriloga`` and ``make veriloga-check`` after the sign-off, and a missing OSDI
 file, a failed compile or a figure missing on either side fails the check.
 
+The fit's last digits move with the CPU kernels of NumPy and OpenBLAS, so ``make veriloga-fit`` and
+``make veriloga-check`` hold both to their AVX2 kernels, with which the committed model is reproduced byte for
+byte on a machine with AVX-512 too. They need a machine with AVX2.
+
 Known limits
 ------------
 
