@@ -171,7 +171,7 @@ MODEL_RUNS := build/signoff/veriloga.sim
 VERILOGA_JOBS ?=
 
 # Hold NumPy and OpenBLAS to their AVX2 kernels in the fit. Its last digits move with the kernels, and the
-# committed model is reproduced byte for byte only with these, also on a machine that has AVX-512.
+# committed model is reproduced byte for byte with these, also on a machine that has AVX-512.
 FIT_KERNELS := NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL AVX512_SPR" OPENBLAS_CORETYPE=Haswell
 
 veriloga: build/views/clamp.osdi
